@@ -1,0 +1,3 @@
+from namlay.cli import run
+
+run()

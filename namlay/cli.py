@@ -1,0 +1,107 @@
+import sys
+
+import click
+
+from namlay.errors import NamlayError
+
+
+def _report(result):
+    click.echo(f"wrote {result.gds} and {result.spice} (cell {result.cell})")
+
+
+@click.group()
+@click.version_option(package_name="namlay")
+def main():
+    """Active-inductor band-pass front end for IHP SG13G2."""
+
+
+@main.group()
+def prim():
+    """Layout primitives, each a GDS cell with its SPICE subcircuit."""
+
+
+@prim.command("pair")
+@click.option("--dev", default="sg13_lv_nmos", show_default=True, help="kit device")
+@click.option("--w", "width", default="2.0", show_default=True, help="finger width in um")
+@click.option("--l", "length", default="0.13", show_default=True, help="gate length in um")
+@click.option("--fingers", default=2, show_default=True, help="fingers per device")
+@click.option("--style", type=click.Choice(["cross", "interdig"]), default="cross", show_default=True,
+              help="cross: common centroid; interdig: interleaved")
+@click.option("--dummies", default=1, show_default=True, help="dummy fingers at each row end")
+@click.option("-o", "--out", default="build/xpair.gds", show_default=True)
+@click.option("--name", default=None, help="cell name (default: the file's stem)")
+def prim_pair(dev, width, length, fingers, style, dummies, out, name):
+    """Cross-coupled pair: M1 drains D1 with gate D2, M2 drains D2 with gate D1."""
+    from namlay import prims
+    _report(prims.cross_pair(w=width, l=length, dummies=dummies, fingers=fingers, style=style,
+                             dev=dev, out=out, cell=name))
+
+
+@prim.command("mirror")
+@click.option("--dev", default="sg13_lv_pmos", show_default=True, help="kit device")
+@click.option("--ratio", "ratio_text", default="1:4", show_default=True, help="reference to output, M:N units")
+@click.option("--w", "width", default="2.0", show_default=True, help="finger width in um (two fingers a unit)")
+@click.option("--l", "length", default="0.5", show_default=True, help="gate length in um")
+@click.option("--style", type=click.Choice(["centroid", "interdig"]), default="centroid", show_default=True)
+@click.option("--dummies", default=1, show_default=True, help="dummy fingers at each row end")
+@click.option("-o", "--out", default=None, help="output GDS (default: build/mirror_MtoN.gds)")
+@click.option("--name", default=None, help="cell name (default: the file's stem)")
+def prim_mirror(dev, ratio_text, width, length, style, dummies, out, name):
+    """Current mirror, REF diode-connected, sources and wells on the supply."""
+    from namlay import prims
+    _report(prims.mirror(ratio_text, w=width, l=length, dummies=dummies, style=style, dev=dev, out=out, cell=name))
+
+
+@prim.command("ring")
+@click.option("--kind", type=click.Choice(["ptap", "ntap"]), required=True)
+@click.option("--around", required=True, help="GDS of the cell to enclose")
+@click.option("-o", "--out", default=None, help="output GDS (default: STEM_ring.gds beside the input)")
+@click.option("--name", default=None, help="cell name (default: the file's stem)")
+@click.option("--width", default="1.0", show_default=True, help="ring width in um")
+def prim_ring(kind, around, out, name, width):
+    """Closed tap ring around the top cell of a GDS, tied to the cell's bulk tabs."""
+    from namlay import prims
+    _report(prims.ring(kind=kind, around=around, out=out, cell=name, width=width))
+
+
+@prim.command("cap")
+@click.option("--kind", type=click.Choice(["cap_cmim"]), default="cap_cmim", show_default=True)
+@click.option("--value", default="50f", show_default=True, help="capacitance, e.g. 50f")
+@click.option("-o", "--out", default=None, help="output GDS (default: build/cap_VALUE.gds)")
+@click.option("--name", default=None, help="cell name (default: the file's stem)")
+def prim_cap(kind, value, out, name):
+    """Array of equal MIM units with a ring of dummies."""
+    from namlay import prims
+    _report(prims.cap(kind=kind, value=value, out=out, cell=name))
+
+
+@main.group()
+def check():
+    """The project's own layout checks."""
+
+
+@check.command("layout")
+@click.argument("gds", nargs=-1, required=True)
+def check_layout(gds):
+    """Every pair and mirror has a closed guard ring and dummies at both row ends."""
+    from namlay.checks import layout
+    failed = False
+    for path in gds:
+        report = layout.check_file(path)
+        click.echo(report.text())
+        failed |= not report.passed
+    if failed:
+        raise NamlayError("layout check failed")
+
+
+def run():
+    try:
+        main(standalone_mode=False)
+    except NamlayError as error:
+        click.echo(f"namlay: error: {error}", err=True)
+        sys.exit(1)
+    except click.ClickException as error:
+        error.show()
+        sys.exit(error.exit_code)
+    except click.exceptions.Abort:
+        sys.exit(1)

@@ -1,0 +1,89 @@
+"""Layout primitives: each call writes one GDS cell and its SPICE subcircuit."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from namlay.errors import NamlayError
+from namlay.prims import rows, spice
+from namlay.prims.runner import run_script, write_text_atomic
+from namlay.units import length_um, ratio
+
+
+@dataclass
+class Primitive:
+    cell: str
+    gds: Path
+    spice: Path
+    report: dict
+
+
+def _outputs(out, default_name, cell):
+    gds = Path(out) if out else Path("build") / f"{default_name}.gds"
+    if gds.suffix.lower() != ".gds":
+        raise NamlayError(f"output '{gds}' must end in .gds")
+    name = cell or gds.stem
+    if not name.replace("_", "").isalnum() or not name[0].isalpha():
+        raise NamlayError(f"cell name '{name}' must be a letter followed by letters, digits or underscores")
+    return name, gds, gds.with_suffix(".spice")
+
+
+def _row(name, gds, spice_path, dev, wf, l, plan, dummies, bulk_name, text):
+    spec = rows.device(dev)
+    if dummies < 1:
+        raise NamlayError("at least one dummy is needed at each row end (it also ties the bulk to the ring)")
+    params = {"cell": name, "pcell": spec["pcell"], "kind": spec["kind"], "wf": wf, "l": l,
+              "plan": plan, "dummies": dummies, "bulk_name": bulk_name}
+    report = run_script("row.py", params, {"gds": gds, "report": gds.with_suffix(".report.json")})
+    write_text_atomic(spice_path, text)
+    return Primitive(name, gds, spice_path, report)
+
+
+def cross_pair(w="2.0u", l="0.13u", dummies=1, fingers=2, style="cross", dev="sg13_lv_nmos", out=None, cell=None):
+    """Cross-coupled pair: M1 from D1 (gate D2), M2 from D2 (gate D1), common source S.
+
+    w is the width of one finger; each device has `fingers` fingers.
+    """
+    rows.device(dev)
+    wf, l = length_um(w, "width"), length_um(l, "length")
+    rows.check_size(dev, wf, l)
+    plan = rows.pair_plan(int(fingers), style)
+    name, gds, spice_path = _outputs(out, "xpair", cell)
+    text = spice.pair(name, dev, wf, l, int(fingers))
+    return _row(name, gds, spice_path, dev, wf, l, plan, int(dummies), "B", text)
+
+
+def mirror(ratio_text="1:4", w="2.0u", l="0.5u", dummies=1, style="centroid", dev="sg13_lv_pmos", out=None, cell=None):
+    """Current mirror of unit groups (two fingers each), REF diode-connected."""
+    spec = rows.device(dev)
+    ref_units, out_units = ratio(ratio_text)
+    wf, l = length_um(w, "width"), length_um(l, "length")
+    rows.check_size(dev, wf, l)
+    plan = rows.mirror_plan(ref_units, out_units, style)
+    name, gds, spice_path = _outputs(out, f"mirror_{ref_units}to{out_units}", cell)
+    bulk = "VDD" if spec["kind"] == "p" else "VSS"
+    text = spice.mirror(name, dev, wf, l, ref_units, out_units, bulk)
+    return _row(name, gds, spice_path, dev, wf, l, plan, int(dummies), bulk, text)
+
+
+def ring(kind="ptap", around=None, out=None, cell=None, width="1.0"):
+    """Closed ptap ring (or ntap ring in NWell) around the top cell of `around`."""
+    if kind not in ("ptap", "ntap"):
+        raise NamlayError(f"unknown ring kind '{kind}' (ptap or ntap)")
+    if not around:
+        raise NamlayError("--around names the GDS to enclose")
+    around = Path(around)
+    if not around.is_file():
+        raise NamlayError(f"--around file {around} does not exist")
+    inner_spice = around.with_suffix(".spice")
+    if not inner_spice.is_file():
+        raise NamlayError(f"{inner_spice} is missing; the ring copies the enclosed cell's subcircuit from it")
+    ring_width = length_um(width, "ring width")
+    if ring_width < 0.78:
+        raise NamlayError(f"ring width {ring_width} um is below the kit's 0.78 um tap minimum")
+    default = around.with_name(around.stem + "_ring.gds") if out is None else out
+    name, gds, spice_path = _outputs(default, around.stem + "_ring", cell)
+    report = run_script("ring.py", {"around": str(around.resolve()), "kind": kind, "width": ring_width, "cell": name},
+                        {"gds": gds, "report": gds.with_suffix(".report.json")})
+    text = spice.wrap(inner_spice.read_text(), name, f"{kind} ring around {report['inner']}, written by namlay prim ring")
+    write_text_atomic(spice_path, text)
+    return Primitive(name, gds, spice_path, report)

@@ -1,0 +1,182 @@
+# Transistor row with dummies, gate straps and Metal2 tracks, under klayout -zz -r
+import json
+
+import pya
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Metal2": (10, 0), "NWell": (31, 0), "Metal1.text": (8, 25), "Metal2.text": (10, 25),
+}
+
+CONT = 0.16
+CONT_ON_POLY = 0.07
+GATE_CONT_Y = 0.23      # contact on poly, from the Activ edge
+STRAP_Y = 0.18          # Metal1 strap, from the end of the columns
+STRAP_H = 0.26
+VIA = 0.19
+TRACK_PITCH = 0.41
+TRACK_W = 0.20
+LAND_W = 0.21
+LAND_H = 0.29
+JOG_W = 0.29
+DUMMY_GAP = 0.30
+NWELL_OVER = 0.31
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+params = json.load(open(globals()["params"]))
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+top = layout.create_cell(params["cell"])
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def box(name, x0, y0, x1, y1):
+    top.shapes(layer[name]).insert(pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
+
+
+def label(name, text, x, y):
+    top.shapes(layer[name]).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
+
+
+def place(fingers, x):
+    """Place a kit transistor of `fingers` fingers with its Activ starting at x."""
+    cell = layout.create_cell(params["pcell"], "SG13_dev", {
+        "w": f"{params['wf'] * fingers:.3f}u", "l": f"{params['l']:.3f}u", "ng": str(fingers)})
+    if cell is None:
+        raise RuntimeError(f"the kit has no PCell {params['pcell']}")
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, 0))))
+
+    def boxes(name):
+        found = {}
+        for shape in pya.Region(cell.begin_shapes_rec(layer[name])).each():
+            b = shape.bbox().to_dtype(layout.dbu)
+            found[(b.left, b.right)] = b.moved(pya.DVector(x, 0))
+        return [found[k] for k in sorted(found)]
+
+    activ = pya.Region(cell.begin_shapes_rec(layer["Activ"])).bbox().to_dtype(layout.dbu).moved(pya.DVector(x, 0))
+    columns = [b for b in boxes("Metal1")]
+    gates = boxes("GatPoly")
+    if len(columns) != fingers + 1 or len(gates) != fingers:
+        raise RuntimeError(f"unexpected PCell shape: {len(columns)} columns, {len(gates)} gates")
+    return activ, columns, gates
+
+
+def gate_contact(gate, side, wf):
+    xc = gate.center().x
+    if side == "top":
+        c0 = wf + GATE_CONT_Y
+    else:
+        c0 = -GATE_CONT_Y - CONT
+    box("Cont", xc - CONT / 2, c0, xc + CONT / 2, c0 + CONT)
+    box("GatPoly", xc - CONT / 2 - CONT_ON_POLY, c0 - CONT_ON_POLY, xc + CONT / 2 + CONT_ON_POLY, c0 + CONT + CONT_ON_POLY)
+    return xc
+
+
+def via1(x, y):
+    box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+def landing(x, y):
+    box("Metal1", x - LAND_W / 2, y - LAND_H / 2, x + LAND_W / 2, y + LAND_H / 2)
+    via1(x, y)
+
+
+wf = params["wf"]
+plan = params["plan"]
+columns_net = plan["columns"]
+gates_plan = plan["gates"]
+dummies = params["dummies"]
+
+activ, columns, gates = place(len(gates_plan), 0.0)
+
+# track slots, top to bottom, centred in the finger
+tracks = plan["tracks"]
+middle = (len(tracks) - 1) / 2
+track_y = {net: snap(wf / 2 + (middle - i) * TRACK_PITCH) for i, net in enumerate(tracks)}
+
+# gate contacts and straps
+strap_x = {"top": [], "bottom": []}
+for gate, want in zip(gates, gates_plan):
+    strap_x[want["side"]].append(gate_contact(gate, want["side"], wf))
+track_span = {net: [] for net in tracks}
+strap_y = {"top": (wf + STRAP_Y, wf + STRAP_Y + STRAP_H), "bottom": (-STRAP_Y - STRAP_H, -STRAP_Y)}
+for side, xs in strap_x.items():
+    if not xs:
+        continue
+    net = plan["straps"][side]
+    y0, y1 = strap_y[side]
+    x0, x1 = min(xs) - CONT / 2 - 0.05, max(xs) + CONT / 2 + 0.05
+    box("Metal1", x0, y0, x1, y1)
+    label("Metal1.text", net, (x0 + x1) / 2, (y0 + y1) / 2)
+
+    # Metal2 jog from the outermost track on this side up or down to the strap
+    jog_x = snap((x0 + x1) / 2)
+    track = tracks[0] if side == "top" else tracks[-1]
+    if track != net:
+        raise RuntimeError(f"strap {net} on the {side} side must meet the outermost track, not {track}")
+    ty = track_y[track]
+    vy = (y0 + y1) / 2
+    via1(jog_x, vy)
+    track_span[track].append(jog_x)
+    box("Metal2", jog_x - JOG_W / 2, ty, jog_x + JOG_W / 2, vy + (VIA / 2 + 0.05) * (1 if side == "top" else -1))
+
+# vias from columns to tracks
+for column, net in zip(columns, columns_net):
+    xc = column.center().x
+    landing(xc, track_y[net])
+    track_span[net].append(xc)
+
+# dummies at both ends, every terminal on the bulk
+bulk = plan["bulk"]
+dummy_blocks = []
+if dummies:
+    width = activ.width()
+    probe = layout.create_cell(params["pcell"], "SG13_dev", {
+        "w": f"{wf * dummies:.3f}u", "l": f"{params['l']:.3f}u", "ng": str(dummies)})
+    dummy_w = pya.Region(probe.begin_shapes_rec(layer["Activ"])).bbox().to_dtype(layout.dbu).width()
+    for x in (activ.left - DUMMY_GAP - dummy_w, activ.right + DUMMY_GAP):
+        d_activ, d_columns, d_gates = place(dummies, snap(x))
+        for gate in d_gates:
+            gate_contact(gate, "bottom", wf)
+        y0 = strap_y["bottom"][0]
+        block = pya.DBox(d_columns[0].left, y0, d_columns[-1].right, 0.0)
+        box("Metal1", block.left, block.bottom, block.right, block.top)
+        dummy_blocks.append(block)
+        if plan["source_is_bulk"]:
+            for column in d_columns:
+                landing(column.center().x, track_y[bulk])
+                track_span[bulk].append(column.center().x)
+
+# Metal2 tracks
+for net, xs in track_span.items():
+    y = track_y[net]
+    x0, x1 = min(xs) - VIA / 2 - 0.05, max(xs) + VIA / 2 + 0.05
+    box("Metal2", x0, y - TRACK_W / 2, x1, y + TRACK_W / 2)
+    if net not in plan["straps"].values() and net != bulk:
+        label("Metal2.text", net, (x0 + x1) / 2, y)
+
+# one well over the whole row
+if params["kind"] == "p":
+    wells = pya.Region(top.begin_shapes_rec(layer["Activ"])).bbox().to_dtype(layout.dbu).enlarged(NWELL_OVER, NWELL_OVER)
+    box("NWell", wells.left, wells.bottom, wells.right, wells.top)
+
+# bulk tabs run out to the cell edge, where the ring generator meets them
+outline = top.dbbox()
+for block in dummy_blocks:
+    y0, y1 = block.bottom, block.bottom + STRAP_H
+    if block.left < activ.left:
+        x0, x1 = outline.left, block.right
+        label("Metal1.text", params["bulk_name"], (x0 + x1) / 2, (y0 + y1) / 2)
+    else:
+        x0, x1 = block.left, outline.right
+    box("Metal1", x0, y0, x1, y1)
+
+layout.write(params["gds"])
+report = {"bbox_um": [outline.left, outline.bottom, outline.right, outline.top], "track_y": track_y}
+with open(params["report"], "w") as handle:
+    json.dump(report, handle)
+print("NAMLAY DONE")

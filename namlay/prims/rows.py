@@ -1,0 +1,154 @@
+"""Finger plans for the transistor rows of the pair and mirror primitives."""
+
+from namlay.errors import NamlayError
+
+DEVICES = {
+    "sg13_lv_nmos": {"pcell": "nmos", "kind": "n", "min_l": 0.13},
+    "sg13_lv_pmos": {"pcell": "pmos", "kind": "p", "min_l": 0.13},
+}
+
+# three via slots of 0.19 um at a 0.41 um pitch, with 0.05 um of Metal1 beyond the outer two
+MIN_FINGER_W = 1.11
+MAX_FINGER_W = 10.0
+
+
+def device(name):
+    if name not in DEVICES:
+        known = ", ".join(sorted(DEVICES))
+        raise NamlayError(f"unknown device '{name}' for kit ihp-sg13g2 (known: {known})")
+    return DEVICES[name]
+
+
+def check_size(dev, w, l):
+    spec = device(dev)
+    if w < MIN_FINGER_W - 1e-9:
+        raise NamlayError(
+            f"finger width {w} um is below {MIN_FINGER_W} um, which the three Metal2 tracks over the row need")
+    if w > MAX_FINGER_W + 1e-9:
+        raise NamlayError(f"finger width {w} um is above the kit's {MAX_FINGER_W} um")
+    if l < spec["min_l"] - 1e-9:
+        raise NamlayError(f"length {l} um is below the kit's {spec['min_l']} um for {dev}")
+    if l > 10.0 + 1e-9:
+        raise NamlayError(f"length {l} um is above the kit's 10 um")
+
+
+def groups_to_row(groups, source):
+    """Turn a list of drain groups into columns and gate owners.
+
+    Each group is two fingers around its own drain column, with source
+    columns between groups, so neighbouring devices share only the source.
+    """
+    columns = [source]
+    owners = []
+    for name in groups:
+        columns += [name, source]
+        owners += [name, name]
+    return columns, owners
+
+
+def centroid_order(counts):
+    """Place groups of two devices symmetrically about the row centre.
+
+    counts maps a device to its number of groups. Where both counts are odd
+    no mirror-symmetric order exists, and the centroids differ by one group
+    pitch over the total, which is returned as the offset in groups.
+    """
+    names = list(counts)
+    remaining = dict(counts)
+    total = sum(counts.values())
+    slots = [None] * total
+    centre = (total - 1) / 2
+    order = sorted(range(total), key=lambda i: (abs(i - centre), i))
+    pending = list(order)
+    if total % 2:
+        middle = pending.pop(0)
+        odd = [n for n in names if remaining[n] % 2] or names
+        slots[middle] = odd[0]
+        remaining[odd[0]] -= 1
+    if total % 2 == 0 and any(remaining[n] % 2 for n in names):
+        # both counts odd: split the innermost pair, the rest stays symmetric
+        left, right = pending.pop(0), pending.pop(0)
+        first, second = [n for n in names if remaining[n] % 2][:2]
+        slots[left], slots[right] = first, second
+        remaining[first] -= 1
+        remaining[second] -= 1
+    while pending:
+        left, right = pending.pop(0), pending.pop(0)
+        pair = sorted(names, key=lambda n: (-remaining[n] / counts[n], names.index(n)))
+        chosen = next((n for n in pair if remaining[n] >= 2), None)
+        if chosen:
+            slots[left] = slots[right] = chosen
+            remaining[chosen] -= 2
+        else:
+            first, second = [n for n in names if remaining[n] >= 1][:2]
+            slots[left], slots[right] = first, second
+            remaining[first] -= 1
+            remaining[second] -= 1
+    offsets = {}
+    for name in names:
+        where = [i for i, s in enumerate(slots) if s == name]
+        offsets[name] = sum(where) / len(where) - centre
+    return slots, max(abs(v) for v in offsets.values())
+
+
+def pair_plan(fingers, style):
+    """Cross-coupled pair: M1 (drain D1, gate D2) and M2 (drain D2, gate D1)."""
+    if fingers < 1:
+        raise NamlayError("a device needs at least one finger")
+    if style == "cross":
+        if fingers % 2:
+            raise NamlayError("the cross (common-centroid) style needs an even number of fingers per device")
+        drains = ["D1" if i % 2 == 0 else "D2" for i in range(fingers + 1)]
+        columns = []
+        owners = []
+        for i, name in enumerate(drains):
+            columns.append(name)
+            if i < len(drains) - 1:
+                columns.append("S")
+                owners += [name, drains[i + 1]]
+    elif style == "interdig":
+        if fingers % 2:
+            raise NamlayError("the interdig style needs an even number of fingers per device")
+        groups = ["D1" if i % 2 == 0 else "D2" for i in range(fingers)]
+        columns, owners = groups_to_row(groups, "S")
+    else:
+        raise NamlayError(f"unknown pair style '{style}' (cross or interdig)")
+    gate_of = {"D1": "D2", "D2": "D1"}
+    side_of = {"D1": "top", "D2": "bottom"}
+    return {
+        "columns": columns,
+        "gates": [{"device": o, "net": gate_of[o], "side": side_of[o]} for o in owners],
+        "tracks": ["D2", "S", "D1"],
+        "straps": {"top": "D2", "bottom": "D1"},
+        "bulk": "B",
+        "source_is_bulk": False,
+    }
+
+
+def mirror_plan(ref_units, out_units, style):
+    """PMOS or NMOS mirror: REF diode-connected, OUT mirrored, source on the bulk net."""
+    if style == "centroid":
+        groups, offset = centroid_order({"REF": ref_units, "OUT": out_units})
+    elif style == "interdig":
+        total = ref_units + out_units
+        groups = []
+        placed = {"REF": 0, "OUT": 0}
+        for i in range(total):
+            want = {n: (i + 1) * c / total - placed[n] for n, c in (("REF", ref_units), ("OUT", out_units))}
+            name = max(want, key=lambda n: (want[n], n == "OUT"))
+            groups.append(name)
+            placed[name] += 1
+        offset = None
+    else:
+        raise NamlayError(f"unknown mirror style '{style}' (centroid or interdig)")
+    columns, owners = groups_to_row(groups, "S")
+    return {
+        "columns": columns,
+        "gates": [{"device": o, "net": "REF", "side": "top"} for o in owners],
+        "tracks": ["REF", "OUT", "S"],
+        "straps": {"top": "REF"},
+        "bulk": "S",
+        "source_is_bulk": True,
+        "groups": groups,
+        "centroid_offset": offset,
+    }
