@@ -5,7 +5,7 @@ BIN := $(VENV)/bin
 NAMLAY := PYTHONPATH=$(CURDIR) $(BIN)/python -m namlay
 GDS := build/gds
 
-.PHONY: all venv layout check-layout test signoff clean
+.PHONY: all venv layout check-layout test signoff lock clean
 
 all: layout signoff
 
@@ -27,7 +27,7 @@ layout: venv
 	$(NAMLAY) prim ring --kind ntap --around $(GDS)/pmirror14_core.gds -o $(GDS)/pmirror14.gds
 	$(NAMLAY) prim cap --kind cap_cmim --value 50f -o $(GDS)/ccap50f.gds
 
-check-layout: layout
+check-layout:
 	$(NAMLAY) check layout $(GDS)/xpair.gds $(GDS)/pmirror14.gds
 
 test: venv
@@ -35,6 +35,10 @@ test: venv
 
 signoff: layout
 	signoff run signoff/bpf.toml
+
+# refresh the project's copies of the locked files (never run by CI)
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
 
 clean:
 	rm -rf build

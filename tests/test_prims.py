@@ -77,7 +77,7 @@ def test_ring_around_garbled_gds_fails_cleanly(tmp_path, run_namlay):
     garbled.with_suffix(".spice").write_text(".subckt bad A\n.ends bad\n")
     done = run_namlay("prim", "ring", "--kind", "ptap", "--around", str(garbled), "-o", str(tmp_path / "r.gds"))
     assert done.returncode != 0
-    assert "failed" in done.stderr
+    assert "cannot read" in done.stderr
     assert not (tmp_path / "r.gds").exists()
 
 

@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -46,6 +47,9 @@ def run_script(script, params, outputs):
         done = subprocess.run(command, env=env, capture_output=True, text=True)
         # klayout -r exits 0 on some script errors, so the marker decides
         if done.returncode != 0 or "NAMLAY DONE" not in done.stdout:
+            reason = re.search(r"RuntimeError: (.*?)(?: in Executable::execute|$)", done.stdout + done.stderr, re.M)
+            if reason:
+                raise NamlayError(reason.group(1).strip())
             tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-15:])
             raise NamlayError(f"klayout generator {script} failed:\n{tail}")
         for key, final in outputs.items():

@@ -5,6 +5,8 @@ import pya
 
 GAP = 0.50
 NWELL_OVER = 0.31
+CORNER_GAP = 0.30
+PSD_OVER = 0.03
 
 
 def snap(value):
@@ -13,7 +15,10 @@ def snap(value):
 
 params = json.load(open(globals()["params"]))
 layout = pya.Layout()
-layout.read(params["around"])
+try:
+    layout.read(params["around"])
+except Exception as error:
+    raise RuntimeError(f"cannot read {params['around']} as a layout ({error})")
 layout.technology_name = "sg13g2"
 tops = layout.top_cells()
 if len(tops) != 1:
@@ -21,6 +26,15 @@ if len(tops) != 1:
 inner = tops[0]
 if layout.cell(params["cell"]) is not None:
     raise RuntimeError(f"cell name {params['cell']} is already used inside {params['around']}")
+
+# a ring of the wrong kind would put NMOS into the well or leave PMOS untied
+gates = pya.Region(inner.begin_shapes_rec(layout.layer(5, 0))) & pya.Region(inner.begin_shapes_rec(layout.layer(1, 0)))
+wells = pya.Region(inner.begin_shapes_rec(layout.layer(31, 0)))
+in_well = gates.inside(wells)
+if params["kind"] == "ntap" and in_well.count() != gates.count():
+    raise RuntimeError("an ntap ring needs every transistor of the cell in NWell, and this cell has NMOS")
+if params["kind"] == "ptap" and in_well.count():
+    raise RuntimeError("a ptap ring encloses NMOS only, and this cell has transistors in NWell")
 
 metal1 = layout.layer(8, 0)
 metal1_text = layout.layer(8, 25)
@@ -44,15 +58,25 @@ segments = [
     (outline.right + GAP, outline.bottom - GAP, right, outline.top + GAP),
 ]
 pcell = "ptap1" if params["kind"] == "ptap" else "ntap1"
-for x0, y0, x1, y1 in segments:
+activ = layout.layer(1, 0)
+implant = layout.layer(14, 0)
+for index, (x0, y0, x1, y1) in enumerate(segments):
     x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
+
+    # the PCell's own Metal1 stops short of its ends, so the ring gets a closed one
+    box(metal1, x0, y0, x1, y1)
+
+    # the side PCells stop short of the corners, because their contact rows
+    # would otherwise come closer than Cnt.b to those of the top and bottom
+    if index >= 2:
+        box(activ, x0, y0, x1, y1)
+        if params["kind"] == "ptap":
+            box(implant, x0 - PSD_OVER, y0, x1 + PSD_OVER, y1)
+        y0, y1 = y0 + CORNER_GAP, y1 - CORNER_GAP
     tap = layout.create_cell(pcell, "SG13_dev", {"w": f"{x1 - x0:.3f}u", "l": f"{y1 - y0:.3f}u"})
     if tap is None:
         raise RuntimeError(f"the kit has no PCell {pcell}")
     top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(pya.DVector(x0, y0))))
-
-    # the PCell's own Metal1 stops short of its ends, so the ring gets a closed one
-    box(metal1, x0, y0, x1, y1)
 
 # bulk tabs: Metal1 of the inner cell that reaches its outline
 tabs = []

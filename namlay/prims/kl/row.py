@@ -16,6 +16,7 @@ STRAP_H = 0.26
 VIA = 0.19
 TRACK_PITCH = 0.41
 TRACK_W = 0.20
+TRACK_MIN_L = 0.75     # Metal2 area of 0.144 um2 at 0.2 um wide
 LAND_W = 0.21
 LAND_H = 0.29
 JOG_W = 0.29
@@ -155,6 +156,9 @@ if dummies:
 for net, xs in track_span.items():
     y = track_y[net]
     x0, x1 = min(xs) - VIA / 2 - 0.05, max(xs) + VIA / 2 + 0.05
+    if x1 - x0 < TRACK_MIN_L:
+        grow = (TRACK_MIN_L - (x1 - x0)) / 2
+        x0, x1 = x0 - grow, x1 + grow
     box("Metal2", x0, y - TRACK_W / 2, x1, y + TRACK_W / 2)
     if net not in plan["straps"].values() and net != bulk:
         label("Metal2.text", net, (x0 + x1) / 2, y)

@@ -1,0 +1,203 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from namlay.checks.layout import check_file
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+import layout_cases as cases  # noqa: E402
+
+
+def namlay(*arguments):
+    command = [sys.executable, "-m", "namlay", *map(str, arguments)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
+def check_layout(*paths):
+    return namlay("check", "layout", *paths)
+
+
+# real cells from the generators, which need klayout and PDK_ROOT
+
+@pytest.fixture(scope="session")
+def real(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("real")
+    steps = [
+        [["prim", "pair", "-o", folder / "xpair_core.gds"],
+         ["prim", "mirror", "--ratio", "1:4", "-o", folder / "pm14_core.gds"]],
+        [["prim", "ring", "--kind", "ptap", "--around", folder / "xpair_core.gds", "-o", folder / "xpair.gds"],
+         ["prim", "ring", "--kind", "ntap", "--around", folder / "pm14_core.gds", "-o", folder / "pm14.gds"]],
+    ]
+
+    # the pair and the mirror are built side by side, two processes at a time
+    for step in steps:
+        running = [subprocess.Popen([sys.executable, "-m", "namlay", *map(str, arguments)], cwd=ROOT,
+                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                   for arguments in step]
+        for process in running:
+            output, _ = process.communicate()
+            if process.returncode != 0:
+                pytest.fail(f"the real cells could not be built (klayout and PDK_ROOT are needed):\n{output}")
+    return folder
+
+
+@pytest.mark.parametrize("name", ["xpair", "pm14"])
+def test_real_ringed_cell_passes(real, name):
+    report = check_file(real / f"{name}.gds")
+    assert report.passed, report.text()
+
+
+@pytest.mark.parametrize("name, phrase", [
+    ("xpair_core", "no closed ptap guard ring around pair at (1.17, 1.00)"),
+    ("pm14_core", "no closed ntap guard ring around mirror at (4.55, 1.00)"),
+])
+def test_real_core_fails_for_its_ring(real, name, phrase):
+    report = check_file(real / f"{name}.gds")
+    assert not report.passed
+    assert phrase in report.text()
+
+
+def test_command_passes_real_cells(real):
+    done = check_layout(real / "xpair.gds", real / "pm14.gds")
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+# synthetic cells
+
+def test_good_pair_passes(tmp_path):
+    report = check_file(cases.write_pair(tmp_path / "pair.gds"))
+    assert report.passed, report.text()
+    assert "pair at (1.17, 1.00)" in report.text()
+
+
+def test_good_mirror_passes(tmp_path):
+    report = check_file(cases.write_mirror(tmp_path / "mirror.gds"))
+    assert report.passed, report.text()
+    assert "mirror at (1.17, 1.00)" in report.text()
+
+
+def test_ring_cut_in_activ_fails(tmp_path):
+    report = check_file(cases.write_pair(tmp_path / "cut.gds", activ_cut=0.005))
+    assert not report.passed
+    assert "no closed ptap guard ring around pair at (1.17, 1.00)" in report.text()
+
+
+def test_ring_cut_in_metal1_only_passes(tmp_path):
+    # the tap Activ is still closed, and the ring is judged on the tap alone
+    report = check_file(cases.write_pair(tmp_path / "metal_cut.gds", metal_cut=0.005))
+    assert report.passed, report.text()
+
+
+def test_ring_of_the_wrong_tap_fails(tmp_path):
+    report = check_file(cases.write_pair(tmp_path / "ntap.gds", ring="ntap"))
+    assert not report.passed
+    assert "no closed ptap guard ring" in report.text()
+
+
+@pytest.mark.parametrize("ring, phrase", [
+    ("ntap-over", "6 gates inside NWell are not under pSD, so not PMOS"),
+    ("ptap-over", "6 gates outside NWell are under pSD, so not NMOS"),
+])
+def test_gate_under_the_wrong_implant_fails(tmp_path, ring, phrase):
+    report = check_file(cases.write_pair(tmp_path / "over.gds", ring=ring))
+    assert not report.passed
+    assert phrase in report.text()
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_missing_dummy_fails(tmp_path, side):
+    report = check_file(cases.write_pair(tmp_path / "missing.gds", **{side: None}))
+    assert not report.passed
+    assert f"no dummy at the {side} end of pair at (1.17, 1.00)" in report.text()
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_dummy_gate_off_the_ring_fails(tmp_path, side):
+    report = check_file(cases.write_pair(tmp_path / "gate_off.gds", **{side: "gate-off"}))
+    assert not report.passed
+    assert f"no dummy at the {side} end of pair" in report.text()
+    assert "on 2 nets" in report.text()
+
+
+def test_dummy_not_tied_to_the_ring_fails(tmp_path):
+    report = check_file(cases.write_pair(tmp_path / "untied.gds", left="untied"))
+    assert not report.passed
+    assert "dummy at the left end of pair at (1.17, 1.00) is not tied to the ptap ring" in report.text()
+
+
+@pytest.mark.parametrize("dummy_gap, passed", [(1.32, True), (1.325, False)])
+def test_dummy_just_past_the_row_gap_fails(tmp_path, dummy_gap, passed):
+    # 1.32 um between the Activ edges puts the gates exactly 2.0 um apart
+    report = check_file(cases.write_pair(tmp_path / "far.gds", dummy_gap=dummy_gap))
+    assert report.passed == passed, report.text()
+
+
+def test_transistor_without_pair_or_mirror_fails(tmp_path):
+    report = check_file(cases.write_lone(tmp_path / "lone.gds"))
+    assert not report.passed
+    assert "no pair or mirror found among 1 transistor finger" in report.text()
+
+
+def test_no_transistors_fails(tmp_path):
+    report = check_file(cases.write_ring_only(tmp_path / "ring.gds"))
+    assert not report.passed
+    assert "no transistors found" in report.text()
+
+
+# worst over structures and over files
+
+@pytest.mark.parametrize("first, second", [({}, {"ring": None}), ({"ring": None}, {})])
+def test_bad_structure_fails_the_file_in_either_order(tmp_path, first, second):
+    report = check_file(cases.write_two_pairs(tmp_path / "two.gds", first, second))
+    assert not report.passed
+    assert len(report.structures) == 2
+    assert report.text().count("no closed ptap guard ring") == 1
+
+
+@pytest.mark.parametrize("order", [("good", "bad"), ("bad", "good")])
+def test_bad_file_fails_the_command_in_either_order(tmp_path, order):
+    files = {
+        "good": cases.write_pair(tmp_path / "good.gds"),
+        "bad": cases.write_pair(tmp_path / "bad.gds", ring=None),
+    }
+    done = check_layout(*(files[name] for name in order))
+    assert done.returncode != 0
+    assert "good.gds: pass" in done.stdout
+    assert "bad.gds: FAIL" in done.stdout
+
+
+def test_command_passes_good_file(tmp_path):
+    done = check_layout(cases.write_pair(tmp_path / "pair.gds"))
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+# unreadable inputs
+
+@pytest.mark.parametrize("name, build, message", [
+    ("missing", None, "no such file"),
+    ("garbled", cases.write_garbled, "not a GDS file"),
+    ("truncated", cases.write_truncated, "cannot read"),
+    ("no_top", cases.write_no_top, "no top cell"),
+    ("two_tops", cases.write_two_tops, "2 top cells"),
+])
+def test_unreadable_input_fails_the_command(tmp_path, name, build, message):
+    path = tmp_path / f"{name}.gds"
+    if build:
+        build(path)
+    report = check_file(path)
+    assert not report.passed
+    assert message in report.text()
+
+    done = check_layout(path)
+    assert done.returncode != 0
+    assert "ERROR" in done.stdout and message in done.stdout
+
+
+def test_folder_fails_the_command(tmp_path):
+    done = check_layout(tmp_path)
+    assert done.returncode != 0
+    assert "ERROR cannot read" in done.stdout
