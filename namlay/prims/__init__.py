@@ -87,3 +87,21 @@ def ring(kind="ptap", around=None, out=None, cell=None, width="1.0"):
     text = spice.wrap(inner_spice.read_text(), name, f"{kind} ring around {report['inner']}, written by namlay prim ring")
     write_text_atomic(spice_path, text)
     return Primitive(name, gds, spice_path, report)
+
+
+def cap(kind="cap_cmim", value="50f", out=None, cell=None):
+    """Array of equal MIM units with a ring of dummies, PLUS on TopMetal1, MINUS on Metal5."""
+    from namlay.prims import mim
+    from namlay.units import cap_ff
+
+    value_ff = cap_ff(value)
+    sizing = mim.plan(kind, value_ff)
+    default_name = "cap_" + f"{value_ff:g}f".replace(".", "p")
+    name, gds, spice_path = _outputs(out, default_name, cell)
+    units = sizing["core"] ** 2
+    params = {"cell": name, "side": sizing["side"], "core": sizing["core"], "unit_space": mim.UNIT_SPACE,
+              "tm1_min_width": mim.TM1_MIN_WIDTH, "m5_over_mim": mim.M5_OVER_MIM}
+    report = run_script("cap.py", params, {"gds": gds, "report": gds.with_suffix(".report.json")})
+    report.update(sizing)
+    write_text_atomic(spice_path, spice.cap(name, kind, sizing["side"], units))
+    return Primitive(name, gds, spice_path, report)

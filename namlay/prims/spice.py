@@ -39,3 +39,8 @@ def wrap(inner_text, name, header):
         raise NamlayError("the enclosed cell's SPICE file must hold exactly one subcircuit")
     ports = lines[0].split()[2:]
     return subckt(name, ports, lines[1:-1], header)
+
+
+def cap(name, kind, side, units):
+    lines = [f"XC{index} PLUS MINUS {kind} w={spice_um(side)} l={spice_um(side)}" for index in range(1, units + 1)]
+    return subckt(name, ["PLUS", "MINUS"], lines, f"{units} x {kind} array, written by namlay prim cap")

@@ -1,0 +1,104 @@
+"""Sizing of the cap_cmim unit array."""
+
+import math
+
+from namlay.errors import NamlayError
+from namlay.units import GRID_UM
+
+KINDS = ("cap_cmim",)
+
+# cmim_core in capacitors_mod.lib at cap_typ, per um^2 and per um of edge
+AREA_FF = 1.5
+EDGE_FF = 0.04
+
+# MIM.a asks for 1.14 um, but a 1.14 um square is 1.2996 um^2 and fails MIM.f (1.3 um^2)
+MIN_SIDE = 1.145
+MAX_SIDE = 20.0
+
+# the PCell puts one Vmim column per 1.26 um of unit and draws TopMetal1 1.26 um wide a column
+VMIM_PITCH = 1.26
+VMIM_SPACE = 0.84
+VMIM_OVER = 0.36
+TM1_MIN_WIDTH = 1.64
+M5_OVER_MIM = 0.60
+
+# TopMetal1 plate to plate between neighbouring units, which sets the pitch
+UNIT_SPACE = 1.64
+
+OUTLINE_MAX = 20.0
+
+CORES = (2, 3, 4)
+
+
+def unit_ff(side):
+    return AREA_FF * side * side + EDGE_FF * 4 * side
+
+
+def plate_width(side):
+    """TopMetal1 over one unit: the PCell's plate and the MIM together, at least TM1.a wide."""
+    columns = math.floor((side - 2 * VMIM_OVER + VMIM_SPACE) / VMIM_PITCH + 1e-9)
+    return max(side, columns * VMIM_PITCH, TM1_MIN_WIDTH)
+
+
+def outline(core, side):
+    """Side of the square Metal5 plate under a core x core array and its ring of dummies."""
+    return (core + 1) * (plate_width(side) + UNIT_SPACE) + side + 2 * M5_OVER_MIM
+
+
+def side_for(total_ff, units):
+    """The grid side whose `units` units come nearest total_ff."""
+    per_unit = total_ff / units
+    exact = (-4 * EDGE_FF + math.sqrt((4 * EDGE_FF) ** 2 + 4 * AREA_FF * per_unit)) / (2 * AREA_FF)
+    low = math.floor(exact / GRID_UM + 1e-9) * GRID_UM
+    high = low + GRID_UM
+    best = min((low, high), key=lambda side: abs(units * unit_ff(side) - total_ff))
+    return round(best, 3)
+
+
+def capacity_ff():
+    """Largest value any core holds within OUTLINE_MAX."""
+    best = 0.0
+    for core in (1,) + CORES:
+        steps = int(round((MAX_SIDE - MIN_SIDE) / GRID_UM))
+        for step in range(steps, -1, -1):
+            side = MIN_SIDE + step * GRID_UM
+            if outline(core, side) <= OUTLINE_MAX + 1e-9:
+                best = max(best, core * core * unit_ff(side))
+                break
+    return best
+
+
+def min_ff():
+    return unit_ff(MIN_SIDE)
+
+
+def plan(kind, value_ff):
+    """Pick the core (core x core active units) and the unit side for value_ff.
+
+    We take the smallest core of at least 2 x 2 whose array stays within
+    OUTLINE_MAX, so the active units are common-centroid. A value too small for
+    four minimum units gets a single active unit instead.
+    """
+    if kind not in KINDS:
+        raise NamlayError(f"unknown capacitor kind '{kind}' for kit ihp-sg13g2 (known: {', '.join(KINDS)})")
+    if value_ff < min_ff() - 1e-9:
+        raise NamlayError(
+            f"{value_ff:g} fF is below one minimum unit ({MIN_SIDE} um square, {min_ff():.3f} fF)")
+
+    if value_ff < 4 * min_ff():
+        cores = (1,)
+    else:
+        cores = CORES
+    for core in cores:
+        side = side_for(value_ff, core * core)
+        if core == 1:
+            side = max(side, MIN_SIDE)
+        elif side < MIN_SIDE:
+            break
+        if side <= MAX_SIDE and outline(core, side) <= OUTLINE_MAX + 1e-9:
+            units = core * core
+            return {"kind": kind, "core": core, "side": side, "unit_ff": unit_ff(side),
+                    "total_ff": units * unit_ff(side), "outline_um": round(outline(core, side), 3)}
+    raise NamlayError(
+        f"{value_ff:g} fF is more than the array holds within {OUTLINE_MAX:g} x {OUTLINE_MAX:g} um "
+        f"(about {capacity_ff():.1f} fF at most)")

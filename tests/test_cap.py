@@ -1,0 +1,172 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from namlay import prims
+from namlay.cli import run
+from namlay.errors import NamlayError
+from namlay.prims import mim
+
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
+UNIT = re.compile(r"XC\d+ PLUS MINUS cap_cmim w=(\d+(?:\.\d+)?)u l=(\d+(?:\.\d+)?)u")
+TARGET_FF = 50.0
+FREQUENCY = 1e6
+
+
+@pytest.fixture(scope="module")
+def cap50(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cap50")
+    return prims.cap(kind="cap_cmim", value="50f", out=folder / "ccap50f.gds")
+
+
+def hand_ff(spice_text):
+    """cmim_core at cap_typ: 1.5 fF/um^2 of area and 0.04 fF/um of edge."""
+    lines = [line for line in spice_text.splitlines() if line.startswith("X")]
+    units = [UNIT.fullmatch(line.strip()) for line in lines]
+    assert lines and all(units), f"unparsed unit lines in:\n{spice_text}"
+    total = 0.0
+    for unit in units:
+        w, l = float(unit.group(1)), float(unit.group(2))
+        total += 1.5 * w * l + 0.04 * 2 * (w + l)
+    return total
+
+
+def simulated_ff(spice_path, cell, folder):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    deck = folder / "ac.cir"
+    deck.write_text(f"""* {cell} capacitance from one ac point
+.lib {KIT}/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include {spice_path}
+XDUT top 0 {cell}
+VDRIVE top 0 dc 0 ac 1
+.control
+set num_threads=1
+set rndseed=1
+ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
+let c_ff = -imag(i(vdrive)) / (2 * pi * real(frequency)) * 1e15
+print c_ff
+.endc
+.end
+""")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
+    found = re.search(r"^c_ff\s*=\s*([-+0-9.eE]+)\s*$", done.stdout, re.M)
+    assert done.returncode == 0 and found, f"ngspice gave no c_ff:\n{done.stdout}\n{done.stderr}"
+    return float(found.group(1))
+
+
+# hand check and simulation
+
+def test_twin_repeats_units_without_multiplier(cap50):
+    text = cap50.spice.read_text()
+    assert ".subckt ccap50f PLUS MINUS" in text
+    assert "m=" not in text
+    assert len(UNIT.findall(text)) == 4
+
+
+def test_hand_value_near_target(cap50):
+    hand = hand_ff(cap50.spice.read_text())
+    assert abs(hand - TARGET_FF) <= 0.02 * TARGET_FF, f"hand value {hand:.3f} fF"
+
+
+def test_simulation_matches_hand_value(cap50, tmp_path):
+    hand = hand_ff(cap50.spice.read_text())
+    simulated = simulated_ff(cap50.spice, cap50.cell, tmp_path)
+    assert abs(simulated - hand) <= 0.01 * hand, f"simulated {simulated:.3f} fF against hand {hand:.3f} fF"
+
+
+def test_hand_value_reads_every_unit():
+    one = "XC1 PLUS MINUS cap_cmim w=2.835u l=2.835u"
+    assert hand_ff("\n".join([one] * 2)) == pytest.approx(2 * hand_ff(one))
+
+
+def test_hand_value_refuses_garbled_twin():
+    with pytest.raises(AssertionError):
+        hand_ff("XC1 PLUS MINUS cap_cmim w=2.835u l=2.835u m=2")
+    with pytest.raises(AssertionError):
+        hand_ff(".subckt empty PLUS MINUS\n.ends empty")
+
+
+# layout
+
+def test_layout_ports_and_dummies(cap50):
+    layout = kdb.Layout()
+    layout.read(str(cap50.gds))
+    top = layout.top_cell()
+
+    def merged(number):
+        return kdb.Region(top.begin_shapes_rec(layout.layer(number, 0))).merged()
+
+    def labels(number):
+        return {shape.text.string: shape.text.trans.disp for shape in top.shapes(layout.layer(number, 25)).each()
+                if shape.is_text()}
+
+    mim_region, metal5, topvia1, topmetal1 = merged(36), merged(67), merged(125), merged(126)
+    assert mim_region.count() == 16 and metal5.count() == 1 and topmetal1.count() == 2
+
+    plus = labels(126)["PLUS"]
+    minus = labels(67)["MINUS"]
+    plus_plate = [polygon for polygon in topmetal1.each() if polygon.inside(kdb.Point(plus.x, plus.y))]
+    assert len(plus_plate) == 1
+    assert kdb.Region(plus_plate[0]).interacting(topvia1).is_empty()
+    assert mim_region.inside(kdb.Region(plus_plate[0])).count() == 4
+    assert metal5.interacting(kdb.Region(kdb.Box(minus.x - 1, minus.y - 1, minus.x + 1, minus.y + 1))).count() == 1
+
+    ring = topmetal1 - kdb.Region(plus_plate[0])
+    assert topvia1.count() == 12 and topvia1.inside(ring).count() == 12
+    assert (topvia1 & mim_region).is_empty()
+
+
+# limits of the value
+
+def test_smallest_value_builds_one_unit(tmp_path):
+    made = prims.cap(value=f"{mim.min_ff():.6f}f", out=tmp_path / "small.gds")
+    assert len(UNIT.findall(made.spice.read_text())) == 1
+
+
+def test_largest_value_builds(tmp_path):
+    made = prims.cap(value=f"{math.floor(mim.capacity_ff() * 100) / 100:.2f}f", out=tmp_path / "large.gds")
+    assert made.report["outline_um"] <= mim.OUTLINE_MAX
+    bbox = made.report["bbox_um"]
+    assert bbox[2] - bbox[0] <= mim.OUTLINE_MAX + 1e-6
+
+
+@pytest.mark.parametrize("value, message", [
+    ("fifty", "not a value"),
+    ("0f", "must be positive"),
+    ("-50f", "not a value"),
+    (f"{mim.min_ff() * 0.99:.4f}f", "below one minimum unit"),
+    (f"{mim.capacity_ff() * 1.01:.3f}f", "more than the array holds"),
+])
+def test_bad_value_from_cli(value, message, tmp_path, monkeypatch, capsys):
+    out = tmp_path / "bad.gds"
+    monkeypatch.setattr(sys, "argv", ["namlay", "prim", "cap", "--value", value, "-o", str(out)])
+    with pytest.raises(SystemExit) as stop:
+        run()
+    assert stop.value.code == 1
+    error = capsys.readouterr().err
+    assert error.startswith("namlay: error:") and message in error
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_unknown_kind(tmp_path):
+    with pytest.raises(NamlayError, match="unknown capacitor kind 'nokit'"):
+        prims.cap(kind="nokit", value="50f", out=tmp_path / "nokit.gds")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_unknown_kind_from_cli(tmp_path, monkeypatch):
+    out = tmp_path / "nokit.gds"
+    monkeypatch.setattr(sys, "argv", ["namlay", "prim", "cap", "--kind", "nokit", "-o", str(out)])
+    with pytest.raises(SystemExit) as stop:
+        run()
+    assert stop.value.code == 2
+    assert list(tmp_path.iterdir()) == []
