@@ -118,5 +118,25 @@ Findings on the primitives
    * - P4
      - A planted fault runs in a copy of the project. An editable install in the venv would still import the unpatched package from the original tree, so a patch to a generator would change nothing and the fault would look uncaught (or, worse, caught for another reason).
      - serious
-     - The Makefile runs the generators as ``python -m namlay`` with ``PYTHONPATH`` at the tree beside the Makefile.
+     - The Makefile runs the generators as ``python -m namlay`` with ``PYTHONPATH`` at the tree beside the Makefile. In a copied tree, the copied venv imported ``namlay`` from the original tree without ``PYTHONPATH`` and from the copy with it.
      - The ``ring_deleted`` fault of ``signoff/bpf.toml``.
+   * - P5
+     - An ntap ring drawn around an NMOS cell covers the NMOS with the ring's NWell, and the layout check then took them for PMOS and passed the cell.
+     - serious
+     - The ring generator refuses an ntap ring around a cell with NMOS and a ptap ring around a cell with transistors in NWell. The layout check fails a gate in NWell without pSD, or under pSD outside NWell.
+     - ``tests/test_layout_check.py`` (NWell over NMOS, pSD over NMOS).
+   * - P6
+     - The layout check judges a ring on its tap diffusion. A ring whose Metal1 is cut while the tap stays closed passes, and so does a missing Metal1 ring as long as the dummies still reach the tap.
+     - minor
+     - None yet. The tap diffusion itself ties the ring, so such a cut raises its resistance but leaves it closed. lvs still sees the dummies tied through the tap.
+     - ``tests/test_layout_check.py`` holds the Metal1-only cut as a passing case, so a change of this rule shows.
+   * - P7
+     - Neighbouring TopMetal1 plates must be 1.64 um apart (TM1.b), so the 50 fF array with a ring of dummies takes 17.46 x 17.46 um, not the 12 x 12 um of the area budget.
+     - minor
+     - None. The array is 305 um², about 3 % of the filter's 10,000 um² row.
+     - ``ccap50f.area_um2`` in signoff's figures. Pending ``bpf:spec:area``.
+   * - P8
+     - The kit's PCell library writes its preprocessed modules to the temp folder under fixed names and deletes them after loading. Two klayout runs that start together race on those files, and one of them comes up without the SG13_dev library ("the kit has no PCell nmos"). This was seen in the first CI run, where a test builds two cells side by side, and reproduced with four and six runs at once.
+     - serious
+     - Every generator run gets its own scratch folder as TMPDIR.
+     - ``tests/test_prims.py`` (four pair generators side by side), and the CI run.

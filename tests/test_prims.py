@@ -129,3 +129,15 @@ def test_twin_matches_committed_schematic(tmp_path, cell, build):
     twin = made.spice.read_text()
     assert ports(twin) == ports(committed)
     assert devices(twin) == devices(committed)
+
+
+def test_generators_run_side_by_side(tmp_path):
+    import os
+    import subprocess
+    import sys
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    running = [subprocess.Popen([sys.executable, "-m", "namlay", "prim", "pair", "-o", str(tmp_path / f"p{i}.gds")],
+                                env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+               for i in range(4)]
+    outputs = [process.communicate()[0] for process in running]
+    assert [process.returncode for process in running] == [0] * 4, outputs

@@ -1,11 +1,6 @@
-"""Guard ring and end dummy check for the transistor pairs and mirrors in a GDS.
+"""Guard rings and end dummies of the transistor pairs and mirrors in a GDS.
 
-We flatten the single top cell, cut every gate (GatPoly over Activ) into a finger and trace
-nets from diffusion and poly up to Metal3. Pairs and mirrors are recognised from how their
-gates and diffusions connect, never from labels. Each one must sit in the hole of a closed
-tap ring of the right kind, and every row it uses must end in dummies tied to that ring.
-The ring is judged on its tap diffusion alone, so a cut in the Metal1 over a closed tap
-still passes.
+The ring is judged on its tap diffusion alone, so a cut in the Metal1 over a closed tap passes.
 """
 
 from dataclasses import dataclass, field

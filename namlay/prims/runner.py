@@ -35,9 +35,12 @@ def run_script(script, params, outputs):
     outputs maps a key of params to the final path. The script writes each
     output into a scratch folder, so a failed run leaves no partial file.
     """
-    env = dict(os.environ, KLAYOUT_PATH=str(kit_klayout_path()))
     with tempfile.TemporaryDirectory(prefix="namlay-") as scratch:
         scratch = Path(scratch)
+
+        # The kit's PCell library writes its preprocessed modules under fixed
+        # names in the temp folder, so parallel runs each get their own.
+        env = dict(os.environ, KLAYOUT_PATH=str(kit_klayout_path()), TMPDIR=str(scratch))
         params = dict(params)
         for key, final in outputs.items():
             params[key] = str(scratch / Path(final).name)

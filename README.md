@@ -54,11 +54,18 @@ prims.cross_pair(w="2.0u", l="0.13u", dummies=1)
 |---|---|
 | xpair | NMOS pair, 2 x 2.0/0.13 um fingers a device, cross style, in a ptap ring |
 | pmirror14 | PMOS mirror 1:4, 2.0/0.5 um fingers, centroid, in an ntap ring |
-| ccap50f | 50 fF MIM array |
+| ccap50f | 50 fF MIM array, four 2.835 um cap_cmim units in a 2 x 2 core with twelve shorted dummies around it, 17.46 x 17.46 um |
 
 ## Checks of our own
 
-`namlay check layout FILE.gds ...` finds each pair and mirror by its devices and fails any that lacks a closed guard ring or a dummy at either row end. It runs as a fault command of `signoff`, against a patch that deletes the ring.
+`namlay check layout FILE.gds ...` finds each pair and mirror by its devices and fails any that lacks a closed guard ring or a dummy at either row end. `make check-layout` runs it on the signed-off cells, and `signoff` runs it as the command of the `ring_deleted` fault. The ring is judged on its tap diffusion, so a cut in the ring's Metal1 alone is not caught.
+
+## Faults
+
+| fault | patch | caught by |
+|---|---|---|
+| ring_deleted | the ring generator draws no tap segments | `make check-layout` (no closed ptap guard ring) |
+| cap_pitch | the space between MIM units falls from 1.64 um to 0.50 um | the kit's DRC on ccap50f (Mim.b) |
 
 ## Tests and CI
 
