@@ -1,4 +1,7 @@
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -132,9 +135,6 @@ def test_twin_matches_committed_schematic(tmp_path, cell, build):
 
 
 def test_generators_run_side_by_side(tmp_path):
-    import os
-    import subprocess
-    import sys
     env = dict(os.environ, PYTHONPATH=str(ROOT))
     running = [subprocess.Popen([sys.executable, "-m", "namlay", "prim", "pair", "-o", str(tmp_path / f"p{i}.gds")],
                                 env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)

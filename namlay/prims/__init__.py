@@ -100,7 +100,8 @@ def cap(kind="cap_cmim", value="50f", out=None, cell=None):
     name, gds, spice_path = _outputs(out, default_name, cell)
     units = sizing["core"] ** 2
     params = {"cell": name, "side": sizing["side"], "core": sizing["core"], "unit_space": mim.UNIT_SPACE,
-              "tm1_min_width": mim.TM1_MIN_WIDTH, "m5_over_mim": mim.M5_OVER_MIM}
+              "tm1_min_width": mim.TM1_MIN_WIDTH, "m5_over_mim": mim.M5_OVER_MIM,
+              "plate_width": mim.plate_width(sizing["side"])}
     report = run_script("cap.py", params, {"gds": gds, "report": gds.with_suffix(".report.json")})
     report.update(sizing)
     write_text_atomic(spice_path, spice.cap(name, kind, sizing["side"], units))

@@ -66,6 +66,10 @@ grow = max(0.0, (TM1_MIN_WIDTH - plate.width()) / 2)
 plate = pya.DBox(snap(plate.left - grow), snap(plate.bottom - grow), snap(plate.right + grow), snap(plate.top + grow))
 pitch = snap(plate.width() + UNIT_SPACE)
 
+# the array was sized from a model of this plate, so the two must agree
+if abs(plate.width() - params["plate_width"]) > 0.003:
+    raise RuntimeError(f"the unit plate is {plate.width():.3f} um wide, but the sizing assumed {params['plate_width']:.3f} um")
+
 # sites
 core = params["core"]
 sites = core + 2
