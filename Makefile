@@ -17,18 +17,28 @@ $(BIN)/.installed: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
-# signed-off cells of the filter
+# a primitive row in its guard ring: cell name, ring kind, then the prim arguments
+define ringed
+	$(NAMLAY) prim $(3) -o $(GDS)/$(1)_core.gds
+	$(NAMLAY) prim ring --kind $(2) --around $(GDS)/$(1)_core.gds -o $(GDS)/$(1).gds
+endef
+
+# signed-off cells of the filter, then the sizes that once failed the kit's DRC
 layout: venv
-	$(NAMLAY) prim pair --dev sg13_lv_nmos --w 2.0 --l 0.13 --fingers 2 --style cross --dummies 1 \
-		-o $(GDS)/xpair_core.gds
-	$(NAMLAY) prim ring --kind ptap --around $(GDS)/xpair_core.gds -o $(GDS)/xpair.gds
-	$(NAMLAY) prim mirror --dev sg13_lv_pmos --ratio 1:4 --w 2.0 --l 0.5 --style centroid --dummies 1 \
-		-o $(GDS)/pmirror14_core.gds
-	$(NAMLAY) prim ring --kind ntap --around $(GDS)/pmirror14_core.gds -o $(GDS)/pmirror14.gds
+	$(call ringed,xpair,ptap,pair --dev sg13_lv_nmos --w 2.0 --l 0.13 --fingers 2 --style cross --dummies 1)
+	$(call ringed,pmirror14,ntap,mirror --dev sg13_lv_pmos --ratio 1:4 --w 2.0 --l 0.5 --style centroid --dummies 1)
 	$(NAMLAY) prim cap --kind cap_cmim --value 50f -o $(GDS)/ccap50f.gds
+	$(call ringed,xpair_l135,ptap,pair --dev sg13_lv_nmos --w 2.0 --l 0.135 --fingers 2 --style cross --dummies 1)
+	$(call ringed,pmirror62_l545,ntap,mirror --dev sg13_lv_pmos --ratio 6:2 --w 3.31 --l 0.545 --style centroid --dummies 2)
+	$(call ringed,pmirror44_w3965,ntap,mirror --dev sg13_lv_pmos --ratio 4:4 --w 3.965 --l 0.43 --style interdig --dummies 2)
+	$(call ringed,xpair31_l675,ptap,pair --dev sg13_lv_nmos --w 1.5 --l 0.675 --fingers 3:1 --style interdig --dummies 1)
+	$(call ringed,nmirror14_l515,ptap,mirror --dev sg13_lv_nmos --ratio 1:4 --w 2.5 --l 0.515 --style centroid --dummies 1)
+	$(call ringed,pxpair11_l295,ntap,pair --dev sg13_lv_pmos --w 1.11 --l 0.295 --fingers 1 --style interdig --dummies 2)
+
+RINGED := xpair pmirror14 xpair_l135 pmirror62_l545 pmirror44_w3965 xpair31_l675 nmirror14_l515 pxpair11_l295
 
 check-layout:
-	$(NAMLAY) check layout $(GDS)/xpair.gds $(GDS)/pmirror14.gds
+	$(NAMLAY) check layout $(foreach cell,$(RINGED),$(GDS)/$(cell).gds)
 
 test: venv
 	$(BIN)/pytest -q

@@ -24,7 +24,8 @@ def prim():
 @click.option("--dev", default="sg13_lv_nmos", show_default=True, help="kit device")
 @click.option("--w", "width", default="2.0", show_default=True, help="finger width in um")
 @click.option("--l", "length", default="0.13", show_default=True, help="gate length in um")
-@click.option("--fingers", default=2, show_default=True, help="fingers per device")
+@click.option("--fingers", default="2", show_default=True,
+              help="fingers per device, or N1:N2 for M1 and M2 (interdig takes any counts, cross equal even ones)")
 @click.option("--style", type=click.Choice(["cross", "interdig"]), default="cross", show_default=True,
               help="cross: common centroid; interdig: interleaved")
 @click.option("--dummies", default=1, show_default=True, help="dummy fingers at each row end")

@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from namlay import prims
@@ -84,9 +85,29 @@ def test_ring_around_garbled_gds_fails_cleanly(tmp_path, run_namlay):
     assert not (tmp_path / "r.gds").exists()
 
 
-def test_odd_fingers_in_cross_style_rejected():
-    with pytest.raises(NamlayError, match="even number of fingers"):
-        prims.cross_pair(fingers=3, out="build/unused.gds")
+@pytest.mark.parametrize("fingers", [3, 1, "4:2", "2:4"])
+def test_cross_style_takes_equal_even_counts_only(fingers):
+    with pytest.raises(NamlayError, match="same even number of fingers"):
+        prims.cross_pair(fingers=fingers, out="build/unused.gds")
+
+
+@pytest.mark.parametrize("text, counts", [("2", (2, 2)), ("1", (1, 1)), ("3:1", (3, 1)), ("1:3", (1, 3)),
+                                          (" 5 : 2 ", (5, 2))])
+def test_finger_counts_parse(text, counts):
+    assert rows.finger_counts(text) == counts
+
+
+@pytest.mark.parametrize("text", ["", "3:", ":1", "a", "1:2:3", "0", "0:1", "2:0", "-1:2", "1.5"])
+def test_garbled_finger_counts_fail(text):
+    with pytest.raises(NamlayError, match="fingers"):
+        rows.finger_counts(text)
+
+
+def test_garbled_fingers_fail_cleanly_from_the_command(tmp_path, run_namlay):
+    done = run_namlay("prim", "pair", "--fingers", "3:x", "--style", "interdig", "-o", str(tmp_path / "p.gds"))
+    assert done.returncode == 1
+    assert "not N or N1:N2" in done.stderr
+    assert not list(tmp_path.iterdir())
 
 
 # finger plans
@@ -119,17 +140,73 @@ def test_cross_pair_row_is_common_centroid():
         assert sorted(plan["columns"][i:i + 2]) == sorted([owner, "S"])
 
 
+@pytest.mark.parametrize("first, second", [(1, 1), (1, 2), (2, 1), (3, 1), (1, 3), (2, 2), (3, 3), (4, 1),
+                                           (2, 5), (5, 2), (6, 2)])
+def test_interdig_pair_takes_any_counts(first, second):
+    plan = rows.pair_plan((first, second), "interdig")
+    owners = [gate["device"] for gate in plan["gates"]]
+    assert owners.count("D1") == first and owners.count("D2") == second
+    assert len(plan["columns"]) == len(owners) + 1
+    for i, owner in enumerate(owners):
+        assert sorted(plan["columns"][i:i + 2]) == sorted([owner, "S"])
+
+
+def test_interdig_pair_spreads_equal_groups():
+    owners = [gate["device"] for gate in rows.pair_plan((4, 4), "interdig")["gates"]]
+    assert owners == ["D1", "D1", "D2", "D2", "D1", "D1", "D2", "D2"]
+
+
+# geometry on the 5 nm grid
+
+def shapes(gds, layer):
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.top_cells()[0]
+    # a Region made from an iterator reads the layout lazily, so it is copied out
+    region = kdb.Region()
+    region.insert(kdb.Region(top.begin_shapes_rec(layout.layer(*layer))))
+    return layout.dbu, region
+
+
+@pytest.mark.parametrize("build", [
+    lambda out: prims.cross_pair(w="2.0", l="0.135", out=out),
+    lambda out: prims.mirror("6:2", w="3.31", l="0.545", dummies=2, out=out),
+    lambda out: prims.cross_pair(w="1.5", l="0.675", fingers="3:1", style="interdig", out=out),
+])
+def test_contacts_stay_square_at_odd_step_lengths(tmp_path, build):
+    made = build(tmp_path / "row.gds")
+    dbu, contacts = shapes(made.gds, (6, 0))
+    sizes = {(round(box.width() * dbu, 3), round(box.height() * dbu, 3)) for box in (p.bbox() for p in contacts.each())}
+    assert sizes == {(0.16, 0.16)}
+    grid = round(0.005 / dbu)
+    assert all(point.x % grid == 0 and point.y % grid == 0
+               for polygon in contacts.each() for point in polygon.each_point_hull())
+
+
+def test_metal2_tracks_keep_their_space_at_any_width(tmp_path):
+    made = prims.mirror("4:4", w="3.965", l="0.43", dummies=2, style="interdig", out=tmp_path / "m.gds")
+    dbu, metal2 = shapes(made.gds, (10, 0))
+    assert metal2.merged().space_check(round(0.21 / dbu)).is_empty()
+
+
 # generated twins against the committed schematics
 
-@pytest.mark.parametrize("cell, build", [
-    ("xpair", lambda out: prims.ring("ptap", prims.cross_pair(out=out / "xpair_core.gds").gds, out=out / "xpair.gds")),
-    ("pmirror14", lambda out: prims.ring("ntap", prims.mirror("1:4", out=out / "pmirror14_core.gds").gds,
-                                         out=out / "pmirror14.gds")),
-])
-def test_twin_matches_committed_schematic(tmp_path, cell, build):
-    made = build(tmp_path)
+def makefile_cells():
+    """(cell, ring kind, prim arguments) of every ringed cell that `make layout` builds."""
+    calls = re.findall(r"^\t\$\(call ringed,(\w+),(\w+),([^)]*)\)$", (ROOT / "Makefile").read_text(), re.M)
+    assert len(calls) >= 8, "the Makefile's ringed calls were not found"
+    return calls
+
+
+@pytest.mark.parametrize("cell, kind, arguments", makefile_cells(), ids=lambda value: str(value).split()[0])
+def test_twin_matches_committed_schematic(tmp_path, run_namlay, cell, kind, arguments):
+    core = tmp_path / f"{cell}_core.gds"
+    done = run_namlay("prim", *arguments.split(), "-o", str(core))
+    assert done.returncode == 0, done.stderr
+    done = run_namlay("prim", "ring", "--kind", kind, "--around", str(core), "-o", str(tmp_path / f"{cell}.gds"))
+    assert done.returncode == 0, done.stderr
     committed = (ROOT / "cells" / f"{cell}.spice").read_text()
-    twin = made.spice.read_text()
+    twin = (tmp_path / f"{cell}.spice").read_text()
     assert ports(twin) == ports(committed)
     assert devices(twin) == devices(committed)
 

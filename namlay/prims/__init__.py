@@ -41,14 +41,16 @@ def _row(name, gds, spice_path, dev, wf, l, plan, dummies, bulk_name, text):
 def cross_pair(w="2.0u", l="0.13u", dummies=1, fingers=2, style="cross", dev="sg13_lv_nmos", out=None, cell=None):
     """Cross-coupled pair: M1 from D1 (gate D2), M2 from D2 (gate D1), common source S.
 
-    w is the width of one finger; each device has `fingers` fingers.
+    w is the width of one finger. fingers is a count for both devices, or
+    "N1:N2" (or a tuple) for M1 and M2; the interdig style takes any counts.
     """
     rows.device(dev)
     wf, l = length_um(w, "width"), length_um(l, "length")
     rows.check_size(dev, wf, l)
-    plan = rows.pair_plan(int(fingers), style)
+    counts = tuple(fingers) if isinstance(fingers, (tuple, list)) else rows.finger_counts(fingers)
+    plan = rows.pair_plan(counts, style)
     name, gds, spice_path = _outputs(out, "xpair", cell)
-    text = spice.pair(name, dev, wf, l, int(fingers))
+    text = spice.pair(name, dev, wf, l, counts)
     return _row(name, gds, spice_path, dev, wf, l, plan, int(dummies), "B", text)
 
 

@@ -91,14 +91,69 @@ def centroid_order(counts):
     return slots, max(abs(v) for v in offsets.values())
 
 
+def finger_counts(value):
+    """Parse the fingers of a pair: 'N' for both devices, or 'N1:N2' for D1 and D2."""
+    text = str(value).strip()
+    parts = text.split(":")
+    if len(parts) not in (1, 2) or not all(part.strip().isdigit() for part in parts):
+        raise NamlayError(f"fingers '{value}' is not N or N1:N2 (examples: 2, 3:1)")
+    counts = tuple(int(part) for part in parts)
+    if len(counts) == 1:
+        counts = counts * 2
+    if min(counts) < 1:
+        raise NamlayError(f"fingers '{value}': every device needs at least one finger")
+    return counts
+
+
+def interleave(counts):
+    """Spread groups of several names as evenly as their counts allow."""
+    total = sum(counts.values())
+    placed = {name: 0 for name in counts}
+    order = []
+    for i in range(total):
+        want = {name: (i + 1) * count / total - placed[name] for name, count in counts.items()}
+        name = max(counts, key=lambda n: (want[n], -list(counts).index(n)))
+        order.append(name)
+        placed[name] += 1
+    return order
+
+
+def interdig_pair_columns(first, second):
+    """Columns and gate owners of an interleaved pair of any finger counts.
+
+    Fingers come in groups of two around their own drain column, so a device
+    with an odd count takes one lone finger at a row end, where its drain
+    column ends the row.
+    """
+    counts = {"D1": first, "D2": second}
+    lone = [name for name in counts if counts[name] % 2]
+    columns, owners = [], []
+    if len(lone) == 2:
+        columns, owners = [lone[0]], [lone[0]]
+    columns.append("S")
+    for name in interleave({name: count // 2 for name, count in counts.items() if count // 2}):
+        columns += [name, "S"]
+        owners += [name, name]
+    if lone:
+        columns.append(lone[-1])
+        owners.append(lone[-1])
+    return columns, owners
+
+
 def pair_plan(fingers, style):
-    """Cross-coupled pair: M1 (drain D1, gate D2) and M2 (drain D2, gate D1)."""
-    if fingers < 1:
+    """Cross-coupled pair: M1 (drain D1, gate D2) and M2 (drain D2, gate D1).
+
+    fingers is a count for both devices or a (D1, D2) tuple.
+    """
+    first, second = (fingers, fingers) if isinstance(fingers, int) else fingers
+    if min(first, second) < 1:
         raise NamlayError("a device needs at least one finger")
     if style == "cross":
-        if fingers % 2:
-            raise NamlayError("the cross (common-centroid) style needs an even number of fingers per device")
-        drains = ["D1" if i % 2 == 0 else "D2" for i in range(fingers + 1)]
+        if first != second or first % 2:
+            raise NamlayError(
+                "the cross (common-centroid) style needs the same even number of fingers on both devices; "
+                "the interdig style takes any counts")
+        drains = ["D1" if i % 2 == 0 else "D2" for i in range(first + 1)]
         columns = []
         owners = []
         for i, name in enumerate(drains):
@@ -107,10 +162,7 @@ def pair_plan(fingers, style):
                 columns.append("S")
                 owners += [name, drains[i + 1]]
     elif style == "interdig":
-        if fingers % 2:
-            raise NamlayError("the interdig style needs an even number of fingers per device")
-        groups = ["D1" if i % 2 == 0 else "D2" for i in range(fingers)]
-        columns, owners = groups_to_row(groups, "S")
+        columns, owners = interdig_pair_columns(first, second)
     else:
         raise NamlayError(f"unknown pair style '{style}' (cross or interdig)")
     gate_of = {"D1": "D2", "D2": "D1"}
@@ -130,14 +182,7 @@ def mirror_plan(ref_units, out_units, style):
     if style == "centroid":
         groups, offset = centroid_order({"REF": ref_units, "OUT": out_units})
     elif style == "interdig":
-        total = ref_units + out_units
-        groups = []
-        placed = {"REF": 0, "OUT": 0}
-        for i in range(total):
-            want = {n: (i + 1) * c / total - placed[n] for n, c in (("REF", ref_units), ("OUT", out_units))}
-            name = max(want, key=lambda n: (want[n], n == "OUT"))
-            groups.append(name)
-            placed[name] += 1
+        groups = interleave({"OUT": out_units, "REF": ref_units})
         offset = None
     else:
         raise NamlayError(f"unknown mirror style '{style}' (centroid or interdig)")

@@ -15,10 +15,10 @@ def mos(instance, drain, gate, source, bulk, dev, w_um, l_um, fingers):
 
 
 def pair(name, dev, wf, l, fingers):
-    total = wf * fingers
+    first, second = fingers
     lines = [
-        mos("M1", "D1", "D2", "S", "B", dev, total, l, fingers),
-        mos("M2", "D2", "D1", "S", "B", dev, total, l, fingers),
+        mos("M1", "D1", "D2", "S", "B", dev, wf * first, l, first),
+        mos("M2", "D2", "D1", "S", "B", dev, wf * second, l, second),
     ]
     return subckt(name, ["D1", "D2", "S", "B"], lines, "cross-coupled pair, written by namlay prim pair")
 

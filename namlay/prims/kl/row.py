@@ -1,5 +1,6 @@
 # Transistor row with dummies, gate straps and Metal2 tracks, under klayout -zz -r
 import json
+import math
 
 import pya
 
@@ -13,6 +14,7 @@ CONT_ON_POLY = 0.07
 GATE_CONT_Y = 0.23      # contact on poly, from the Activ edge
 STRAP_Y = 0.18          # Metal1 strap, from the end of the columns
 STRAP_H = 0.26
+STRAP_MIN_L = 0.35      # M1.d area of 0.09 um2, and the Via1 end cover, over a lone gate
 VIA = 0.19
 TRACK_PITCH = 0.41
 TRACK_W = 0.20
@@ -26,6 +28,10 @@ NWELL_OVER = 0.31
 
 def snap(value):
     return round(value / 0.005) * 0.005
+
+
+def grid_floor(value):
+    return round(math.floor(value / 0.005 + 1e-6) * 0.005, 3)
 
 
 params = json.load(open(globals()["params"]))
@@ -67,7 +73,9 @@ def place(fingers, x):
 
 
 def gate_contact(gate, side, wf):
-    xc = gate.center().x
+    # A gate of an odd multiple of 5 nm has its centre on 2.5 nm, and snapping
+    # each edge of a centred contact there would widen it to 0.165 um.
+    xc = grid_floor(gate.center().x)
     if side == "top":
         c0 = wf + GATE_CONT_Y
     else:
@@ -97,7 +105,8 @@ activ, columns, gates = place(len(gates_plan), 0.0)
 # track slots, top to bottom, centred in the finger
 tracks = plan["tracks"]
 middle = (len(tracks) - 1) / 2
-track_y = {net: snap(wf / 2 + (middle - i) * TRACK_PITCH) for i, net in enumerate(tracks)}
+# the pitch is added to one snapped centre, so rounding cannot close the space between tracks
+track_y = {net: round(grid_floor(wf / 2) + (middle - i) * TRACK_PITCH, 3) for i, net in enumerate(tracks)}
 
 # gate contacts and straps
 strap_x = {"top": [], "bottom": []}
@@ -111,6 +120,9 @@ for side, xs in strap_x.items():
     net = plan["straps"][side]
     y0, y1 = strap_y[side]
     x0, x1 = min(xs) - CONT / 2 - 0.05, max(xs) + CONT / 2 + 0.05
+    if x1 - x0 < STRAP_MIN_L:
+        grow = grid_floor((STRAP_MIN_L - (x1 - x0)) / 2 + 0.0049)
+        x0, x1 = x0 - grow, x1 + grow
     box("Metal1", x0, y0, x1, y1)
     label("Metal1.text", net, (x0 + x1) / 2, (y0 + y1) / 2)
 
@@ -127,7 +139,7 @@ for side, xs in strap_x.items():
 
 # vias from columns to tracks
 for column, net in zip(columns, columns_net):
-    xc = column.center().x
+    xc = grid_floor(column.center().x)
     landing(xc, track_y[net])
     track_span[net].append(xc)
 
@@ -149,8 +161,9 @@ if dummies:
         dummy_blocks.append(block)
         if plan["source_is_bulk"]:
             for column in d_columns:
-                landing(column.center().x, track_y[bulk])
-                track_span[bulk].append(column.center().x)
+                xc = grid_floor(column.center().x)
+                landing(xc, track_y[bulk])
+                track_span[bulk].append(xc)
 
 # Metal2 tracks
 for net, xs in track_span.items():
