@@ -21,7 +21,7 @@ Findings on the plan
      - In the rebuilt inductor V_X = V_GS1 and V_P = V_GS4, so the letter's headroom condition on V_D holds by construction and checks nothing. M3 needs V_DS3 = V_GS1 - V_GS4 above V_DSsat3, and with M1 and M4 at equal current density that margin is about 50 mV at tt and gone at ss, -40 C.
      - serious
      - M1 runs at 5 to 20 times the current density of M4, and the sizing holds V_GS1 - V_GS4 - V_DSsat3 of at least 50 mV at tt, ss_hot, ff_cold, ss at -40 C and ff at 85 C as an .op constraint.
-     - Not built. The headroom test of the inductor issue. Pending: ``unbuilt:cell:ai``.
+     - Not built. The headroom test of the ``ai`` cell. Pending: ``unbuilt:cell:ai``.
    * - R2
      - With 1:2 mirrors the reference currents add half the core current, so the supply reaches about 550 uA at tt and 620 uA at ss_hot after calibration, against 500 uA.
      - serious
@@ -31,7 +31,7 @@ Findings on the plan
      - The 50 fF capacitor gives b = 0.77 mS at 2.44 GHz against a node conductance of at most 0.32 mS, so the pair is over-coupled. The centre gain is capped at 8.3 dB and the S21 maximum jumps between two humps under 1 % detuning.
      - serious
      - The centre is the midpoint of the -3 dB edges nearest the maximum, and the gain is taken there (the locked limits say so). The capacitor couples between capacitive taps or lower-admittance nodes so that one passband forms. The s21 bench prints ripple and the largest other peak.
-     - Not built. Pending ``bpf:spec:gain``, ``bpf:spec:f0_band``. The tap choice is part of the gain study of the inductor issue.
+     - Not built. Pending ``bpf:spec:gain``, ``bpf:spec:f0_band``. Where the capacitor connects is part of the gain study.
    * - R4
      - .ac shows the same \|S21\| for a node conductance of +G and -G, so a calibration that bisects on the gain can land on an oscillating point, and one pass over V_D and IB leaves the gain up to 1.6 dB off on a mismatch sample.
      - serious
@@ -46,22 +46,22 @@ Findings on the plan
      - A capacitively degenerated follower needs 400 to 550 uA a node for -2 mS, and an inverter with a feedback device about 185 uA, so either breaks the supply row at the loss the plan first assumed.
      - serious
      - The study bounds the admittance a candidate gives per uA before it is drawn, lowers the inductor's own loss first, and budgets the chosen path at its real current. If 10 dB within 500 uA is out of reach, three recorded attempts keep the gain row open with its best figure.
-     - Not built. The gain study of the inductor issue. Pending ``bpf:spec:gain``.
+     - Not built. The gain study. Pending ``bpf:spec:gain``.
    * - R7
      - The CI time of the benches (about 44 calibration searches, 16 kick transients and 4 extractions) was estimated at 20 to 50 minutes on 2 cores, against 35 minutes for signoff.
      - minor
-     - Sample and step counts are set from a measured wall time, never by seconds. The signoff step now takes about 10 s without benches (the CI log prints its wall time). The figure that matters comes with the first bench.
+     - Sample and step counts are set from a measured wall time, never by seconds. Without benches the signoff step took 23 s and 32 s in the two CI runs of the first landing (three cells, two faults, 8 cores), and the CI log prints its wall time on every run. No run on 2 cores has been made. The figure that matters comes with the first bench.
      - The CI log of each landing. The bench timing stays open until the s21 bench exists.
    * - R8
      - The plan took P as the port. Solving the circuit at X gives the letter's equation (1) with the g_m3 term of the numerator dropped, and at P the loss is the whole of g_m3.
      - serious
      - IN and OUT are the X nodes, with a large capacitance at P and a small one at X.
-     - Not built. The sympy model and the .ac comparison of the inductor issue. Pending ``unbuilt:cell:ai``.
+     - Not built. The sympy model of the inductor and its .ac comparison. Pending ``unbuilt:cell:ai``.
 
 Cases of the second review
 --------------------------
 
-These three cases came from reading the plan. Each was checked by hand against the equations below, and none could be simulated yet because the parts they touch are not built. The rule each one sets is written into the description of the part in :doc:`filter`, and each case stays on the pending list.
+These three cases came from reading the plan. Their figures were worked from the equations quoted in each row, and that working is not committed. Nothing was simulated, because the parts they touch are not built. The rule each one sets is written into the description of the part in :doc:`filter`, and each case stays on the pending list until a committed model or test recomputes it (the gain study for C1, the measurement tests of the s21 bench for C3, the kick bench for C2).
 
 .. list-table::
    :header-rows: 1
@@ -124,12 +124,12 @@ Findings on the primitives
      - An ntap ring drawn around an NMOS cell covers the NMOS with the ring's NWell, and the layout check then took them for PMOS and passed the cell.
      - serious
      - The ring generator refuses an ntap ring around a cell with NMOS and a ptap ring around a cell with transistors in NWell. The layout check fails a gate in NWell without pSD, or under pSD outside NWell.
-     - ``tests/test_layout_check.py`` (NWell over NMOS, pSD over NMOS).
+     - ``tests/test_layout_check.py`` (NWell over NMOS, pSD over NMOS), and ``tests/test_ring_kind.py`` (an ntap ring around the NMOS pair and a ptap ring around the PMOS mirror are refused and leave no file, the right kinds build).
    * - P6
-     - The layout check judges a ring on its tap diffusion. A ring whose Metal1 is cut while the tap stays closed passes, and so does a missing Metal1 ring as long as the dummies still reach the tap.
-     - minor
-     - None yet. The tap diffusion itself ties the ring, so such a cut raises its resistance but leaves it closed. lvs still sees the dummies tied through the tap.
-     - ``tests/test_layout_check.py`` holds the Metal1-only cut as a passing case, so a change of this rule shows.
+     - The layout check judged a ring on its tap diffusion. A ring whose Metal1 is cut while the tap stays closed passed, and so did a missing Metal1 ring as long as the dummies still reached the tap. A test held the Metal1 cut as a passing case.
+     - serious
+     - A ring now counts only where its tap and the Metal1 over the tap are both closed around the row, and every point of the tap lies within 1.0 um of a contact between the two. The generated rings need 0.26 to 0.33 um (worst at the corners of ``pmirror44_w3965``, where the side PCells stop short). A gate only partly in NWell fails too. Where two closed rings enclose a row, the one its dummies are tied to is judged and an untied one is left alone.
+     - ``tests/test_layout_check.py``: Metal1 halves that overlap by 5 nm pass and a 5 nm cut fails, a worst contact distance of 0.995 um passes and 1.005 um fails, unequal contact gaps in both orders, no Metal1 and no contacts, NWell and pSD 5 nm clear of, over and short of NMOS and PMOS gates, nested rings tied inside or outside in both shape orders. ``make check-layout`` on all eight ringed cells in CI.
    * - P7
      - Neighbouring TopMetal1 plates must be 1.64 um apart (TM1.b), so the 50 fF array with a ring of dummies takes 17.46 x 17.46 um, not the 12 x 12 um of the area budget.
      - minor
@@ -139,4 +139,29 @@ Findings on the primitives
      - The kit's PCell library writes its preprocessed modules to the temp folder under fixed names and deletes them after loading. Two klayout runs that start together race on those files, and one of them comes up without the SG13_dev library ("the kit has no PCell nmos"). This was seen in the first CI run, where a test builds two cells side by side, and reproduced with four and six runs at once.
      - serious
      - Every generator run gets its own scratch folder as TMPDIR.
-     - ``tests/test_prims.py`` (four pair generators side by side), and the CI run.
+     - ``tests/test_tmpdir.py``. The kit's loader writes ``MODULE_pre.py`` for twelve modules (``via_stack_code_pre.py`` first). The test takes each of those names in the caller's temp folder with a directory, which stops the kit from registering SG13_dev in any run that uses that folder, and a generator run must still succeed. A second test applies ``tests/faults/tmpdir_shared.patch`` (the fix removed) to a copy of the tree and expects the first to fail. In ten runs each way the first test caught the removed fix 10 times out of 10, where the side-by-side test of four generators caught it 2 times out of 10.
+   * - P9
+     - A gate length that is an odd multiple of 5 nm puts the gate centre on 2.5 nm. The gate contact and its poly pad were centred there and each edge was snapped on its own, so the contact came out 0.165 um wide and the kit's DRC failed it (CntB.a1, CntB.d, CntB.h1, Cnt.d). Found by a random draw of 20 primitive sizes at lengths 0.135, 0.295, 0.515, 0.545 and 0.675 um.
+     - serious
+     - The centre of every gate contact and column via is snapped down to the grid first, and the shapes are drawn from it with half-widths that are on the grid.
+     - drc of ``xpair_l135``, ``pmirror62_l545``, ``xpair31_l675``, ``nmirror14_l515`` and ``pxpair11_l295`` in ``signoff/bpf.toml``, and ``tests/test_prims.py`` (every contact a 0.16 um square on the grid).
+   * - P10
+     - The Metal2 tracks were placed at snap(w/2 + k x 0.41) with each track rounded on its own, so at w = 3.965 um two tracks came 0.205 um apart against the 0.21 um of M2.b.
+     - serious
+     - The middle track is snapped once and the others sit a whole pitch from it.
+     - drc of ``pmirror44_w3965``, and ``tests/test_prims.py`` (no Metal2 space under 0.21 um).
+   * - P11
+     - A pair device of one or three fingers was refused in both styles, and both devices had the same count. The inductor needs devices of unequal size, often of a single finger.
+     - serious
+     - The interdig style takes any count for each device (``--fingers 3:1``). Fingers pair up around their own drain column, and a device with an odd count takes a lone finger at a row end. The cross style stays common-centroid, so it takes the same even count on both devices and refuses anything else with a message that names the interdig style.
+     - drc and lvs of ``xpair31_l675`` and ``pxpair11_l295``, and ``tests/test_prims.py`` (finger plans for eleven count pairs in both orders, garbled counts refused).
+   * - P12
+     - With a lone gate on one side of the row (found while mending P11) the gate strap was 0.26 x 0.26 um, which fails M1.d (0.09 um²) and the Via1 end cover of V1.c1.
+     - serious
+     - A strap is drawn at least 0.35 um long.
+     - drc of ``xpair31_l675`` and ``pxpair11_l295``.
+   * - P13
+     - The capacitor's upper limit was not one figure. A request above the largest total could still build where the nearest grid side rounded down to one that fits (81.05 fF built an 80.9 fF array), while the refusal said about 80.9 fF. Values just above what a 2 x 2 core holds also got a 2 x 2 core that fell short of the request.
+     - minor
+     - The largest accepted value is exactly the largest total any core holds within 20 x 20 um (80.885 fF, a 3 x 3 core of 2.395 um units), and the smallest is one minimum unit (2.150 fF). Both are printed rounded inward, so the printed figure is itself accepted. A core is used only where it holds the value, so the switch from 2 x 2 to 3 x 3 sits at 74.466 fF.
+     - ``tests/test_cap.py``: each limit exactly and 0.01 fF past it, the old 81.05 fF case, both core switches on each side, the nearer of two unit sides in both directions, and the plate-model guard of the generator 2 nm off (builds) and 4 and 5 nm off in both senses (refused).

@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import shutil
@@ -13,6 +12,7 @@ from namlay import prims
 from namlay.cli import run
 from namlay.errors import NamlayError
 from namlay.prims import mim
+from namlay.prims.runner import run_script
 
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
 UNIT = re.compile(r"XC\d+ PLUS MINUS cap_cmim w=(\d+(?:\.\d+)?)u l=(\d+(?:\.\d+)?)u")
@@ -127,13 +127,19 @@ def test_layout_ports_and_dummies(cap50):
 
 # limits of the value
 
+def exact(value_ff):
+    return f"{value_ff!r}f"
+
+
 def test_smallest_value_builds_one_unit(tmp_path):
-    made = prims.cap(value=f"{mim.min_ff():.6f}f", out=tmp_path / "small.gds")
+    made = prims.cap(value=exact(mim.min_ff()), out=tmp_path / "small.gds")
     assert len(UNIT.findall(made.spice.read_text())) == 1
+    assert made.report["side"] == mim.MIN_SIDE
 
 
 def test_largest_value_builds(tmp_path):
-    made = prims.cap(value=f"{math.floor(mim.capacity_ff() * 100) / 100:.2f}f", out=tmp_path / "large.gds")
+    made = prims.cap(value=exact(mim.capacity_ff()), out=tmp_path / "large.gds")
+    assert made.report["total_ff"] == pytest.approx(mim.capacity_ff(), abs=1e-9)
     assert made.report["outline_um"] <= mim.OUTLINE_MAX
     bbox = made.report["bbox_um"]
     assert bbox[2] - bbox[0] <= mim.OUTLINE_MAX + 1e-6
@@ -141,9 +147,12 @@ def test_largest_value_builds(tmp_path):
 
 @pytest.mark.parametrize("value, message", [
     ("fifty", "not a value"),
+    ("", "not a value"),
     ("0f", "must be positive"),
     ("-50f", "not a value"),
     (f"{mim.min_ff() * 0.99:.4f}f", "below one minimum unit"),
+    (exact(mim.min_ff() - 0.01), "below one minimum unit"),
+    (exact(mim.capacity_ff() + 0.01), "more than the array holds"),
     (f"{mim.capacity_ff() * 1.01:.3f}f", "more than the array holds"),
 ])
 def test_bad_value_from_cli(value, message, tmp_path, monkeypatch, capsys):
@@ -154,6 +163,101 @@ def test_bad_value_from_cli(value, message, tmp_path, monkeypatch, capsys):
     assert stop.value.code == 1
     error = capsys.readouterr().err
     assert error.startswith("namlay: error:") and message in error
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_value_that_rounds_to_the_largest_side_is_refused():
+    # Just short of halfway to the next grid side, side_for still rounds down
+    # to a side that fits (81.05 fF with the present constants).
+    core = max((1,) + mim.CORES, key=mim.core_ff)
+    side = mim.largest_side(core)
+    halfway = core * core * (mim.unit_ff(side) + mim.unit_ff(side + mim.GRID_UM)) / 2
+    assert mim.side_for(halfway - 1e-6, core * core) == side
+    with pytest.raises(NamlayError, match="more than the array holds"):
+        mim.plan("cap_cmim", halfway - 1e-6)
+
+
+def figure(message):
+    return float(re.search(r"([0-9.]+) fF( at most)?\)", message).group(1))
+
+
+def test_printed_limits_are_accepted():
+    with pytest.raises(NamlayError) as high:
+        mim.plan("cap_cmim", mim.capacity_ff() + 0.01)
+    with pytest.raises(NamlayError) as low:
+        mim.plan("cap_cmim", mim.min_ff() - 0.01)
+    top, bottom = figure(str(high.value)), figure(str(low.value))
+    assert mim.capacity_ff() - 0.001 < top <= mim.capacity_ff()
+    assert mim.min_ff() <= bottom < mim.min_ff() + 0.001
+    assert mim.plan("cap_cmim", top)["total_ff"] <= mim.capacity_ff()
+    assert mim.plan("cap_cmim", bottom)["core"] == 1
+
+
+# core and side choice
+
+@pytest.mark.parametrize("value_ff, core", [
+    (4 * mim.min_ff() - 0.01, 1),
+    (4 * mim.min_ff(), 2),
+    (mim.core_ff(2), 2),
+    (mim.core_ff(2) + 0.01, 3),
+], ids=["below-2x2", "at-2x2", "top-of-2x2", "past-2x2"])
+def test_core_switch(value_ff, core):
+    chosen = mim.plan("cap_cmim", value_ff)
+    assert chosen["core"] == core
+    assert mim.outline(core, chosen["side"]) <= mim.OUTLINE_MAX + 1e-9
+
+
+def test_core_switch_sides():
+    assert mim.plan("cap_cmim", 4 * mim.min_ff())["side"] == mim.MIN_SIDE
+    assert mim.plan("cap_cmim", mim.core_ff(2))["side"] == mim.largest_side(2)
+
+
+@pytest.mark.parametrize("units", [1, 4, 9])
+@pytest.mark.parametrize("fraction, pick", [(0.3, 0), (0.7, 1)], ids=["lower-nearer", "higher-nearer"])
+def test_side_for_takes_the_nearer_side(units, fraction, pick):
+    low = 2.835
+    sides = (low, round(low + mim.GRID_UM, 3))
+    totals = [units * mim.unit_ff(side) for side in sides]
+    value_ff = totals[0] + fraction * (totals[1] - totals[0])
+    assert mim.side_for(value_ff, units) == sides[pick]
+
+
+# plate model guard in the generator
+
+def plate_params(offset_um):
+    side = 2.835
+    return {"cell": "plate", "side": side, "core": 2, "unit_space": mim.UNIT_SPACE,
+            "tm1_min_width": mim.TM1_MIN_WIDTH, "m5_over_mim": mim.M5_OVER_MIM,
+            "plate_width": mim.plate_width(side) + offset_um}
+
+
+@pytest.mark.parametrize("offset_um", [-0.005, -0.004, 0.004, 0.005])
+def test_plate_model_mismatch_fails(offset_um, tmp_path):
+    outputs = {"gds": tmp_path / "plate.gds", "report": tmp_path / "plate.report.json"}
+    with pytest.raises(NamlayError, match="the sizing assumed"):
+        run_script("cap.py", plate_params(offset_um), outputs)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("offset_um", [-0.002, 0.002])
+def test_plate_model_within_tolerance_builds(offset_um, tmp_path):
+    outputs = {"gds": tmp_path / "plate.gds", "report": tmp_path / "plate.report.json"}
+    report = run_script("cap.py", plate_params(offset_um), outputs)
+    assert report["active"] == 4 and outputs["gds"].is_file()
+
+
+@pytest.mark.parametrize("plate_width, reason", [(None, "KeyError: 'plate_width'"), ("wide", "TypeError")],
+                         ids=["missing", "garbled"])
+def test_plate_model_without_width_fails(plate_width, reason, tmp_path):
+    params = plate_params(0.0)
+    if plate_width is None:
+        del params["plate_width"]
+    else:
+        params["plate_width"] = plate_width
+    outputs = {"gds": tmp_path / "plate.gds", "report": tmp_path / "plate.report.json"}
+    with pytest.raises(NamlayError, match="cap.py failed") as failed:
+        run_script("cap.py", params, outputs)
+    assert reason in str(failed.value)
     assert list(tmp_path.iterdir()) == []
 
 

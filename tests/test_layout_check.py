@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from namlay.checks.layout import check_file
+from namlay.checks.layout import CONTACT_REACH_UM, check_file
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
@@ -86,10 +86,42 @@ def test_ring_cut_in_activ_fails(tmp_path):
     assert "no closed ptap guard ring around pair at (1.17, 1.00)" in report.text()
 
 
-def test_ring_cut_in_metal1_only_passes(tmp_path):
-    # the tap Activ is still closed, and the ring is judged on the tap alone
-    report = check_file(cases.write_pair(tmp_path / "metal_cut.gds", metal_cut=0.005))
-    assert report.passed, report.text()
+@pytest.mark.parametrize("metal_cut, passed", [(-0.005, True), (0.005, False)])
+def test_ring_cut_in_metal1_fails(tmp_path, metal_cut, passed):
+    # the tap Activ stays closed in both, and the halves of the Metal1 overlap or part by 5 nm
+    report = check_file(cases.write_pair(tmp_path / "metal_cut.gds", metal_cut=metal_cut))
+    assert report.passed == passed, report.text()
+    assert ("the Metal1 of the ptap ring around pair at (1.17, 1.00) is not closed" in report.text()) != passed
+
+
+@pytest.mark.parametrize("distance, passed", [(CONTACT_REACH_UM - 0.005, True), (CONTACT_REACH_UM + 0.005, False)])
+def test_contact_gap_just_past_the_reach_fails(tmp_path, distance, passed):
+    gap = cases.contact_gap_for(distance)
+    report = check_file(cases.write_pair(tmp_path / "gap.gds", contact_gaps={"right": gap}))
+    assert report.passed == passed, report.text()
+    assert ("ptap ring around pair at (1.17, 1.00) has no contact within 1.0 um of (4.45, 1.00)"
+            in report.text()) != passed
+
+
+@pytest.mark.parametrize("short, long", [("left", "right"), ("right", "left")])
+def test_longer_contact_gap_fails_on_either_side(tmp_path, short, long):
+    gaps = {short: cases.contact_gap_for(CONTACT_REACH_UM - 0.005),
+            long: cases.contact_gap_for(CONTACT_REACH_UM + 0.005)}
+    report = check_file(cases.write_pair(tmp_path / "gaps.gds", contact_gaps=gaps))
+    assert not report.passed
+    spot = {"left": "(-2.11, 1.00)", "right": "(4.45, 1.00)"}[long]
+    assert report.text().count("has no contact within") == 1
+    assert f"has no contact within 1.0 um of {spot}" in report.text()
+
+
+@pytest.mark.parametrize("layer, phrase", [
+    ("Metal1", "the Metal1 of the ptap ring around pair at (1.17, 1.00) is not closed"),
+    ("Cont", "the ptap ring around pair at (1.17, 1.00) has no contact within 1.0 um"),
+])
+def test_ring_without_metal1_or_contacts_fails(tmp_path, layer, phrase):
+    report = check_file(cases.write_pair(tmp_path / "bare.gds", without=(layer,)))
+    assert not report.passed
+    assert phrase in report.text()
 
 
 def test_ring_of_the_wrong_tap_fails(tmp_path):
@@ -106,6 +138,47 @@ def test_gate_under_the_wrong_implant_fails(tmp_path, ring, phrase):
     report = check_file(cases.write_pair(tmp_path / "over.gds", ring=ring))
     assert not report.passed
     assert phrase in report.text()
+
+
+@pytest.mark.parametrize("layer, edge, passed", [
+    ("nwell", 0.005, True), ("nwell", -0.005, False), ("psd", 0.005, True), ("psd", -0.005, False),
+])
+def test_nmos_gate_just_touched_by_nwell_or_psd_fails(tmp_path, layer, edge, passed):
+    report = check_file(cases.write_pair(tmp_path / "nmos.gds", **{f"{layer}_edge": edge}))
+    assert report.passed == passed, report.text()
+    if not passed:
+        phrase = {"nwell": "1 gate is partly in NWell", "psd": "1 gate outside NWell is under pSD"}[layer]
+        assert f"{phrase}, so " in report.text()
+        assert "(the first at (0.41, 1.00))" in report.text()
+
+
+@pytest.mark.parametrize("layer, edge, passed", [
+    (None, None, True), ("nwell", 0.005, True), ("nwell", -0.005, False), ("psd", 0.005, True), ("psd", -0.005, False),
+])
+def test_pmos_gate_just_short_of_nwell_or_psd_fails(tmp_path, layer, edge, passed):
+    options = {f"{layer}_edge": edge} if layer else {}
+    report = check_file(cases.write_pmos_pair(tmp_path / "pmos.gds", **options))
+    assert report.passed == passed, report.text()
+    if passed:
+        assert "PMOS devices" in report.text() and "closed ntap ring" in report.text()
+    else:
+        phrase = {"nwell": "1 gate is partly in NWell", "psd": "1 gate inside NWell is not under pSD"}[layer]
+        assert f"{phrase}, so " in report.text()
+
+
+@pytest.mark.parametrize("inner_first", [True, False])
+@pytest.mark.parametrize("tied", ["inner", "outer"])
+def test_nested_rings_pass_when_either_is_tied(tmp_path, tied, inner_first):
+    report = check_file(cases.write_nested(tmp_path / "nested.gds", tied, inner_first))
+    assert report.passed, report.text()
+
+
+@pytest.mark.parametrize("inner_first", [True, False])
+def test_nested_rings_with_neither_tied_fail(tmp_path, inner_first):
+    report = check_file(cases.write_nested(tmp_path / "nested.gds", None, inner_first))
+    assert not report.passed
+    for side in ("left", "right"):
+        assert f"dummy at the {side} end of pair at (1.17, 1.00) is not tied to the ptap ring" in report.text()
 
 
 @pytest.mark.parametrize("side", ["left", "right"])

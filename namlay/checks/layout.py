@@ -1,6 +1,6 @@
 """Guard rings and end dummies of the transistor pairs and mirrors in a GDS.
 
-The ring is judged on its tap diffusion alone, so a cut in the Metal1 over a closed tap passes.
+A ring counts when its tap, the Metal1 over the tap and the contacts between them all go round the structure.
 """
 
 from dataclasses import dataclass, field
@@ -20,6 +20,14 @@ GDS_HEADER = b"\x00\x06\x00\x02"
 # A gap along the row wider than this starts a new row. The kit PCells leave 0.38 um between
 # fingers and 0.98 um between a dummy gate and the row it ends.
 ROW_GAP_UM = 2.0
+
+# Every point of a ring's tap must lie this close to a contact between the tap and the ring's
+# Metal1. Rings of the kit's ptap1 and ntap1 PCells need up to 0.33 um, at the corners where the
+# side PCells stop short.
+CONTACT_REACH_UM = 1.0
+
+# The reach is grown as a polygon inscribed in a circle, 0.3 nm short of it at 1.0 um.
+CIRCLE_POINTS = 128
 
 
 class Unreadable(Exception):
@@ -72,6 +80,41 @@ class Structure:
         if not self.problems:
             text += f", closed {TAP_OF[self.kind]} ring and dummies at both row ends"
         return text
+
+
+@dataclass(eq=False)
+class Ring:
+    """One hole of a closed tap polygon and the net of that polygon."""
+    tap: str
+    polygon: db.Polygon
+    hole: db.Region
+    net: int
+
+    def holds(self, region):
+        return (region - self.hole).is_empty()
+
+    def faults(self, enclosed, label, flat, circle, dbu):
+        tap = db.Region(self.polygon)
+        metal = (tap & flat["Metal1"]).merged()
+        faults = []
+
+        # Metal1 over the tap, closed round the structure
+        closed = db.Region()
+        for piece in metal.each():
+            for hole in range(piece.holes()):
+                if (enclosed - db.Region(db.Polygon(list(piece.each_point_hole(hole))))).is_empty():
+                    closed.insert(piece)
+        if closed.is_empty():
+            faults.append(f"the Metal1 of the {self.tap} ring around {label} is not closed")
+
+        # contacts between the tap and that Metal1, all the way round
+        contacts = flat["Cont"] & (metal if closed.is_empty() else closed)
+        uncovered = tap - contacts.minkowski_sum(circle)
+        if not uncovered.is_empty():
+            spot = min((piece.bbox() for piece in uncovered.each()), key=lambda box: (box.left, box.bottom)).center()
+            faults.append(f"the {self.tap} ring around {label} has no contact within {CONTACT_REACH_UM} um "
+                          f"of ({spot.x * dbu:.2f}, {spot.y * dbu:.2f})")
+        return faults
 
 
 @dataclass
@@ -170,21 +213,24 @@ def inspect(layout, top, report):
         box = polygon.bbox()
         terminals = frozenset(net_at("diffusion", piece) for piece, piece_box in pieces
                               if piece_box.touches(box) and piece.touches(polygon))
-        kind = "NMOS" if (db.Region(polygon) & flat["NWell"]).is_empty() else "PMOS"
+        well = (db.Region(polygon) & flat["NWell"]).area()
+        kind = "PMOS" if well else "NMOS"
         fingers.append(Finger(kind, polygon, net_at("GatPoly", polygon), terminals))
 
         # an nmos PCell under an ntap ring's NWell would otherwise pass as a PMOS
         implant = (db.Region(polygon) & flat["pSD"]).area()
-        if kind == "PMOS" and implant < polygon.area():
-            misplaced.setdefault(("inside NWell", "not under pSD", "PMOS"), []).append(box)
-        if kind == "NMOS" and implant:
-            misplaced.setdefault(("outside NWell", "under pSD", "NMOS"), []).append(box)
-    for (well_text, implant_text, device), boxes in misplaced.items():
+        if well and well < polygon.area():
+            misplaced.setdefault(("", "partly in NWell", "neither NMOS nor PMOS"), []).append(box)
+        elif kind == "PMOS" and implant < polygon.area():
+            misplaced.setdefault((" inside NWell", "not under pSD", "not PMOS"), []).append(box)
+        elif kind == "NMOS" and implant:
+            misplaced.setdefault((" outside NWell", "under pSD", "not NMOS"), []).append(box)
+    for (well_text, state_text, outcome), boxes in misplaced.items():
         first = min(boxes, key=lambda box: (box.left, box.bottom)).center()
         where = f"({first.x * dbu:.2f}, {first.y * dbu:.2f})"
         gates = "1 gate" if len(boxes) == 1 else f"{len(boxes)} gates"
         verb = "is" if len(boxes) == 1 else "are"
-        report.problems.append(f"{gates} {well_text} {verb} {implant_text}, so not {device} (the first at {where})")
+        report.problems.append(f"{gates}{well_text} {verb} {state_text}, so {outcome} (the first at {where})")
     if not fingers:
         report.problems.append("no transistors found, which fails because the check is meant for pair and mirror cells")
         return
@@ -201,16 +247,22 @@ def inspect(layout, top, report):
         "ptap": (flat["Activ"] & flat["pSD"]) - flat["NWell"],
         "ntap": (flat["Activ"] & flat["NWell"]) - flat["pSD"],
     }
-    holes = {name: [] for name in taps}
+    reach = round(CONTACT_REACH_UM / dbu)
+    circle = db.Polygon.ellipse(db.Box(-reach, -reach, reach, reach), CIRCLE_POINTS)
+    rings = {name: [] for name in taps}
     for name, region in taps.items():
         for polygon in region.merged().each():
+            bare = (db.Region(polygon) - flat["GatPoly"]).merged()
+            if not polygon.holes() or bare.is_empty():
+                continue
+            net = net_at("diffusion", next(iter(bare.each())))
             for hole in range(polygon.holes()):
-                outline = db.Polygon(list(polygon.each_point_hole(hole)))
-                holes[name].append((outline.area(), db.Region(outline), polygon))
+                outline = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+                rings[name].append(Ring(name, polygon, outline, net))
 
     rows = rows_of(fingers, round(ROW_GAP_UM / dbu))
     for structure in structures:
-        check_structure(structure, rows, holes, flat["GatPoly"], net_at)
+        check_structure(structure, rows, rings, flat, circle)
     report.structures = sorted(structures, key=lambda s: (s.centre, s.name))
 
 
@@ -271,7 +323,7 @@ def rows_of(fingers, gap):
     return rows
 
 
-def check_structure(structure, rows, holes, poly, net_at):
+def check_structure(structure, rows, rings, flat, circle):
     label = structure.label
     tap = TAP_OF[structure.kind]
     own = {id(finger) for finger in structure.fingers}
@@ -282,21 +334,16 @@ def check_structure(structure, rows, holes, poly, net_at):
         if any(id(finger) in own for finger in row):
             ends += [("left", row[0], row), ("right", row[-1], row)]
 
-    # ring, the innermost hole that holds the structure and its row ends
+    # rings, every closed one that holds the structure and its row ends
     enclosed = db.Region()
     for finger in structure.fingers + [end for _, end, _ in ends]:
         enclosed.insert(finger.polygon)
-    around = [(area, polygon) for area, hole, polygon in holes[tap] if (enclosed - hole).is_empty()]
-    ring_net = None
-    if around:
-        polygon = min(around, key=lambda candidate: candidate[0])[1]
-        contact = (db.Region(polygon) - poly).merged()
-        if not contact.is_empty():
-            ring_net = net_at("diffusion", next(iter(contact.each())))
-    if ring_net is None:
+    around = sorted((ring for ring in rings[tap] if ring.holds(enclosed)), key=lambda ring: ring.hole.area())
+    if not around:
         structure.problems.append(f"no closed {tap} guard ring around {label}")
 
     # dummies at the row ends
+    tied = set()
     for side, end, row in ends:
         row_y = row[0].box.center().y * dbu
         if id(end) in own:
@@ -307,5 +354,12 @@ def check_structure(structure, rows, holes, poly, net_at):
             structure.problems.append(
                 f"no dummy at the {side} end of {label} (the end device at x = {end.box.center().x * dbu:.2f} "
                 f"has its gate, source and drain on {nets} nets)")
-        elif ring_net is not None and end.gate != ring_net:
+        elif any(end.gate == ring.net for ring in around):
+            tied.add(end.gate)
+        elif around:
             structure.problems.append(f"dummy at the {side} end of {label} is not tied to the {tap} ring")
+
+    # An untied ring inside or outside the tied one is left alone. With no ring tied,
+    # every ring around is judged, so the result never rests on which one is taken.
+    for ring in [ring for ring in around if ring.net in tied] or around:
+        structure.problems += ring.faults(enclosed, label, flat, circle, dbu)

@@ -55,17 +55,24 @@ def side_for(total_ff, units):
     return round(best, 3)
 
 
+def largest_side(core):
+    """Largest grid side whose core x core array stays within OUTLINE_MAX."""
+    steps = int(round((MAX_SIDE - MIN_SIDE) / GRID_UM))
+    for step in range(steps, -1, -1):
+        side = round(MIN_SIDE + step * GRID_UM, 3)
+        if outline(core, side) <= OUTLINE_MAX + 1e-9:
+            return side
+    return None
+
+
+def core_ff(core):
+    """Largest value a core x core array holds within OUTLINE_MAX, or 0 if none fits."""
+    side = largest_side(core)
+    return core * core * unit_ff(side) if side else 0.0
+
+
 def capacity_ff():
-    """Largest value any core holds within OUTLINE_MAX."""
-    best = 0.0
-    for core in (1,) + CORES:
-        steps = int(round((MAX_SIDE - MIN_SIDE) / GRID_UM))
-        for step in range(steps, -1, -1):
-            side = MIN_SIDE + step * GRID_UM
-            if outline(core, side) <= OUTLINE_MAX + 1e-9:
-                best = max(best, core * core * unit_ff(side))
-                break
-    return best
+    return max(core_ff(core) for core in (1,) + CORES)
 
 
 def min_ff():
@@ -75,30 +82,28 @@ def min_ff():
 def plan(kind, value_ff):
     """Pick the core (core x core active units) and the unit side for value_ff.
 
-    We take the smallest core of at least 2 x 2 whose array stays within
+    We take the smallest core of at least 2 x 2 that holds the value within
     OUTLINE_MAX, so the active units are common-centroid. A value too small for
     four minimum units gets a single active unit instead.
     """
     if kind not in KINDS:
         raise NamlayError(f"unknown capacitor kind '{kind}' for kit ihp-sg13g2 (known: {', '.join(KINDS)})")
+
+    # Both limits are printed rounded inward, so the figure in the message is itself accepted.
     if value_ff < min_ff() - 1e-9:
         raise NamlayError(
-            f"{value_ff:g} fF is below one minimum unit ({MIN_SIDE} um square, {min_ff():.3f} fF)")
+            f"{value_ff:g} fF is below one minimum unit ({MIN_SIDE} um square, "
+            f"{math.ceil(min_ff() * 1000) / 1000:.3f} fF)")
+    if value_ff > capacity_ff() + 1e-9:
+        raise NamlayError(
+            f"{value_ff:g} fF is more than the array holds within {OUTLINE_MAX:g} x {OUTLINE_MAX:g} um "
+            f"({math.floor(capacity_ff() * 1000) / 1000:.3f} fF at most)")
 
-    if value_ff < 4 * min_ff():
-        cores = (1,)
-    else:
-        cores = CORES
+    cores = (1,) if value_ff < 4 * min_ff() else CORES
     for core in cores:
-        side = side_for(value_ff, core * core)
-        if core == 1:
-            side = max(side, MIN_SIDE)
-        elif side < MIN_SIDE:
-            break
-        if side <= MAX_SIDE and outline(core, side) <= OUTLINE_MAX + 1e-9:
-            units = core * core
-            return {"kind": kind, "core": core, "side": side, "unit_ff": unit_ff(side),
-                    "total_ff": units * unit_ff(side), "outline_um": round(outline(core, side), 3)}
-    raise NamlayError(
-        f"{value_ff:g} fF is more than the array holds within {OUTLINE_MAX:g} x {OUTLINE_MAX:g} um "
-        f"(about {capacity_ff():.1f} fF at most)")
+        if value_ff > core_ff(core) + 1e-9:
+            continue
+        side = max(side_for(value_ff, core * core), MIN_SIDE)
+        return {"kind": kind, "core": core, "side": side, "unit_ff": unit_ff(side),
+                "total_ff": core * core * unit_ff(side), "outline_um": round(outline(core, side), 3)}
+    raise NamlayError(f"no core of 2 x 2 or more holds {value_ff:g} fF within {OUTLINE_MAX:g} x {OUTLINE_MAX:g} um")

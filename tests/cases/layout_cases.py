@@ -18,6 +18,21 @@ RING_GAP = 0.50
 RING_W = 1.0
 BOTTOM = -0.6
 TOP = 2.6
+NESTED_GAP = 0.50
+
+# ring contacts as the kit's ptap1 draws them, 0.16 um on a 0.34 um pitch
+CONTACT = 0.16
+CONTACT_PITCH = 0.34
+CONTACT_END = 0.10
+CUT_CLEAR = 0.10
+ROWS = 3
+TAP_ENCLOSURE = (RING_W - CONTACT - (ROWS - 1) * CONTACT_PITCH) / 2
+SEGMENTS = {"bottom": 0, "top": 1, "left": 2, "right": 3}
+
+
+def contact_gap_for(distance):
+    """Length of a gap in a side's contacts whose middle, on the ring edge, is distance from the nearest one."""
+    return 2 * (distance**2 - TAP_ENCLOSURE**2) ** 0.5
 
 
 class Sketch:
@@ -34,8 +49,14 @@ class Sketch:
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
+    def notched(self, layer, outer, notch):
+        to_grid = db.CplxTrans(self.layout.dbu).inverted()
+        shift = db.DVector(self.x, 0)
+        region = db.Region(to_grid * db.DBox(*outer).moved(shift)) - db.Region(to_grid * db.DBox(*notch).moved(shift))
+        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(region)
+
     def contact(self, x, y):
-        self.square("Cont", x, y, 0.16)
+        self.square("Cont", x, y, CONTACT)
 
     def via(self, x, y):
         self.square("Via1", x, y, 0.19)
@@ -79,11 +100,17 @@ def dummy(sketch, left, style):
     return block
 
 
-def ends_and_ring(sketch, width, left, right, dummy_gap, ring, activ_cut, metal_cut):
-    """Dummies at the row ends, their tabs and the ring around the lot."""
+def ring_inner(width, dummy_gap):
+    """Outline of the row with its dummies, and the inner edge of the ring 0.5 um outside it."""
     dummy_w = 2 * END + GATE_L
     outline = (-dummy_gap - dummy_w, BOTTOM, width + dummy_gap + dummy_w, TOP)
     inner = (outline[0] - RING_GAP, outline[1] - RING_GAP, outline[2] + RING_GAP, outline[3] + RING_GAP)
+    return outline, inner
+
+
+def ends_and_ring(sketch, width, left, right, dummy_gap, ring, ring_options):
+    """Dummies at the row ends, their tabs and the ring around the lot."""
+    outline, inner = ring_inner(width, dummy_gap)
     blocks = {}
     if left:
         blocks["left"] = dummy(sketch, outline[0], left)
@@ -94,7 +121,7 @@ def ends_and_ring(sketch, width, left, right, dummy_gap, ring, activ_cut, metal_
         if right != "untied":
             sketch.box("Metal1", blocks["right"][2], BOTTOM, inner[2], BOTTOM + 0.26)
     if ring:
-        tap_ring(sketch, ring, inner, activ_cut, metal_cut)
+        tap_ring(sketch, ring, inner, **ring_options)
     cover = {"ntap-over": ("NWell", 0.31), "ptap-over": ("pSD", 0.03)}
     if ring in cover:
         layer, over = cover[ring]
@@ -103,17 +130,41 @@ def ends_and_ring(sketch, width, left, right, dummy_gap, ring, activ_cut, metal_
     return blocks
 
 
-def tap_ring(sketch, kind, inner, activ_cut=0.0, metal_cut=0.0):
-    """Four abutting tap segments with Metal1 on top, like the ring generator draws them.
+def contact_run(start, stop, window):
+    """Contact centres along a segment, packed against the window when there is one."""
+    if window is None:
+        count = int((stop - start - 2 * CONTACT_END - CONTACT) / CONTACT_PITCH + 1e-9) + 1
+        first = (start + stop) / 2 - (count - 1) * CONTACT_PITCH / 2
+        return [first + number * CONTACT_PITCH for number in range(count)]
+    low, high = window
+    centres = []
+    centre = low - CONTACT / 2
+    while centre - CONTACT / 2 >= start + CONTACT_END - 1e-9:
+        centres.append(centre)
+        centre -= CONTACT_PITCH
+    centre = high + CONTACT / 2
+    while centre + CONTACT / 2 <= stop - CONTACT_END + 1e-9:
+        centres.append(centre)
+        centre += CONTACT_PITCH
+    return centres
 
-    A cut opens the right-hand segment at mid-height, in the Activ or in the Metal1.
+
+def tap_ring(sketch, kind, inner, activ_cut=0.0, metal_cut=0.0, contact_gaps=None, without=()):
+    """Four abutting tap segments with Metal1 and contacts on top, like the ring generator draws them.
+
+    A cut opens the right-hand segment at mid-height, in the Activ or in the Metal1, and a
+    negative cut overlaps the two halves instead. contact_gaps leaves a gap of the given length
+    in the middle of the named segments' contacts. without names layers left out ("Metal1", "Cont").
     """
     il, ib, ir, it = inner
     left, bottom, right, top = il - RING_W, ib - RING_W, ir + RING_W, it + RING_W
     segments = [(left, bottom, right, ib), (left, it, right, top), (left, ib, il, it), (ir, ib, right, it)]
     middle = round((ib + it) / 2, 3)
+    gaps = {SEGMENTS[name]: length for name, length in (contact_gaps or {}).items()}
     for number, (x0, y0, x1, y1) in enumerate(segments):
         for layer, cut in (("Activ", activ_cut), ("Metal1", metal_cut)):
+            if layer in without:
+                continue
             if number == 3 and cut:
                 sketch.box(layer, x0, y0, x1, middle)
                 sketch.box(layer, x0, middle + cut, x1, y1)
@@ -123,23 +174,41 @@ def tap_ring(sketch, kind, inner, activ_cut=0.0, metal_cut=0.0):
             sketch.box("pSD", x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
         elif kind == "ntap":
             sketch.box("NWell", x0 - 0.31, y0 - 0.31, x1 + 0.31, y1 + 0.31)
+        if "Cont" in without:
+            continue
 
-        # contacts at a quarter and three quarters along the segment, clear of the cut
-        for share in (0.25, 0.75):
-            if x1 - x0 > y1 - y0:
-                sketch.contact(x0 + share * (x1 - x0), (y0 + y1) / 2)
-            else:
-                sketch.contact((x0 + x1) / 2, y0 + share * (y1 - y0))
+        # contacts in rows along the segment, clear of a cut and of a gap
+        along = x1 - x0 > y1 - y0
+        start, stop = (x0, x1) if along else (y0, y1)
+        centre = (y0 + y1) / 2 if along else (x0 + x1) / 2
+        window = None
+        if number == 3 and (activ_cut or metal_cut):
+            cuts = (0.0, activ_cut, metal_cut)
+            window = (middle + min(cuts) - CUT_CLEAR, middle + max(cuts) + CUT_CLEAR)
+        if number in gaps:
+            half = (start + stop) / 2
+            low, high = half - gaps[number] / 2, half + gaps[number] / 2
+            window = (min(low, window[0]), max(high, window[1])) if window else (low, high)
+        for position in contact_run(start, stop, window):
+            for row in range(ROWS):
+                across = centre + (row - (ROWS - 1) / 2) * CONTACT_PITCH
+                sketch.contact(*((position, across) if along else (across, position)))
 
 
-def pair(sketch, x=0.0, ring="ptap", activ_cut=0.0, metal_cut=0.0, left="tied", right="tied", dummy_gap=DUMMY_GAP):
-    """NMOS cross-coupled pair, two fingers a device, in the order D1 S D2 S D1.
+def pair(sketch, x=0.0, ring="ptap", left="tied", right="tied", dummy_gap=DUMMY_GAP, kind="NMOS",
+         nwell_edge=None, psd_edge=None, **ring_options):
+    """Cross-coupled pair, two fingers a device, in the order D1 S D2 S D1.
 
     ring is "ptap", "ntap" or None. An "ntap-over" ring has one NWell over the whole cell,
     as the ring generator draws it, and a "ptap-over" ring likewise one pSD.
 
     left and right pick the end devices: "tied" (gate, source and drain on the ring), None
     (no dummy), "gate-off" (gate on a pad of its own) or "untied" (no tab to the ring).
+
+    A PMOS pair gets one NWell over the whole cell and a pSD over the row, and should be given
+    an ntap ring. nwell_edge and psd_edge put the edge of that layer above the first gate at
+    this distance past the gate's top: a patch that starts there on an NMOS pair, a notch that
+    starts there on a PMOS pair. A negative edge overlaps the gate on NMOS and uncovers it on PMOS.
     """
     sketch.x = x
     gates, width, columns = row_geometry()
@@ -168,7 +237,23 @@ def pair(sketch, x=0.0, ring="ptap", activ_cut=0.0, metal_cut=0.0, left="tied", 
         sketch.via(column, 1.0)
     sketch.box("Metal2", columns[1] - 0.15, 0.9, columns[3] + 0.15, 1.1)
 
-    ends_and_ring(sketch, width, left, right, dummy_gap, ring, activ_cut, metal_cut)
+    ends_and_ring(sketch, width, left, right, dummy_gap, ring, ring_options)
+
+    # well and implant, with the edge above the first gate
+    outline, inner = ring_inner(width, dummy_gap)
+    well = RING_W + 0.31
+    covers = {
+        "NWell": ((inner[0] - well, inner[1] - well, inner[2] + well, inner[3] + well), nwell_edge),
+        "pSD": ((outline[0] - 0.14, -0.14, outline[2] + 0.14, FINGER_W + 0.14), psd_edge),
+    }
+    for layer, (cover, edge) in covers.items():
+        notch = None if edge is None else (gates[0] - 0.1, FINGER_W + edge, gates[0] + GATE_L + 0.1, TOP + 0.2)
+        if kind == "PMOS" and notch:
+            sketch.notched(layer, cover, notch)
+        elif kind == "PMOS":
+            sketch.box(layer, *cover)
+        elif notch:
+            sketch.box(layer, *notch)
     sketch.x = 0.0
     return sketch
 
@@ -189,7 +274,7 @@ def mirror(sketch, x=0.0, ring="ptap"):
         sketch.box("Metal1", column - 0.1, low, column + 0.1, high)
         sketch.contact(column, 1.0)
 
-    blocks = ends_and_ring(sketch, width, "tied", "tied", DUMMY_GAP, ring, 0.0, 0.0)
+    blocks = ends_and_ring(sketch, width, "tied", "tied", DUMMY_GAP, ring, {})
     sketch.box("Metal1", blocks["left"][0], BOTTOM, blocks["right"][2], -0.2)
     sketch.x = 0.0
     return sketch
@@ -210,6 +295,36 @@ def lone(sketch):
 
 def write_pair(path, **options):
     return pair(Sketch(), **options).write(path)
+
+
+def write_pmos_pair(path, **options):
+    return pair(Sketch(), kind="PMOS", ring="ntap", **options).write(path)
+
+
+def write_nested(path, tied, inner_first):
+    """A pair inside two ptap rings 0.5 um apart, its dummies tied to the "inner", the "outer" or neither."""
+    sketch = pair(Sketch(), ring=None, left="untied", right="untied")
+    _, width, _ = row_geometry()
+    outline, inner = ring_inner(width, DUMMY_GAP)
+    step = RING_W + NESTED_GAP
+    outer = (inner[0] - step, inner[1] - step, inner[2] + step, inner[3] + step)
+    blocks = (outline[0] + END / 2 - 0.1, outline[2] - END / 2 + 0.1)
+
+    # tabs, straight onto the inner ring or over it on Metal2 to the outer one
+    for block, ring_edge, outer_middle, side in ((blocks[0], inner[0], outer[0] - RING_W / 2, -1),
+                                                 (blocks[1], inner[2], outer[2] + RING_W / 2, 1)):
+        if tied == "inner":
+            sketch.box("Metal1", min(ring_edge, block), BOTTOM, max(ring_edge, block), BOTTOM + 0.26)
+        elif tied == "outer":
+            via = ring_edge - side * 0.25
+            sketch.box("Metal1", min(via - 0.15, block), BOTTOM, max(via + 0.15, block), BOTTOM + 0.26)
+            sketch.via(via, BOTTOM + 0.13)
+            sketch.via(outer_middle, BOTTOM + 0.13)
+            sketch.box("Metal2", min(via, outer_middle) - 0.15, BOTTOM, max(via, outer_middle) + 0.15, BOTTOM + 0.26)
+
+    for box in (inner, outer) if inner_first else (outer, inner):
+        tap_ring(sketch, "ptap", box)
+    return sketch.write(path)
 
 
 def write_mirror(path, **options):

@@ -44,21 +44,37 @@ prims.cross_pair(w="2.0u", l="0.13u", dummies=1)
 | ring | a closed ptap ring, or an ntap ring in NWell, around the top cell of a GDS, tied to its bulk tabs | those of the enclosed cell |
 | cap | equal cap_cmim units with a ring of dummies and a shared top-plate route | PLUS MINUS |
 
-`--w` is the width of one finger. A pair device has `--fingers` fingers (two by default), and a mirror unit is two fingers. The three Metal2 tracks that run over the row need a finger of at least 1.11 um. Dummies have gate, source and drain on the bulk, and their Metal1 runs out to the cell edge as a tab, which the ring generator joins to the ring. The row and the ring are drawn with the kit's `nmos`, `pmos`, `ptap1` and `ntap1` PCells, and the routing is our own.
+`--w` is the width of one finger. The styles take these finger counts:
+
+| primitive | style | fingers |
+|---|---|---|
+| pair | cross | the same even count on both devices (`--fingers 2`, `--fingers 4`), in a common-centroid row |
+| pair | interdig | any count on each device, given as `--fingers N` or `--fingers N1:N2` (M1 : M2), interleaved in groups of two with a lone finger at a row end for an odd count |
+| mirror | centroid, interdig | `--ratio M:N` units of two fingers each |
+
+The three Metal2 tracks that run over the row need a finger of at least 1.11 um. Dummies have gate, source and drain on the bulk, and their Metal1 runs out to the cell edge as a tab, which the ring generator joins to the ring. The row and the ring are drawn with the kit's `nmos`, `pmos`, `ptap1` and `ntap1` PCells, and the routing is our own.
 
 ## Signed-off cells
 
-`make layout` builds the cells that the filter will use, and `signoff/bpf.toml` lists them. Their schematics in `cells/` are written apart from the generators.
+`make layout` builds the cells that the filter will use and a set of sizes that once failed the kit's DRC, and `signoff/bpf.toml` lists them all. Their schematics in `cells/` are written apart from the generators, and a test builds each one with the Makefile's own arguments and compares the twin with it.
 
 | cell | contents |
 |---|---|
 | xpair | NMOS pair, 2 x 2.0/0.13 um fingers a device, cross style, in a ptap ring |
 | pmirror14 | PMOS mirror 1:4, 2.0/0.5 um fingers, centroid, in an ntap ring |
 | ccap50f | 50 fF MIM array, four 2.835 um cap_cmim units in a 2 x 2 core with twelve shorted dummies around it, 17.46 x 17.46 um |
+| xpair_l135 | NMOS pair, 2 x 2.0/0.135 um, cross, in a ptap ring |
+| pmirror62_l545 | PMOS mirror 6:2, 3.31/0.545 um, centroid, two dummies a side, in an ntap ring |
+| pmirror44_w3965 | PMOS mirror 4:4, 3.965/0.43 um, interdig, two dummies a side, in an ntap ring |
+| xpair31_l675 | NMOS pair of 3 and 1 fingers, 1.5/0.675 um, interdig, in a ptap ring |
+| nmirror14_l515 | NMOS mirror 1:4, 2.5/0.515 um, centroid, in a ptap ring |
+| pxpair11_l295 | PMOS pair of single fingers, 1.11/0.295 um, interdig, two dummies a side, in an ntap ring |
+
+signoff runs the kit's DRC without the antenna rules, and runs the density rules only on a cell marked as a finished tile (`density = true`), which none of these is. Neither set of rules has been run on these cells.
 
 ## Checks of our own
 
-`namlay check layout FILE.gds ...` finds each pair and mirror by its devices and fails any that lacks a closed guard ring or a dummy at either row end. `make check-layout` runs it on the signed-off cells, and `signoff` runs it as the command of the `ring_deleted` fault. The ring is judged on its tap diffusion, so a cut in the ring's Metal1 alone is not caught.
+`namlay check layout FILE.gds ...` finds each pair and mirror by its devices and fails any that lacks a closed guard ring or a dummy at either row end. `make check-layout` runs it on the signed-off cells, and `signoff` runs it as the command of the `ring_deleted` fault. A ring counts only where its tap diffusion and the Metal1 over it are both closed around the row and its dummies, and every point of the tap lies within 1.0 um of a contact between the two. A gate partly in NWell, a PMOS gate not wholly under pSD and an NMOS gate touching pSD fail the cell. Where two rings enclose a row, the one its dummies are tied to is judged.
 
 ## Faults
 
@@ -66,7 +82,10 @@ prims.cross_pair(w="2.0u", l="0.13u", dummies=1)
 |---|---|---|
 | ring_deleted | the ring generator draws no tap segments | `make check-layout` (no closed ptap guard ring) |
 | cap_pitch | the space between MIM units falls from 1.64 um to 0.50 um | the kit's DRC on ccap50f (Mim.b) |
+| ring_metal_cut | the ring generator leaves out its own Metal1 over the right-hand tap segment | `make check-layout` (the Metal1 of the ring is not closed) |
 
 ## Tests and CI
 
 `make test` runs pytest. `.ci/run` installs what it needs, builds every layout, runs the tests, runs `signoff run signoff/bpf.toml` and prints `signoff/pending`.
+
+The P8 race of the kit's PCell loader (see the design review) has a patch of its own, `tests/faults/tmpdir_shared.patch`, which removes the private temp folder of each generator run. `tests/test_tmpdir.py` applies it to a copy of the tree and expects its own test to fail there. It is not a signoff fault, because what it breaks is seen only by that test.
