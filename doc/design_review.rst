@@ -50,7 +50,7 @@ Findings on the plan
    * - R7
      - The CI time of the benches (about 44 calibration searches, 16 kick transients and 4 extractions) was estimated at 20 to 50 minutes on 2 cores, against 35 minutes for signoff.
      - minor
-     - Sample and step counts are set from a measured wall time, never by seconds. Without benches the signoff step took 23 s and 32 s in the two CI runs of the first landing (three cells, two faults, 8 cores), and the CI log prints its wall time on every run. No run on 2 cores has been made. The figure that matters comes with the first bench.
+     - Sample and step counts are set from a measured wall time, never by seconds. Without benches the signoff step took 23 s and 32 s in the two CI runs of the first landing (three cells, two faults, 8 cores), and 74 s in a clean-clone run of .ci/run after the primitive repairs (nine cells, three faults, 65 s of it in the faults, 8 cores). The CI log prints its wall time on every run. No run on 2 cores has been made. The figure that matters comes with the first bench.
      - The CI log of each landing. The bench timing stays open until the s21 bench exists.
    * - R8
      - The plan took P as the port. Solving the circuit at X gives the letter's equation (1) with the g_m3 term of the numerator dropped, and at P the loss is the whole of g_m3.
