@@ -1,0 +1,1 @@
+"""Batch ngspice runs at the specification's corners."""
