@@ -95,6 +95,40 @@ def check_layout(gds):
         raise NamlayError("layout check failed")
 
 
+@main.group()
+def sim():
+    """Simulation runs on the schematic."""
+
+
+@sim.command("bpf")
+@click.option("--corners", default="tt,ss_hot,ff_cold", show_default=True,
+              help="comma-separated corners of the specification, or the crossings ss_cold and ff_hot")
+@click.option("--sizing", default=None, help="sizing file (default: specs/bpf_sizing.toml)")
+@click.option("--workers", default=None, type=int, help="parallel corners (default: one a corner, up to the cores)")
+@click.option("--no-figures", is_flag=True, help="calibrate only, without the noise and kick runs")
+@click.option("--plot", "plot_path", default=None, help="write the calibrated S21 of every corner to this PNG")
+def sim_bpf(corners, sizing, workers, no_figures, plot_path):
+    """Calibrate the filter schematic at each corner and print its figures."""
+    from namlay.sim import ngspice
+    from namlay.size import filter as bpf
+    from namlay.size import study
+    names = [name.strip() for name in corners.split(",") if name.strip()]
+    if not names:
+        raise NamlayError("--corners names no corner")
+    for name in names:
+        ngspice.corner(name)
+    chosen = bpf.load(sizing) if sizing else bpf.load()
+    click.echo(f"calibrating {len(names)} corner(s) on the schematic, "
+               f"{study.COARSE_VD * study.COARSE_IB + study.FINE_VD * study.FINE_IB} points each", err=True)
+    results = study.run(chosen, names, workers=workers, figures=not no_figures)
+    click.echo(study.table(results))
+    click.echo("\nbranch currents in uA, with the growth over tt")
+    click.echo(study.currents_table(results))
+    if plot_path:
+        study.plot(results, plot_path)
+        click.echo(f"wrote {plot_path}")
+
+
 def run():
     try:
         main(standalone_mode=False)

@@ -1,0 +1,393 @@
+"""Schematic runs of the filter for the gain study.
+
+Each corner is calibrated on a fixed grid of V_D and the control current, then refined on a finer
+grid around the best point, and the s21, noise and kick figures are measured at the final point.
+The grids have fixed step counts, so a run takes the same number of simulations every time.
+"""
+
+import math
+import os
+import shutil
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from namlay.errors import NamlayError
+from namlay.sim import measure, ngspice
+from namlay.size import filter as bpf
+
+ROOT = Path(__file__).resolve().parents[2]
+INCLUDES = (ROOT / "cells" / "ccap50f.spice",)
+
+# datasheet ranges of the knobs; the ratio of IB2 to IB1 is the sizing's
+VD_RANGE = (0.60, 1.10)
+IB_RANGE = (8e-6, 52e-6)
+
+BAND_HZ = (2.40e9, 2.48e9)
+CENTRE_HZ = 2.44e9
+TARGET_GAIN_DB = 13.0
+HEADROOM_V = 0.05
+# the top of the IB range keeps VDD at or below 475 uA at ss_hot, and tt is aimed near 270 uA
+SUPPLY_CAP_A = 475e-6
+
+COARSE_VD = 26
+COARSE_IB = 23
+FINE_VD = 9
+FINE_IB = 9
+SWEEP = (1.5e9, 3.5e9, 201)
+
+KICK_AT_S = 300e-9
+KICK_SPAN_S = 100e-9
+KICK_STEP_S = 10e-12
+
+TESTBENCH = """
+XDUT IN OUT IB1 IB2 VD VDD 0 bpf
+VDD VDD 0 {vdd}
+VVD VD 0 {vd}
+IIB1 IB1 0 {ib1}
+IIB2 IB2 0 {ib2}
+VS SRC 0 dc 0 ac 1
+RS SRC SIN 1k noisy=0
+CS SIN IN 1p
+CL OUT OL 1p
+RL OL 0 1k noisy=0
+"""
+
+# operating-point figures, each an ngspice expression on the testbench above
+OP = {
+    "idd": "-i(vdd)",
+    "vin": "v(in)", "vout": "v(out)",
+    "vx1": "v(xdut.x1)", "vp1": "v(xdut.p1)", "vx2": "v(xdut.x2)", "vp2": "v(xdut.p2)",
+    "im1_1": "@n.xdut.xm1_1.nsg13_lv_nmos[ids]", "im1_2": "@n.xdut.xm1_2.nsg13_lv_nmos[ids]",
+    "im4_1": "@n.xdut.xm4_1.nsg13_lv_nmos[ids]", "im4_2": "@n.xdut.xm4_2.nsg13_lv_nmos[ids]",
+    "imi": "@n.xdut.xmi.nsg13_lv_nmos[ids]", "imo": "@n.xdut.xmo.nsg13_lv_nmos[ids]",
+    "imb": "@n.xdut.xmb.nsg13_lv_nmos[ids]",
+    "imp_1": "abs(@n.xdut.xmp_1.nsg13_lv_pmos[ids])", "imp_2": "abs(@n.xdut.xmp_2.nsg13_lv_pmos[ids])",
+    "gm3_1": "@n.xdut.xm3_1.nsg13_lv_nmos[gm]", "gm4_1": "@n.xdut.xm4_1.nsg13_lv_nmos[gm]",
+    "gm3_2": "@n.xdut.xm3_2.nsg13_lv_nmos[gm]", "gm4_2": "@n.xdut.xm4_2.nsg13_lv_nmos[gm]",
+    "vdsat1_1": "@n.xdut.xm1_1.nsg13_lv_nmos[vdss]", "vdsat3_1": "@n.xdut.xm3_1.nsg13_lv_nmos[vdss]",
+    "vdsat1_2": "@n.xdut.xm1_2.nsg13_lv_nmos[vdss]", "vdsat3_2": "@n.xdut.xm3_2.nsg13_lv_nmos[vdss]",
+}
+
+
+@dataclass
+class Point:
+    corner: str
+    vd: float
+    ib1: float
+    ib2: float
+    op: dict
+    freq: np.ndarray = field(repr=False, default=None)
+    s21: np.ndarray = field(repr=False, default=None)
+    passband: measure.Passband = None
+    delay_s: float = float("nan")
+    problem: str = ""
+
+    @property
+    def headroom(self):
+        """V_DS - V_DSsat of M1 and M3 in both inductors, the least of each."""
+        op = self.op
+        m1 = min(op["vp1"] - op["vdsat1_1"], op["vp2"] - op["vdsat1_2"])
+        m3 = min(op["vx1"] - op["vp1"] - op["vdsat3_1"], op["vx2"] - op["vp2"] - op["vdsat3_2"])
+        return m1, m3
+
+    @property
+    def gm_ratio(self):
+        return max(self.op["gm4_1"] / self.op["gm3_1"], self.op["gm4_2"] / self.op["gm3_2"])
+
+    def usable(self, supply_cap, headroom=True):
+        """In band, stable by the phase slope, with headroom and within the supply cap."""
+        band = self.passband
+        if self.problem or band is None or band.dead:
+            return False
+        return (BAND_HZ[0] <= band.f0_hz <= BAND_HZ[1] and self.delay_s > 0
+                and (not headroom or min(self.headroom) >= HEADROOM_V) and self.op["idd"] <= supply_cap)
+
+
+def testbench(sizing, vd=0.7, ib1=20e-6, ib2=None, vdd=1.2):
+    ib2 = sizing.ib_ratio * ib1 if ib2 is None else ib2
+    return bpf.netlist(sizing) + TESTBENCH.format(vdd=vdd, vd=vd, ib1=ib1, ib2=ib2)
+
+
+def _sweep_control(points):
+    start, stop, count = SWEEP
+    lines = []
+    for index, (vd, ib1, ib2) in enumerate(points):
+        lines += [f"alter vvd dc={vd:.6g}", f"alter iib1 dc={ib1:.6g}", f"alter iib2 dc={ib2:.6g}", "op"]
+        for name, expression in OP.items():
+            lines += [f"let {name}_{index} = {expression}", f'echo "{name}_{index} = $&{name}_{index}"']
+        lines += [f"ac lin {count} {start:g} {stop:g}", "let s21 = 2*v(ol)",
+                  "let s21re = real(s21)", "let s21im = imag(s21)",
+                  f"wrdata s21_{index}.txt s21re s21im", "destroy all"]
+    return "\n".join(lines)
+
+
+def sweep(sizing, corner, points, label="sweep"):
+    """Operating point and S21 at each (vd, ib1, ib2), all in one ngspice run."""
+    folder = Path(tempfile.mkdtemp(prefix=f"namlay-{label}-"))
+    try:
+        job = ngspice.Job(label, testbench(sizing), _sweep_control(points), ngspice.corner(corner),
+                          includes=INCLUDES)
+        result = ngspice.run(job, folder=folder)
+        if result.failed:
+            raise NamlayError(f"{label} at {corner} failed: {result.failed}{result._why()}")
+        found = []
+        for index, (vd, ib1, ib2) in enumerate(points):
+            op = {}
+            for name in OP:
+                key = f"{name}_{index}"
+                if key not in result.figures:
+                    raise NamlayError(f"{label} at {corner} printed no {key}{result._why()}")
+                op[name] = result.figures[key]
+            point = Point(corner, vd, ib1, ib2, op)
+            data = np.loadtxt(folder / f"s21_{index}.txt")
+            point.freq, point.s21 = data[:, 0], data[:, 1] + 1j * data[:, 3]
+            try:
+                point.passband = measure.passband(point.freq, point.s21)
+                if not point.passband.dead:
+                    point.delay_s = measure.group_delay_s(point.freq, point.s21, point.passband.peak_hz)
+            except NamlayError as error:
+                point.problem = str(error)
+            found.append(point)
+        return found
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+def _steps(low, high, count):
+    return [low + (high - low) * index / (count - 1) for index in range(count)]
+
+
+def _choose(points, supply_cap, target, headroom=True):
+    usable = [point for point in points if point.usable(supply_cap, headroom)]
+    if not usable:
+        return None
+
+    # at or above the target gain, the least current; below it, the most gain
+    reaching = [point for point in usable if point.passband.gain_db >= target]
+    if reaching:
+        return min(reaching, key=lambda point: (point.passband.gain_db - target > 6, point.op["idd"]))
+    return max(usable, key=lambda point: point.passband.gain_db)
+
+
+def calibrate(sizing, corner, target=TARGET_GAIN_DB, supply_cap=SUPPLY_CAP_A, progress=None):
+    """The grid calibration of the study: a coarse grid of V_D and IB1, then a finer one around the best point.
+
+    It returns the chosen point, or the best point it saw when none is usable, with the reason.
+    """
+    ratio = sizing.ib_ratio
+    coarse = [(vd, ib, ib * ratio) for vd in _steps(*VD_RANGE, COARSE_VD) for ib in _steps(*IB_RANGE, COARSE_IB)]
+    points = sweep(sizing, corner, coarse, "coarse")
+    if progress:
+        progress(f"{corner}: coarse grid of {len(coarse)} points done")
+    best = _choose(points, supply_cap, target)
+    headroom = True
+    if best is None:
+        # without a point that keeps the headroom, the figures are still taken where the
+        # filter works, and the point carries the reason
+        best = _choose(points, supply_cap, target, headroom=False)
+        headroom = False
+    if best is None:
+        seen = [point for point in points if point.passband and not point.passband.dead and not point.problem]
+        fallback = max(seen, key=lambda point: point.passband.gain_db) if seen else points[0]
+        fallback.problem = fallback.problem or "no point of the coarse grid is in band and stable"
+        return fallback
+
+    vd_step = (VD_RANGE[1] - VD_RANGE[0]) / (COARSE_VD - 1)
+    ib_step = (IB_RANGE[1] - IB_RANGE[0]) / (COARSE_IB - 1)
+    fine = [(vd, ib, ib * ratio)
+            for vd in _steps(max(VD_RANGE[0], best.vd - vd_step), min(VD_RANGE[1], best.vd + vd_step), FINE_VD)
+            for ib in _steps(max(IB_RANGE[0], best.ib1 - ib_step), min(IB_RANGE[1], best.ib1 + ib_step), FINE_IB)]
+    points = sweep(sizing, corner, fine, "fine")
+    if progress:
+        progress(f"{corner}: fine grid of {len(fine)} points done")
+    chosen = _choose(points, supply_cap, target, headroom) or best
+
+    # among the fine points that reach the target, the one whose centre is nearest 2.44 GHz
+    near = [point for point in points if point.usable(supply_cap, headroom)
+            and target <= point.passband.gain_db <= target + 3]
+    if near:
+        chosen = min(near, key=lambda point: abs(point.passband.f0_hz - CENTRE_HZ))
+    if not headroom:
+        m1, m3 = chosen.headroom
+        chosen.problem = (f"no point in band keeps {HEADROOM_V * 1e3:.0f} mV of headroom; "
+                          f"at this one M1 has {m1 * 1e3:.0f} mV and M3 {m3 * 1e3:.0f} mV")
+    return chosen
+
+
+# noise at the centre
+
+def noise_figure(sizing, point):
+    f0 = point.passband.f0_hz
+    control = "\n".join([f"noise v(ol) vs lin 1 {f0:.6g} {f0:.6g}", "setplot noise1",
+                         "print inoise_spectrum"])
+    job = ngspice.Job("noise", testbench(sizing, point.vd, point.ib1, point.ib2), control,
+                      ngspice.corner(point.corner), includes=INCLUDES)
+    result = ngspice.run(job)
+    if result.failed:
+        raise NamlayError(f"noise at {point.corner} failed: {result.failed}{result._why()}")
+    return measure.noise_figure_db(result["inoise_spectrum"])
+
+
+# kick from power-up
+
+def kick_bench(sizing, point):
+    """The testbench ramps VDD, then VD, then the control currents, with the DC blocks precharged
+    to the s21 operating point, then kicks the source with 1 mV for 100 ps."""
+    op = point.op
+    stop = KICK_AT_S + KICK_SPAN_S
+    bench = f"""
+XDUT IN OUT IB1 IB2 VD VDD 0 bpf
+VDD VDD 0 pwl(0 0 10n 1.2)
+VVD VD 0 pwl(0 0 20n 0 30n {point.vd:.6g})
+IIB1 IB1 0 pwl(0 0 40n 0 60n {point.ib1:.6g})
+IIB2 IB2 0 pwl(0 0 40n 0 60n {point.ib2:.6g})
+VS SRC 0 pulse(0 1m {KICK_AT_S:.6g} 10p 10p 100p 1)
+RS SRC SIN 1k
+CS SIN IN 1p ic={-op['vin']:.6g}
+CL OUT OL 1p ic={op['vout']:.6g}
+RL OL 0 1k
+"""
+    control = "\n".join([f"tran {KICK_STEP_S:.3g} {stop:.6g} {KICK_AT_S - 20e-9:.6g} {KICK_STEP_S:.3g} uic",
+                         "let vo = v(out)", "wrdata kick.txt vo"])
+    return bpf.netlist(sizing) + bench, control
+
+
+def ring_ratio(sizing, point):
+    netlist, control = kick_bench(sizing, point)
+    folder = Path(tempfile.mkdtemp(prefix="namlay-kick-"))
+    try:
+        result = ngspice.run(ngspice.Job("kick", netlist, control, ngspice.corner(point.corner),
+                                         includes=INCLUDES), folder=folder)
+        if result.failed or not (folder / "kick.txt").is_file():
+            raise NamlayError(f"kick at {point.corner} failed: {result.failed or 'no waveform'}{result._why()}")
+        data = np.loadtxt(folder / "kick.txt")
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+    time, wave = data[:, 0], data[:, 1]
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    return measure.ring_ratio(time[keep], wave[keep], KICK_AT_S, point.op["vout"], span_s=KICK_SPAN_S)
+
+
+# a whole corner
+
+@dataclass
+class CornerResult:
+    corner: str
+    point: Point
+    nf_db: float = float("nan")
+    ring: float = float("nan")
+
+    def row(self):
+        point, band, op = self.point, self.point.passband, self.point.op
+        m1, m3 = point.headroom
+        return {
+            "corner": self.corner, "vd_v": point.vd, "ib1_ua": point.ib1 * 1e6, "ib2_ua": point.ib2 * 1e6,
+            "f0_ghz": band.f0_hz / 1e9 if band and not band.dead else float("nan"),
+            "gain_db": band.gain_db if band else float("nan"),
+            "bw_mhz": band.bw_hz / 1e6 if band and not band.dead else float("nan"),
+            "ripple_db": band.ripple_db if band else float("nan"),
+            "nf_db": self.nf_db, "idd_ua": op["idd"] * 1e6, "ring_ratio": self.ring,
+            "gm4_gm3": point.gm_ratio, "vp1_v": op["vp1"], "vp2_v": op["vp2"],
+            "im1_1_ua": op["im1_1"] * 1e6, "im1_2_ua": op["im1_2"] * 1e6,
+            "imi_ua": op["imi"] * 1e6, "imo_ua": op["imo"] * 1e6,
+            "imp_1_ua": op["imp_1"] * 1e6, "imp_2_ua": op["imp_2"] * 1e6, "imb_ua": op["imb"] * 1e6,
+            "headroom_m1_mv": m1 * 1e3, "headroom_m3_mv": m3 * 1e3,
+            "problem": point.problem,
+        }
+
+
+def run_corner(sizing, corner, progress=None, figures=True):
+    point = calibrate(sizing, corner, progress=progress)
+    result = CornerResult(corner, point)
+    measurable = point.passband and not point.passband.dead and point.delay_s > 0
+    if figures and measurable and (not point.problem or point.problem.startswith("no point in band keeps")):
+        result.nf_db = noise_figure(sizing, point)
+        if progress:
+            progress(f"{corner}: noise done")
+        result.ring = ring_ratio(sizing, point)
+        if progress:
+            progress(f"{corner}: kick done")
+    return result
+
+
+def run(sizing, corners, workers=None, figures=True, stream=sys.stderr):
+    """Every corner on its own worker, each ngspice run on one thread."""
+    def progress(text):
+        print(f"  {text}", file=stream, flush=True)
+
+    workers = workers or min(len(corners), os.cpu_count() or 1)
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(lambda corner: run_corner(sizing, corner, progress, figures), corners))
+
+
+COLUMNS = [
+    ("corner", "{}"), ("vd_v", "{:.3f}"), ("ib1_ua", "{:.1f}"), ("ib2_ua", "{:.1f}"), ("f0_ghz", "{:.3f}"),
+    ("gain_db", "{:.1f}"), ("bw_mhz", "{:.0f}"), ("nf_db", "{:.1f}"), ("idd_ua", "{:.0f}"), ("ring_ratio", "{:.3g}"),
+    ("gm4_gm3", "{:.3f}"), ("vp1_v", "{:.3f}"), ("im1_1_ua", "{:.1f}"), ("im1_2_ua", "{:.1f}"),
+    ("headroom_m1_mv", "{:.0f}"), ("headroom_m3_mv", "{:.0f}"),
+]
+
+
+def table(results):
+    header = [name for name, _ in COLUMNS]
+    rows = []
+    for result in results:
+        row = result.row()
+        rows.append([template.format(row[name]) if not (isinstance(row[name], float) and math.isnan(row[name]))
+                     else "-" for name, template in COLUMNS])
+    widths = [max(len(header[i]), *(len(row[i]) for row in rows)) for i in range(len(header))]
+    lines = ["  ".join(text.rjust(width) for text, width in zip(header, widths))]
+    lines += ["  ".join(text.rjust(width) for text, width in zip(row, widths)) for row in rows]
+    for result in results:
+        if result.point.problem:
+            lines.append(f"{result.corner}: {result.point.problem}")
+    return "\n".join(lines)
+
+
+CURRENTS = [("X1", "imp_1_ua"), ("X2", "imp_2_ua"), ("MO", "imo_ua"), ("MI bias", "imb_ua"), ("total", "idd_ua")]
+
+
+def currents_table(results, reference="tt"):
+    """Branch currents in uA at each calibrated point, and their growth over the reference corner."""
+    rows = {result.corner: result.row() for result in results}
+    for row in rows.values():
+        row["refs_ua"] = row["ib1_ua"] + row["ib2_ua"]
+    names = CURRENTS[:4] + [("references", "refs_ua"), CURRENTS[4]]
+    base = rows.get(reference)
+    header = ["corner"] + [name for name, _ in names]
+    lines = ["  ".join(f"{text:>10}" for text in header)]
+    for corner, row in rows.items():
+        cells = [f"{row[key]:.1f}" + (f" ({row[key] / base[key]:.2f}x)" if base and corner != reference and base[key] else "")
+                 for _, key in names]
+        lines.append("  ".join(f"{text:>10}" for text in [corner] + cells))
+    return "\n".join(lines)
+
+
+def plot(results, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(7, 4))
+    for result in results:
+        point = result.point
+        if point.freq is None:
+            continue
+        magnitude = 20 * np.log10(np.maximum(np.abs(point.s21), measure.FLOOR))
+        axis.plot(point.freq / 1e9, magnitude, label=f"{result.corner} (V_D {point.vd:.3f} V, IB1 {point.ib1 * 1e6:.1f} uA)")
+    axis.axvspan(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, color="0.9")
+    axis.axhline(10, color="0.5", linestyle=":")
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("S21 (dB)")
+    axis.set_ylim(-30, 30)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=120)
+    plt.close(figure)
