@@ -61,7 +61,7 @@ def test_capacitance_at_x_just_inside_and_just_past_the_bound(scale, resonates):
 
 @pytest.fixture(scope="module")
 def rows():
-    table = admittance.study()
+    table = admittance.study(["a", "b", "c", "d"])
     print("\n" + "\n".join(admittance.lines(table)))
     return {row["figures"].key: row for row in table}
 
@@ -91,6 +91,26 @@ def test_cancelling_the_termination_costs_more(rows):
 def test_lead_candidate_resonates_x_within_500_ua(rows):
     assert rows["d"]["resonates"]
     assert admittance.worst(rows["d"]["resonate"]).supply <= admittance.SUPPLY_LIMIT
+
+
+# the long-M3 lead, from specs/bpf_sizing.toml at its calibrated point
+
+@pytest.fixture(scope="module")
+def lead_row():
+    row = admittance.study([admittance.LEAD_KEY])[0]
+    print("\n" + "\n".join(admittance.lines([row])))
+    return row
+
+
+def test_lead_row_model_against_ngspice(lead_row):
+    for name, modelled, simulated in lead_row["checks"]:
+        assert abs(modelled - simulated) <= 0.05 * abs(simulated), f"{name}: {modelled} against {simulated}"
+
+
+def test_long_m3_lead_resonates_within_500_ua_but_the_budget_does_not_close_at_q_12(lead_row):
+    # the g_m and C budget leaves out M3's transcapacitance, which is where the lead's Q comes from
+    assert lead_row["resonates"]
+    assert not lead_row["closes"]
 
 
 # budget arithmetic

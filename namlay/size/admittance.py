@@ -8,15 +8,28 @@ once g_m1 = B_X (1 + k^2) / (loop k), least at k = 1 (the bound of case C1). A n
 also needs G_X + B_X / k brought down to B_X / WANTED_Q, and we leave what k cannot do to an
 inverter with a feedback device at its bound, g_ma g_mb / (2 omega C_Y) with as much capacitive
 susceptance.
+
+The lead row is candidate d built from the committed filter sizing at the point the study calibrates.
+The g_m and C budget above cannot see why its long M3 works, so for that row we also read the
+resonance at X of the whole network, with every small-signal term on and with each one off in turn.
+With M3 long, its non-reciprocal charge (C_dg - C_gd, a quasi-static stand-in for the channel's
+transit delay) puts a negative conductance on X through the loop, and without it the Q at X falls
+below what the g_m and C model allows. The kit's RF model (rfmode=1) replaces that charge with PSP's
+NQS charge, and for an M3 this long the two disagree widely at 2.44 GHz, so we run the Q at X once
+more with that model.
 """
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
+
+import numpy
 
 from namlay.errors import NamlayError
-from namlay.size import inductor, kit
+from namlay.size import filter as bpf
+from namlay.size import inductor, kit, model
 from namlay.size.circuit import (Capacitor, Circuit, Mim, Resistor, Rppd, Voltage, mim_side, probe,
-                                 run_op)
-from namlay.size.devices import Device, small_signal
+                                 run_op, sweep)
+from namlay.size.devices import Device, small_signal, transcapacitance
+from namlay.size.study import calibrate
 
 FREQUENCY = 2.44e9
 OMEGA = 2 * math.pi * FREQUENCY
@@ -33,6 +46,17 @@ K_GRID = [10 ** (index / 200) for index in range(0, 341)]
 
 
 @dataclass(frozen=True)
+class Bias:
+    """V_D (V) and the current drawn out of IB1 (A) at one corner, with what the filter showed there."""
+    v_d: float
+    ib: float
+    corner: str = "tt"
+    supply: float = None
+    gain_db: float = None
+    f0: float = None
+
+
+@dataclass(frozen=True)
 class Candidate:
     key: str
     title: str
@@ -41,6 +65,8 @@ class Candidate:
     extra_current: float = 0.0
     stage: bool = True
     stage_node: str = ""
+    core: tuple = ()
+    bias: Bias = None
 
 
 def candidates():
@@ -74,15 +100,62 @@ def candidates():
 
 
 def candidate(key):
+    if key == LEAD_KEY:
+        return lead_candidate()
     for entry in candidates():
         if entry.key == key:
             return entry
-    raise NamlayError(f"no candidate '{key}' (known: {', '.join(entry.key for entry in candidates())})")
+    known = ", ".join([entry.key for entry in candidates()] + [LEAD_KEY])
+    raise NamlayError(f"no candidate '{key}' (known: {known})")
 
 
 def circuit(entry):
-    parts = inductor.parts(inductor.TEST_SIZING, CORE_CURRENT + entry.extra_current, inductor.TEST_V_D)
-    return Circuit(f"candidate_{entry.key}", parts + list(entry.parts), ["x", "p", "ref", *entry.nodes])
+    parts = list(entry.core) or inductor.parts(inductor.TEST_SIZING, CORE_CURRENT + entry.extra_current,
+                                               inductor.TEST_V_D)
+    name = "candidate_" + "".join(letter if letter.isalnum() else "_" for letter in entry.key)
+    return Circuit(name, parts + list(entry.parts), ["x", "p", "ref", *entry.nodes])
+
+
+# lead sizing
+
+LEAD_KEY = "dL"
+# DC blocks of the study's testbench
+LEAD_BLOCK = 1e-12
+# the inductor's own devices, which the kit's RF model (rfmode=1, PSP with NQS charge) replaces in
+# the second run of the Q at X
+RF_DEVICES = ("m1", "m3", "m4")
+
+
+def lead_bias(sizing, corner="tt"):
+    """The operating point that the study's calibration chooses for the sizing."""
+    point = calibrate(sizing, corner)
+    if point.problem:
+        raise NamlayError(f"the filter sizing has no calibrated point at {corner}: {point.problem}")
+    band = point.passband
+    return Bias(point.vd, point.ib1, corner, point.op["idd"], band.gain_db, band.f0_hz)
+
+
+def lead_candidate(sizing=None, bias=None, path=bpf.SIZING):
+    """Candidate d built from a filter sizing (filter.Sizing, by default the one in path).
+
+    Inductor 1, its mirror and MI with its bias are as the filter netlist has them. As in candidate
+    d, MO hangs on the same X and the coupling capacitor runs from P to ground.
+    """
+    sizing = sizing or bpf.load(path)
+    bias = bias or lead_bias(sizing)
+    s = sizing
+    bias_unit = bpf.Mos(s.mirror.w * s.bias_units, s.mirror.l, s.mirror.ng * s.bias_units)
+    loads = (inductor.mos("mi", "n", "x", "in", "0", s.mi), inductor.mos("mb", "n", "bi", "bi", "0", s.bias),
+             inductor.mos("mpb", "p", "bi", "g", "sb", bias_unit),
+             inductor.rppd("rpb", "vdd", "sb", s.r_mirror / s.bias_units),
+             inductor.rppd("rin", "bi", "in", s.r_in),
+             Capacitor("blocks", "in", "ts", LEAD_BLOCK), Resistor("s", "ts", "0", TERMINATION),
+             Mim("cc", "p", "0", mim_side(COUPLING)),
+             inductor.mos("mo", "n", "out", "x", "0", s.mo), inductor.rppd("ro", "vdd", "out", s.r_out),
+             Capacitor("blockl", "out", "tl", LEAD_BLOCK), Resistor("l", "tl", "0", TERMINATION))
+    title = f"d with the filter sizing, M3 {s.m3.w:g}/{s.m3.l:g} um"
+    return Candidate(LEAD_KEY, title, loads, ("g", "sr", "sp", "bi", "sb", "in", "ts", "out", "tl"),
+                     core=tuple(inductor.filter_parts(sizing, bias.ib, bias.v_d)), bias=bias)
 
 
 @dataclass
@@ -148,6 +221,146 @@ def check(entry):
         pairs.append(("stage at X", entry_figures.stage_drawn,
                       probe(bench, "x", FREQUENCY, ["p"]) - probe(bench, "x", FREQUENCY, held(entry, "x"))))
     return entry_figures, pairs
+
+
+# Q-enhancement
+
+# terms that are switched off one at a time, and the sweep the model's Q at X is read from
+ENHANCEMENT_TERMS = (("m3", "transcapacitance"), ("m1", "transcapacitance"), ("m3", "gds"), ("m3", "gmb"),
+                     ("m1", "cgd"), ("mp", "transcapacitance"))
+Q_SWEEP = (0.5e9, 10e9, 600)
+
+
+def sweep_admittance(network, node, frequencies):
+    """Admittance into node at each frequency (Hz), the other nodes free."""
+    matrix = network.matrix
+    if any(entry != 0 for entry in matrix.diff(model.s, 2)):
+        raise NamlayError("the network is not of the form G + s C")
+    try:
+        conductance = numpy.array(matrix.subs(model.s, 0).evalf(), dtype=complex)
+        capacitance = numpy.array(matrix.diff(model.s).evalf(), dtype=complex)
+    except TypeError:
+        raise NamlayError(f"no value for {', '.join(sorted(map(str, matrix.free_symbols - {model.s})))}") from None
+    port = network.index(node)
+    if port is None:
+        raise NamlayError(f"node {node} is not a node of the network {network.nodes}")
+    excitation = numpy.zeros(len(network.nodes), dtype=complex)
+    excitation[port] = 1.0
+    out = []
+    for frequency in frequencies:
+        try:
+            voltage = numpy.linalg.solve(conductance + 2j * math.pi * frequency * capacitance, excitation)[port]
+        except numpy.linalg.LinAlgError:
+            raise NamlayError(f"the network is singular at {frequency:g} Hz") from None
+        out.append(1 / voltage)
+    return numpy.array(out)
+
+
+def resonance_q(frequency, admittance, near=FREQUENCY):
+    """Frequency and Q of the parallel resonance whose susceptance rises through zero nearest near.
+
+    Q is omega dB/domega / (2 G) there, which is omega C / G for a plain RLC. It is negative where G
+    is, and the node then oscillates.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    admittance = numpy.asarray(admittance, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != admittance.shape or len(frequency) < 3:
+        raise NamlayError("frequency and admittance must be one-dimensional, of equal length and 3 points or more")
+    if not (numpy.all(numpy.isfinite(frequency)) and numpy.all(numpy.isfinite(admittance))):
+        raise NamlayError("the sweep holds a value that is not a number")
+    if frequency[0] <= 0 or numpy.any(numpy.diff(frequency) <= 0):
+        raise NamlayError("the frequencies must be positive and rising")
+
+    susceptance = admittance.imag
+    rises = numpy.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
+    if not len(rises):
+        raise NamlayError("the susceptance never rises through zero in the sweep")
+    index = min(rises, key=lambda rise: abs(math.log(frequency[rise] / near)))
+    f_low, f_high = frequency[index], frequency[index + 1]
+    b_low, b_high = susceptance[index], susceptance[index + 1]
+    share = -b_low / (b_high - b_low)
+    f_zero = f_low + share * (f_high - f_low)
+    conductance = admittance.real[index] + share * (admittance.real[index + 1] - admittance.real[index])
+    if conductance == 0:
+        return float(f_zero), math.inf
+    slope = (b_high - b_low) / (2 * math.pi * (f_high - f_low))
+    return float(f_zero), float(2 * math.pi * f_zero * slope / (2 * conductance))
+
+
+def q_at_x(network):
+    low, high, count = Q_SWEEP
+    frequencies = numpy.geomspace(low, high, count)
+    return resonance_q(frequencies, sweep_admittance(network, "x", frequencies))
+
+
+@dataclass(frozen=True)
+class Switched:
+    """Y at X at FREQUENCY and the resonance at X with some terms of the model off."""
+    off: tuple
+    y_x: complex
+    f_x: float
+    q_x: float
+
+
+def enhancement(entry, result=None, terms=ENHANCEMENT_TERMS):
+    """The admittance and resonance at X with every term on, then with each term off alone."""
+    bench = circuit(entry)
+    result = result or run_op(bench)
+    rows = []
+    low, high, count = Q_SWEEP
+    frequencies = numpy.geomspace(low, high, count)
+    for off in [()] + [(term,) for term in terms]:
+        network = bench.network(result, off)
+        swept = sweep_admittance(network, "x", frequencies)
+
+        # a term whose loss is too large can leave X with no resonance at all
+        try:
+            found = resonance_q(frequencies, swept)
+        except NamlayError:
+            found = (None, None)
+        rows.append(Switched(off, network.admittance_at_frequency("x", FREQUENCY), *found))
+    return rows
+
+
+def transcapacitances(entry, result=None, names=("m1", "m3")):
+    """C_dg - C_gd and C_sg - C_gs (F) of the named devices at the operating point."""
+    result = result or run_op(circuit(entry))
+    found = {}
+    for name in names:
+        device = small_signal(result, name)
+        found[name] = {"C_dg - C_gd": transcapacitance(device, "d", "g"),
+                       "C_sg - C_gs": transcapacitance(device, "s", "g")}
+    return found
+
+
+def rf_bench(entry, rf_devices=(), nqs=True):
+    """The candidate's bench with the devices in rf_devices in the kit's RF model, and the control
+    lines that switch their NQS charge off where nqs is False."""
+    bench = circuit(entry)
+    known = {device.name for device in bench.devices()}
+    if set(rf_devices) - known:
+        raise NamlayError(f"{bench.name} has no device {', '.join(sorted(set(rf_devices) - known))}")
+    bench.parts = [replace(part, rfmode=1) if isinstance(part, Device) and part.name in rf_devices else part
+                   for part in bench.parts]
+
+    # ngspice names a model inside a kit subcircuit after the instance, so each device is altered alone
+    lines = [] if nqs else [f"altermod x{part.name}:sg13g2_lv_{part.kind}mos_psp_rf swnqs=0"
+                            for part in bench.devices() if part.name in rf_devices]
+    return bench, lines
+
+
+def simulated_q_at_x(entry, rf_devices=(), nqs=True):
+    """Resonance at X from the ngspice .ac of Zin (bench as in rf_bench)."""
+    bench, lines = rf_bench(entry, rf_devices, nqs)
+    low, high, _ = Q_SWEEP
+    _, frequency, impedance = sweep(bench, "x", "\n".join(lines + [f"ac dec 200 {low:g} {high:g}"]))
+    return resonance_q(frequency, 1 / impedance)
+
+
+def simulated_y_at_x(entry, rf_devices=(), nqs=True):
+    """Y at X at FREQUENCY from ngspice .ac (bench as in rf_bench)."""
+    bench, lines = rf_bench(entry, rf_devices, nqs)
+    return probe(bench, "x", FREQUENCY, before=lines)
 
 
 # current budget
@@ -233,22 +446,36 @@ def within_limit(budgets, limit=SUPPLY_LIMIT):
 
 # table
 
-def study(keys=None, checked=True):
+def study(keys=None, checked=True, lead=None):
     """Figures, ngspice checks and budgets of the candidates, as a list of dicts (one a candidate).
 
-    Every stage is costed with the C_Y of the inverter drawn in candidate b.
+    Every stage is costed with the C_Y of the inverter drawn in candidate b. The lead row is built
+    from the committed filter sizing at its calibrated point unless lead gives another candidate.
     """
     c_y = figures(candidate("b")).c_y
+    entries = [entry for entry in candidates() if not keys or entry.key in keys]
+    if not keys or LEAD_KEY in keys:
+        entries.append(lead or lead_candidate())
     rows = []
-    for entry in candidates():
-        if keys and entry.key not in keys:
-            continue
+    for entry in entries:
         entry_figures, pairs = check(entry) if checked else (figures(entry), [])
         entry_figures.c_y = entry_figures.c_y or c_y
         resonate = [budget(entry_figures, corner, wanted_q=None) for corner in CORNERS]
         at_q = [budget(entry_figures, corner) for corner in CORNERS]
-        rows.append({"figures": entry_figures, "checks": pairs, "resonate": resonate, "at_q": at_q,
-                     "resonates": within_limit(resonate), "closes": within_limit(at_q)})
+        row = {"figures": entry_figures, "checks": pairs, "resonate": resonate, "at_q": at_q,
+               "resonates": within_limit(resonate), "closes": within_limit(at_q), "bias": entry.bias}
+        if entry.core:
+            result = run_op(circuit(entry))
+            row["enhancement"] = enhancement(entry, result)
+            row["transcapacitance"] = transcapacitances(entry, result)
+            every = row["enhancement"][0]
+            row["q_checks"] = [("model", every.y_x, every.f_x, every.q_x)]
+            if checked:
+                for name, options in (("ngspice", ((), True)), ("ngspice, RF model", (RF_DEVICES, True)),
+                                      ("RF model, no NQS", (RF_DEVICES, False))):
+                    row["q_checks"].append((name, simulated_y_at_x(entry, *options),
+                                            *simulated_q_at_x(entry, *options)))
+        rows.append(row)
     return rows
 
 
@@ -264,8 +491,15 @@ def lines(rows):
     """The table as text rows: node figures, the currents that follow, and the ngspice check."""
     out = [f"Admittance at {FREQUENCY / 1e9:g} GHz in mS: the load at X with P held at AC ground, the load at P "
            f"with X held, loop = (g_m3 - g_m4) / G_P and the best node Q B_X / G_X without a stage.",
-           f"Inductor at {CORE_CURRENT * 1e6:g} uA and V_D {inductor.TEST_V_D:g} V, tt.",
-           "",
+           f"Test inductor at {CORE_CURRENT * 1e6:g} uA and V_D {inductor.TEST_V_D:g} V, tt."]
+    for row in rows:
+        bias = row.get("bias")
+        if bias is not None:
+            out.append(f"{row['figures'].key} at V_D {bias.v_d:.3f} V and IB1 {bias.ib * 1e6:.1f} uA, {bias.corner}"
+                       + ("" if bias.supply is None else
+                          f", where the filter gives {bias.gain_db:.1f} dB at {bias.f0 / 1e9:.3f} GHz on "
+                          f"{bias.supply * 1e6:.0f} uA") + ".")
+    out += ["",
            "cand  G_X     B_X     G_P     B_P     loop   Q_X   title"]
     for row in rows:
         entry = row["figures"]
@@ -294,6 +528,29 @@ def lines(rows):
         if entry.stage_bound is not None:
             out.append(f"{entry.key:4s} the stage as drawn gives {entry.stage_drawn.real * 1e3:.3f} mS, its bound "
                        f"is {-entry.stage_bound * 1e3:.3f} mS (C_Y {entry.c_y * 1e15:.1f} fF)")
+    for row in rows:
+        if "enhancement" in row:
+            out += enhancement_lines(row)
+    return out
+
+
+def _term(off):
+    return "every term on" if not off else ", ".join(f"{name} {term} off" for name, term in off)
+
+
+def enhancement_lines(row):
+    key = row["figures"].key
+    out = ["", f"{key}: Y at X in uS at {FREQUENCY / 1e9:g} GHz and the resonance at X (P free), each term off alone",
+           "", "  G_X      B_X      f_X (GHz)  Q_X    model"]
+    for switched in row["enhancement"]:
+        resonance = ("    none" if switched.q_x is None else f"{switched.f_x / 1e9:8.3f}  {switched.q_x:7.2f}")
+        out.append(f"{switched.y_x.real * 1e6:7.2f}  {switched.y_x.imag * 1e6:7.2f}  {resonance}  {_term(switched.off)}")
+    for name, pairs in row.get("transcapacitance", {}).items():
+        out.append(f"  {name}: " + ", ".join(f"{pair} {value * 1e15:.2f} fF" for pair, value in pairs.items()))
+    out += ["", f"{key}: the same with every term on, model against ngspice .ac (a negative Q oscillates)", "",
+            "  G_X      B_X      f_X (GHz)  Q_X"]
+    for name, y_x, frequency, q in row.get("q_checks", []):
+        out.append(f"{y_x.real * 1e6:7.2f}  {y_x.imag * 1e6:7.2f}  {frequency / 1e9:8.3f}  {q:7.2f}  {name}")
     return out
 
 

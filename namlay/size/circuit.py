@@ -15,7 +15,7 @@ import numpy
 from namlay.errors import NamlayError
 from namlay.sim import ngspice
 from namlay.size import model
-from namlay.size.devices import Device, op_lines, small_signal
+from namlay.size.devices import Device, op_lines, small_signal, without
 
 # a capacitor this large holds a node at AC ground without moving the operating point
 AC_GROUND_FARADS = 1.0
@@ -138,12 +138,23 @@ class Circuit:
                 lines += part.op()
         return "\n".join(lines)
 
-    def network(self, result):
-        """Small-signal network with every value read from the run's operating point."""
+    def network(self, result, off=()):
+        """Small-signal network with every value read from the run's operating point.
+
+        off holds (device name, term) pairs that are left out of the network (terms as in
+        devices.without).
+        """
+        names = {device.name for device in self.devices()}
+        for name, _ in off:
+            if name not in names:
+                raise NamlayError(f"{self.name} has no device '{name}'")
         network = model.Network(self.nodes)
         for part in self.parts:
             if isinstance(part, Device):
                 device = small_signal(result, part.name)
+                for name, term in off:
+                    if name == part.name:
+                        device = without(device, term)
                 network.mos(part.gate, part.drain, part.source, part.bulk, gm=device.gm, gds=device.gds,
                             gmb=device.gmb, charge=device.charge)
             elif isinstance(part, Resistor):
@@ -174,19 +185,27 @@ def run_op(circuit, corner="tt"):
     return result
 
 
-def probe(circuit, node, frequency, held=(), corner="tt"):
-    """Admittance into node at one frequency from .ac, with the nodes in held kept at AC ground."""
+def probe(circuit, node, frequency, held=(), corner="tt", before=()):
+    """Admittance into node at one frequency from .ac, with the nodes in held kept at AC ground and
+    the control lines in before run ahead of the .ac."""
     if node not in circuit.nodes:
         raise NamlayError(f"{node} is not a node of {circuit.name}")
     extra = ["iprobe 0 " + node + " dc 0 ac 1"]
     extra += [f"cground_{index} {other} 0 {AC_GROUND_FARADS:g}" for index, other in enumerate(held)]
-    control = "\n".join([f"ac lin 1 {frequency:g} {frequency:g}", f"let y_re = real(1 / v({node}))",
+    control = "\n".join([*before, f"ac lin 1 {frequency:g} {frequency:g}", f"let y_re = real(1 / v({node}))",
                          f"let y_im = imag(1 / v({node}))", 'echo "y.re = $&y_re"', 'echo "y.im = $&y_im"'])
     job = ngspice.Job(f"{circuit.name}_{node}", circuit.netlist(extra), control, ngspice.corner(corner))
     result = ngspice.run(job)
     if result.failed:
         raise NamlayError(f"run {job.name} failed ({result.failed})")
+    unaltered(result)
     return complex(result["y.re"], result["y.im"])
+
+
+def unaltered(result):
+    """Refuse a run in which an alter or altermod line named nothing, since ngspice goes on without it."""
+    if "no such device or model name" in result.stdout + result.stderr:
+        raise NamlayError(f"run {result.name}: a control line names no device or model{result._why()}")
 
 
 def sweep(circuit, node, command, corner="tt"):
@@ -199,6 +218,7 @@ def sweep(circuit, node, command, corner="tt"):
         result = ngspice.run(job, folder=folder)
         if result.failed:
             raise NamlayError(f"run {circuit.name} at {corner} failed ({result.failed})")
+        unaltered(result)
         frequency, impedance = read_sweep(folder / "sweep.txt")
     finally:
         shutil.rmtree(folder, ignore_errors=True)

@@ -1,6 +1,6 @@
 """Kit devices in a deck and their small-signal figures read back from an ngspice operating point."""
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from namlay.errors import NamlayError
 
@@ -21,6 +21,7 @@ class Device:
     w: float
     l: float
     ng: int = 1
+    rfmode: int = 0
 
     def __post_init__(self):
         if self.kind not in ("n", "p"):
@@ -41,8 +42,9 @@ class Device:
         return f"@n.x{self.name}.n{self.model}"
 
     def line(self):
-        return (f"x{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {self.model} "
+        line = (f"x{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {self.model} "
                 f"w={self.w:g}u l={self.l:g}u ng={self.ng}")
+        return line + " rfmode=1" if self.rfmode else line
 
 
 @dataclass(frozen=True)
@@ -111,3 +113,43 @@ def charge_matrix(values):
         matrix[i][j] -= capacitance
         matrix[j][i] -= capacitance
     return tuple(tuple(row) for row in matrix)
+
+
+# small-signal terms that can be switched off one at a time
+TERMS = ("gm", "gds", "gmb", "transcapacitance", "cgd", "cgs")
+
+
+def without(device, term):
+    """The device with one small-signal term taken out.
+
+    transcapacitance keeps the reciprocal part (C + C^T) / 2 of the charge matrix, which holds
+    every row and column sum at zero, so no charge is made or lost. cgd and cgs take out the
+    reciprocal part of the gate-drain or gate-source coupling and leave its non-reciprocal part.
+    """
+    if term in ("gm", "gds", "gmb"):
+        return replace(device, **{term: 0.0})
+    if term not in TERMS:
+        raise NamlayError(f"no small-signal term '{term}' (known: {', '.join(TERMS)})")
+    if len(device.charge) != len(TERMINALS):
+        raise NamlayError(f"the device has no {len(TERMINALS)} x {len(TERMINALS)} charge matrix")
+    matrix = [list(row) for row in device.charge]
+    if term == "transcapacitance":
+        matrix = [[(matrix[i][j] + matrix[j][i]) / 2 for j in range(len(TERMINALS))] for i in range(len(TERMINALS))]
+        return replace(device, charge=tuple(tuple(row) for row in matrix))
+
+    i, j = TERMINALS.index("g"), TERMINALS.index("d" if term == "cgd" else "s")
+    coupling = -(matrix[i][j] + matrix[j][i]) / 2
+    matrix[i][i] -= coupling
+    matrix[j][j] -= coupling
+    matrix[i][j] += coupling
+    matrix[j][i] += coupling
+    return replace(device, charge=tuple(tuple(row) for row in matrix), **{term: 0.0})
+
+
+def transcapacitance(device, row, column):
+    """C_rc - C_cr with the sign PSP prints them in (C_rc = -dQ_r/dV_c), for example ('d', 'g')
+    for C_dg - C_gd."""
+    if row == column or row not in TERMINALS or column not in TERMINALS:
+        raise NamlayError(f"no transcapacitance between '{row}' and '{column}'")
+    i, j = TERMINALS.index(row), TERMINALS.index(column)
+    return device.charge[j][i] - device.charge[i][j]

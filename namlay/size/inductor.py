@@ -1,14 +1,16 @@
 """Transistor-level testbench of the rebuilt inductor, and the resonance read from its Zin at X."""
 import functools
 import math
+import re
 from dataclasses import dataclass, field
 
 import numpy
 import sympy
 
 from namlay.errors import NamlayError
+from namlay.size import filter as bpf
 from namlay.size import model
-from namlay.size.circuit import Circuit, Current, Mim, Voltage, sweep
+from namlay.size.circuit import Circuit, Current, Mim, Rppd, Voltage, sweep
 from namlay.size.devices import Device, small_signal
 
 MIRROR_RATIO = 4
@@ -92,6 +94,35 @@ def parts(sizing, control, v_d):
     if sizing.cap_p:
         inductor.append(Mim("cp", "p", "0", sizing.cap_p))
     return inductor
+
+
+def rppd(name, a, b, ohms):
+    """An rppd of the length the filter netlist gives it for ohms."""
+    line = bpf.rppd(name, a, b, ohms)
+    length = re.search(r" l=([0-9.]+)u", line)
+    if not length:
+        raise NamlayError(f"cannot read the length of {name} from '{line}'")
+    return Rppd(name, a, b, bpf.RPPD_WIDTH, float(length.group(1)))
+
+
+def mos(name, kind, drain, gate, source, size):
+    return Device(name, kind, drain, gate, source, size.w, size.l, size.ng)
+
+
+def filter_parts(sizing, ib, v_d):
+    """Inductor 1 of the filter netlist (filter.Sizing) with its own degenerated mirror, the
+    reference drawing ib (A) out of IB1 as the testbench does."""
+    s = sizing
+    out_unit = bpf.Mos(s.mirror.w * s.ratio, s.mirror.l, s.mirror.ng * s.ratio)
+    parts = [Voltage("dd", "vdd", "0", 1.2), Voltage("vd", "vd", "0", v_d), Current("ib", "ref", "0", ib),
+             mos("m1", "n", "p", "x", "0", s.m1), mos("m3", "n", "x", "vd", "p", s.m3),
+             mos("m4", "n", "x", "p", "0", s.m4),
+             mos("mr", "p", "ref", "ref", "sr", s.mirror), rppd("rr", "vdd", "sr", s.r_mirror),
+             rppd("rf", "ref", "g", s.r_filter), Mim("cf", "g", "vdd", s.c_filter_side),
+             mos("mp", "p", "x", "g", "sp", out_unit), rppd("rp", "vdd", "sp", s.r_mirror / s.ratio)]
+    if s.c_p_side:
+        parts.append(Mim("cp", "p", "0", s.c_p_side))
+    return parts
 
 
 def circuit(sizing, control, v_d):

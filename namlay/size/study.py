@@ -33,6 +33,7 @@ TARGET_GAIN_DB = 13.0
 HEADROOM_V = 0.05
 # the top of the IB range keeps VDD at or below 475 uA at ss_hot, and tt is aimed near 270 uA
 SUPPLY_CAP_A = 475e-6
+MAX_SUPPLY_A = 10e-3
 
 COARSE_VD = 26
 COARSE_IB = 23
@@ -144,6 +145,13 @@ def sweep(sizing, corner, points, label="sweep"):
                     raise NamlayError(f"{label} at {corner} printed no {key}{result._why()}")
                 op[name] = result.figures[key]
             point = Point(corner, vd, ib1, ib2, op)
+
+            # ngspice can settle on a false operating point (seen at ff_hot with I_VDD of -0.64 A),
+            # so a supply current outside 0 to 10 mA marks the point as failed
+            if not 0 <= op["idd"] <= MAX_SUPPLY_A:
+                point.problem = f"the operating point failed (I_VDD {op['idd'] * 1e6:.4g} uA)"
+                found.append(point)
+                continue
             data = np.loadtxt(folder / f"s21_{index}.txt")
             point.freq, point.s21 = data[:, 0], data[:, 1] + 1j * data[:, 3]
             try:
