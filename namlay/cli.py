@@ -107,7 +107,8 @@ def sim():
 @click.option("--workers", default=None, type=int, help="parallel corners (default: one a corner, up to the cores)")
 @click.option("--no-figures", is_flag=True, help="calibrate only, without the noise and kick runs")
 @click.option("--plot", "plot_path", default=None, help="write the calibrated S21 of every corner to this PNG")
-def sim_bpf(corners, sizing, workers, no_figures, plot_path):
+@click.option("--quasi-static", is_flag=True, help="run every device in the kit's default quasi-static model")
+def sim_bpf(corners, sizing, workers, no_figures, plot_path, quasi_static):
     """Calibrate the filter schematic at each corner and print its figures."""
     from namlay.sim import ngspice
     from namlay.size import filter as bpf
@@ -118,6 +119,8 @@ def sim_bpf(corners, sizing, workers, no_figures, plot_path):
     for name in names:
         ngspice.corner(name)
     chosen = bpf.load(sizing) if sizing else bpf.load()
+    if quasi_static:
+        chosen = chosen.but(rfmode=0)
     click.echo(f"calibrating {len(names)} corner(s) on the schematic, "
                f"{study.COARSE_VD * study.COARSE_IB + study.FINE_VD * study.FINE_IB} points each", err=True)
     results = study.run(chosen, names, workers=workers, figures=not no_figures)

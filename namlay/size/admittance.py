@@ -127,8 +127,12 @@ RF_DEVICES = ("m1", "m3", "m4")
 
 
 def lead_bias(sizing, corner="tt"):
-    """The operating point that the study's calibration chooses for the sizing."""
-    point = calibrate(sizing, corner)
+    """The operating point that the study's calibration chooses for the sizing in the quasi-static model.
+
+    The network model is quasi-static, so its point is the one the quasi-static calibration finds,
+    whatever model the sizing asks the filter to run in.
+    """
+    point = calibrate(sizing.but(rfmode=0), corner)
     if point.problem:
         raise NamlayError(f"the filter sizing has no calibrated point at {corner}: {point.problem}")
     band = point.passband

@@ -25,8 +25,9 @@ class Mos:
     l: float
     ng: int = 1
 
-    def line(self, name, d, g, s, b, dev):
-        return f"X{name} {d} {g} {s} {b} {dev} w={spice_um(self.w)} l={spice_um(self.l)} ng={self.ng}"
+    def line(self, name, d, g, s, b, dev, rfmode=0):
+        extra = " rfmode=1" if rfmode else ""
+        return f"X{name} {d} {g} {s} {b} {dev} w={spice_um(self.w)} l={spice_um(self.l)} ng={self.ng}{extra}"
 
 
 @dataclass(frozen=True)
@@ -47,6 +48,7 @@ class Sizing:
     r_out: float = 8000.0       # load of MO, ohm
     c_p_side: float = 0.0       # side of the cmim from each P node to VSS, um (0 for none)
     ib_ratio: float = 0.5       # IB2 over IB1, held by the calibration
+    rfmode: int = 0             # 1 runs the signal-path NMOS in the kit's RF model, which has NQS charge
 
     @classmethod
     def from_dict(cls, data):
@@ -90,9 +92,9 @@ def netlist(sizing, name="bpf"):
         x, p, g, ref, src, srcr = f"X{k}", f"P{k}", f"G{k}", f"IB{k}", f"S{k}", f"SR{k}"
         lines += [
             f"* inductor {k}",
-            s.m1.line(f"M1_{k}", p, x, "VSS", "VSS", "sg13_lv_nmos"),
-            s.m3.line(f"M3_{k}", x, "VD", p, "VSS", "sg13_lv_nmos"),
-            s.m4.line(f"M4_{k}", x, p, "VSS", "VSS", "sg13_lv_nmos"),
+            s.m1.line(f"M1_{k}", p, x, "VSS", "VSS", "sg13_lv_nmos", s.rfmode),
+            s.m3.line(f"M3_{k}", x, "VD", p, "VSS", "sg13_lv_nmos", s.rfmode),
+            s.m4.line(f"M4_{k}", x, p, "VSS", "VSS", "sg13_lv_nmos", s.rfmode),
             f"* control current mirror {k}, 1:{s.ratio}, degenerated, output gate filtered",
             s.mirror.line(f"MR_{k}", ref, ref, srcr, "VDD", "sg13_lv_pmos"),
             rppd(f"RR_{k}", "VDD", srcr, s.r_mirror),
@@ -107,13 +109,13 @@ def netlist(sizing, name="bpf"):
         "* coupling between the P nodes",
         "XCC P1 P2 ccap50f",
         "* input transconductor and its bias",
-        s.mi.line("MI", "X1", "IN", "VSS", "VSS", "sg13_lv_nmos"),
+        s.mi.line("MI", "X1", "IN", "VSS", "VSS", "sg13_lv_nmos", s.rfmode),
         s.bias.line("MB", "BI", "BI", "VSS", "VSS", "sg13_lv_nmos"),
         bias_unit.line("MPB", "BI", "G1", "SB", "VDD", "sg13_lv_pmos"),
         rppd("RPB", "VDD", "SB", s.r_mirror / s.bias_units),
         rppd("RIN", "BI", "IN", s.r_in),
         "* output stage",
-        s.mo.line("MO", "OUT", "X2", "VSS", "VSS", "sg13_lv_nmos"),
+        s.mo.line("MO", "OUT", "X2", "VSS", "VSS", "sg13_lv_nmos", s.rfmode),
         rppd("RO", "VDD", "OUT", s.r_out),
         f".ends {name}",
     ]
