@@ -56,12 +56,78 @@ Findings on the plan
      - The plan took P as the port. Solving the circuit at X gives the letter's equation (1) with the g_m3 term of the numerator dropped, and at P the loss is the whole of g_m3.
      - serious
      - IN and OUT are the X nodes, with a large capacitance at P and a small one at X.
-     - Not built. The sympy model of the inductor and its .ac comparison. Pending ``unbuilt:cell:ai``.
+     - ``tests/test_model.py`` (Z at X is equation (1) plus g_m3 over its denominator, Z at P does not match) and ``tests/test_equation.py`` (hand and simulated ω0 and Q side by side). The ``ai`` cell itself: pending ``unbuilt:cell:ai``.
+
+   * - R9
+     - Case C1. With the terminations and the capacitor at X, X cannot resonate at 2.44 GHz within the budget.
+     - serious
+     - The terminations and the capacitor leave X: MI drives X1, the capacitor joins P1 and P2, MO takes X2. The gain study's admittance table puts Fig. 4 as drawn at 897 uA at tt and 1016 uA at ss_hot just to resonate X, and the chosen topology at 406 to 475 uA.
+     - ``tests/test_c1.py`` (Fig. 4 as drawn fails within 500 uA, the lead resonates, cases 1 % on each side of the bound), the admittance table in :doc:`gain_study`.
+   * - R10
+     - At the best workshop point M4 carried 40 nA, so the inductor was a plain gyrator.
+     - serious
+     - M4 stays a part of the inductor and runs weak, as at the letter's own operating point. The study prints g_m4 / g_m3 at every calibrated point: 0.003 to 0.12.
+     - The per-corner tables of :doc:`gain_study`. That the M4 fault still fails f0_band is not shown yet: pending ``unbuilt:fault:m4_upsized``.
+   * - R11
+     - An alternating bisection of IB and V_D ran to its bounds on a split passband.
+     - serious
+     - The study calibrates on a fixed grid of V_D and IB1 followed by a finer grid, and judges each point with the split-passband rule. The calibration of the plan for the benches is not built.
+     - ``tests/test_measure.py`` (the dip of two humps of unequal height in both orders, and humps 2.95 and 3.05 dB apart). The calibration test on a two-hump network: pending ``unbuilt:case:split_passband``.
+   * - R12
+     - The noise of real 1:4 mirrors would take NF over 15 dB at ss_hot.
+     - serious
+     - The mirrors have rppd source degeneration (5.6 kOhm at the reference, 1.4 kOhm at the output) and an RC filter on the output gate (40 kOhm rppd, 5 x 5 um cmim). NF with them is 12.5 to 13.8 dB at the three corners in the quasi-static model, and 13.8 dB at tt and 11.0 dB at ff_cold with NQS.
+     - The noise runs of :doc:`gain_study` (``namlay sim bpf``). The nf row is still pending, because signoff has no noise bench.
+   * - R13
+     - M1 has no drain headroom at the points that show gain.
+     - serious
+     - The study's calibration takes a point only if M1 and M3 of both inductors keep 50 mV of V_DS - V_DSsat (PSP's vdss). The floor of the V_D range is 0.6 V. At tt, ss_hot, ff_cold and ss at -40 C the calibrated points keep 51 mV or more. At ff and 85 C no point in band does (34 and 30 mV quasi-static, -38 mV on M1 with NQS).
+     - The headroom columns of :doc:`gain_study`. The ff and 85 C crossing is open: pending ``study:headroom:ff_hot``. The headroom test of ``ai``: pending ``unbuilt:cell:ai``.
+   * - R14
+     - The M4 fault cannot be planted at the lowest V_D.
+     - serious
+     - The patch will be sized at each corner's calibrated V_D with the calibration free to run.
+     - Not built. Pending ``unbuilt:fault:m4_upsized``.
+   * - R15
+     - The kick bench fails a healthy filter through its own DC blocks.
+     - serious
+     - The study's kick bench precharges both blocks to the s21 operating point, ramps VDD, then V_D, then the control currents, and kicks at 300 ns. Even so, 10 pF blocks gave a ring ratio of 0.44 on a healthy filter, because the bias node of IN starts at 0 V and the input block recharges through the 20 kOhm bias resistor in 200 ns. The blocks are now 1 pF (65 Ohm at 2.44 GHz, 20 ns).
+     - The ring ratios of :doc:`gain_study` (0.0004 to 0.0013 wherever the centre is in band). The planted-latch test of the kick bench: pending ``unbuilt:case:power_up_latch``.
+   * - R16
+     - The ss_hot budget ignored the growth of the calibrated current from tt.
+     - serious
+     - The study measures the growth at calibrated points: 1.14 for the total from tt to ss_hot and 1.28 to ff at 85 C (quasi-static), against 1.85 in the plan. At IB1 = 52 uA, the top of the range, the supply is 437 to 451 uA at ss_hot.
+     - The current growth table of :doc:`gain_study`. The supply row is pending until the s21 bench exists.
+   * - R17
+     - The ss_hot column of the plan's budget was added wrongly.
+     - minor
+     - Nothing further. The study measures the currents.
+     - The supply row, pending.
+   * - G1
+     - The sizing that meets the gain, f0, NF, supply and kick rows in the kit's default model gets its Q from the quasi-static transcapacitance of a long M3 (C_dg - C_gd of 26 fF). That M3 has an f_T of 1.08 GHz and works at 2.44 GHz. With the kit's RF model, which adds NQS channel charge, the gain falls to 4.1 dB at tt and the centre cannot reach the band at ss_hot.
+     - serious
+     - The signal-path NMOS of ``cells/bpf.spice`` run with ``rfmode=1``, so every bench sees the NQS model. The gain row is recorded as attempt 1 of 3 with that figure.
+     - ``tests/test_enhancement.py`` (the term that gives the Q, and NQS taking it away), and :doc:`gain_study`. Pending ``bpf:spec:gain``.
+   * - G2
+     - The per-corner point of the study's calibration could land on a false operating point: ngspice returned I_VDD of -0.64 A at ff and 85 C, V_D 1.02 V, IB1 52 uA, with no error.
+     - serious
+     - A point whose supply current lies outside 0 to 10 mA is marked as failed and never chosen.
+     - ``namlay/size/study.py``. No test holds the case, because it was seen in one quasi-static sweep and depends on the operating points that came before it in that run.
+   * - G3
+     - The letter's D in equation (4) does not follow from its equation (2). The derivation gives a D that is 2 (K3 / K1)^(1/4) times the printed one.
+     - minor
+     - None. We use equation (2) with the model's own values.
+     - ``tests/test_model.py``, where the printed D is held as a strict xfail.
+   * - G4
+     - The hand value of 3.01 dB for a 1 kOhm shunt at the input holds only with the shunt at 290 K. Simulated at 27 C the shunt gives 3.086 dB.
+     - minor
+     - The NF code adds the source's noise at 290 K and leaves the circuit at its own temperature, and the tests compare with the hand value at each temperature.
+     - ``tests/test_measure.py``, where the 3.01 dB case at 27 C is held as a strict xfail.
 
 Cases of the second review
 --------------------------
 
-These three cases came from reading the plan. Their figures were worked from the equations quoted in each row, and that working is not committed. Nothing was simulated, because the parts they touch are not built. The rule each one sets is written into the description of the part in :doc:`filter`, and each case stays on the pending list until a committed model or test recomputes it (the gain study for C1, the measurement tests of the s21 bench for C3, the kick bench for C2).
+These three cases came from reading the plan. Their figures were worked from the equations quoted in each row, and that working is not committed. C1 is now recomputed by the model of the gain study, and the rules of C2 and C3 are built into the study's kick run and the measurement code. The rule each one sets is written into the description of the part in :doc:`filter`, and C2 and C3 stay on the pending list until the benches exist.
 
 .. list-table::
    :header-rows: 1
@@ -76,17 +142,17 @@ These three cases came from reading the plan. Their figures were worked from the
      - From Z_X the inductive susceptance at X is g_m1 (g_m3 - g_m4) ω C_34 / (g_m3² + ω² C_34²), which peaks at g_m1 (g_m3 - g_m4) / (2 g_m3) when ω C_34 = g_m3, so it never exceeds g_m1 / 2 (0.64 mS with 100 uA in M1). An inverter path that gives -0.8 mS at its bound puts about +0.8 mS of capacitive susceptance on X, and the coupling adds at least 0.32 mS, so X cannot resonate at 2.44 GHz. Bounding Re(Y) per uA alone would not show it.
      - serious
      - The study bounds the whole admittance at X (real and imaginary parts, coupling and device capacitance included) for each candidate at 2.44 GHz, and chooses a topology and current split that closes within 500 uA before ``ai`` is drawn.
-     - Not built. Pending ``unbuilt:case:x_susceptance``.
+     - ``tests/test_c1.py`` evaluates the bound with the model, with cases 1 % on each side of it, and the admittance table of :doc:`gain_study` gives every candidate's real and imaginary admittance at X.
    * - C2
      - With an inverting negative-conductance stage, X can start at 0 V while the feedback device, driven from a high Y, sinks more than the current fed to X. The filter then stays dead. The s21, noise and kick benches start from .op, which can find the wanted state, and the startup bench compares the circuit with its own final values, so no row sees the latch.
      - serious
      - The kick bench starts from power-up (VDD, then VD, then IB1 and IB2 from zero), settles, then kicks, and measures the deviation of OUT from the operating point of the s21 bench, so a latched state gives a ratio near 1 and fails.
-     - Not built. Pending ``unbuilt:case:power_up_latch`` and ``bpf:spec:kick``.
+     - The study's kick run starts from power-up and measures from the s21 operating point (``namlay/size/study.py``). The planted-latch test and the kick bench of signoff are not built: pending ``unbuilt:case:power_up_latch`` and ``bpf:spec:kick``.
    * - C3
      - With b = 0.77 mS and a target node resistance of 3.1 kOhm, each hump of the over-coupled pair shows \|Zin\| near 1/(2G), so calibration stops at G = 0.16 mS. S21 is then 15.9 dB at both humps and 7.9 dB at the true centre, and the -3 dB edges nearest the maximum enclose one hump. The bench would print f0 = 2.44 GHz and 15.9 dB, and both rows would pass.
      - serious
      - Where another S21 peak lies within 3 dB of the maximum, the s21 bench prints gain_db as the lowest S21 between the two peaks, and the calibration uses the same rule.
-     - Not built. Pending ``unbuilt:case:split_passband`` and ``bpf:spec:gain``.
+     - The rule is in ``namlay.sim.measure.passband`` with its tests in ``tests/test_measure.py``, and the study uses it. The s21 bench and the calibration of the benches are not built: pending ``unbuilt:case:split_passband`` and ``bpf:spec:gain``.
 
 Findings on the primitives
 --------------------------

@@ -1,7 +1,7 @@
 The filter and its benches
 ==========================
 
-The filter is two active inductors (cell ``ai``) joined by a 50 fF MIM capacitor and terminated in 1 kOhm at each end by the testbench. The ports IN and OUT are the X nodes of the two inductors, where the control current enters. Neither ``ai`` nor ``bpf`` is built yet. What is built are the cells they will be drawn from:
+The filter is two active inductors joined by a 50 fF MIM capacitor between their P nodes. The source drives an input transconductor whose drain is X1, and X2 drives an output stage, so neither termination nor the capacitor loads an X node. :doc:`gain_study` gives the schematic (``cells/bpf.spice``) and its figures. It is not laid out yet, and ``ai`` is not a cell of its own yet. What is built of the layout are the cells it will be drawn from:
 
 .. list-table::
    :header-rows: 1

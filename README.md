@@ -84,6 +84,27 @@ signoff runs the kit's DRC without the antenna rules, and runs the density rules
 | cap_pitch | the space between MIM units falls from 1.64 um to 0.50 um | the kit's DRC on ccap50f (Mim.b) |
 | ring_metal_cut | the ring generator leaves out its own Metal1 over the right-hand tap segment | `make check-layout` (the Metal1 of the ring is not closed) |
 
+## The filter schematic and the gain study
+
+`cells/bpf.spice` is the filter: two active inductors coupled at their P nodes, an input transconductor at X1 and an output stage at X2, with degenerated and filtered PMOS mirrors for the control currents. It is generated from `specs/bpf_sizing.toml` by `namlay/size/filter.py` (a test checks that the two agree). The signal-path NMOS run in the kit's RF model (`rfmode=1`), which has the NQS channel charge that a long M3 needs at 2.44 GHz.
+
+```sh
+namlay sim bpf --corners tt,ss_hot,ff_cold --plot build/s21.png
+namlay sim bpf --quasi-static --corners tt    # every device in the default model, for comparison
+```
+
+`namlay sim bpf` calibrates the schematic at each corner on a fixed grid of V_D and IB1, then measures f0, gain, bandwidth, NF, supply current, the ring ratio of a kick from power-up, g_m4 / g_m3 and the headroom of M1 and M3. It prints one row a corner, the branch currents with their growth over tt, and a progress line to stderr as each step ends. Each corner runs on a worker of its own, one ngspice thread each.
+
+| module | contents |
+|---|---|
+| `namlay.sim.ngspice` | batch ngspice runs at the corners of the specification, one run folder and one thread each, figures read from "name = number" lines |
+| `namlay.sim.measure` | centre, gain (the dip of a split passband), bandwidth, group delay, NF from the input noise density, ring ratio |
+| `namlay.size.model` | equations (1) to (4) of the letter and our nodal analysis of the inductor in sympy |
+| `namlay.size.admittance` | the admittance at X and P of each candidate at 2.44 GHz and the current it needs, each entry checked with ngspice |
+| `namlay.size.study` | the study's calibration, noise and kick runs |
+
+The findings, the tables per corner and the record of the gain row are in [doc/gain_study.rst](doc/gain_study.rst). In short: in the default quasi-static model the filter meets the gain row at the three corners, but its Q comes from M3's transcapacitance above M3's f_T, and with the NQS model the gain is 4.1 dB at tt. The gain row is open as attempt 1 of 3.
+
 ## Tests and CI
 
 `make test` runs pytest. `.ci/run` installs what it needs, builds every layout, runs the tests, runs `signoff run signoff/bpf.toml` and prints `signoff/pending`.
