@@ -68,3 +68,38 @@ def test_typical_corner_calibrates_in_band(typical):
 
 def test_typical_corner_settles_after_the_kick(typical):
     assert 0 <= typical.ring < 1, typical.ring
+
+
+# the admittance model's copy of the filter
+
+def test_admittance_lead_has_the_devices_of_the_filter_netlist():
+    from namlay.size import admittance
+    from namlay.size.circuit import Mim, Rppd
+    from namlay.size.devices import Device
+
+    sizing = bpf.load()
+    entry = admittance.lead_candidate(sizing, admittance.Bias(0.79, 25e-6))
+    modelled = {}
+    for part in list(entry.core) + list(entry.parts):
+        if isinstance(part, Device):
+            modelled[part.name] = (part.w, part.l, part.ng)
+        elif isinstance(part, Rppd):
+            modelled[part.name] = (part.w, part.l)
+        elif isinstance(part, Mim) and part.name == "cf":
+            modelled[part.name] = (part.side, part.side)
+
+    netlist = {}
+    for line in bpf.netlist(sizing).splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            values = dict(word.split("=") for word in words if "=" in word)
+            if "w" not in values:
+                continue
+            size = tuple(float(values[key].rstrip("u")) for key in ("w", "l"))
+            netlist[words[0]] = size + ((int(values["ng"]),) if "ng" in values else ())
+
+    pairs = {"m1": "XM1_1", "m3": "XM3_1", "m4": "XM4_1", "mr": "XMR_1", "mp": "XMP_1", "mi": "XMI", "mb": "XMB",
+             "mpb": "XMPB", "mo": "XMO", "rr": "XRR_1", "rf": "XRF_1", "rp": "XRP_1", "rpb": "XRPB", "rin": "XRIN",
+             "ro": "XRO", "cf": "XCF_1"}
+    for model_name, netlist_name in pairs.items():
+        assert modelled[model_name] == pytest.approx(netlist[netlist_name]), model_name
