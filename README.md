@@ -5,7 +5,7 @@ make all     # venv, every layout and netlist, then signoff run signoff/bpf.toml
 make test    # venv, then the pytest suite
 ```
 
-Both commands do their own set-up on a fresh machine: they make a venv in `.venv` and install namlay into it with its Python dependencies (click, klayout, pytest). The layouts land in `build/gds`.
+Both commands do their own set-up on a fresh machine: they make a venv in `.venv` and install namlay into it with its Python dependencies (click, klayout, numpy, sympy, matplotlib, pytest). The layouts land in `build/gds`.
 
 namlay designs a current-tuned 2.4 GHz band-pass front end for a wake-up receiver on IHP SG13G2, with no spiral inductors. The filter rebuilds the cross-coupled active inductor of "Wide tunable CMOS active inductor" (Reja, Filanovsky and Moez), section "Tunable active inductor", as two inductors joined by a 50 fF capacitor. The plan is in the architecture notes that the project was started from, and the findings against it are in [doc/design_review.rst](doc/design_review.rst).
 
