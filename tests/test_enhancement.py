@@ -84,42 +84,33 @@ def agrees_with_ngspice(entry, every):
     assert 1 / every.q_x == pytest.approx(1 / q, rel=0.1, abs=0.01)
 
 
-# the lead sizing at its calibrated point
+# the lead at its calibrated point, and the example sizes
 
-def test_lead_model_against_ngspice_at_one_point(lead):
-    agrees_with_ngspice(lead[0], lead[2][0])
+@pytest.mark.parametrize("sizing", ["lead", "example"])
+def test_model_against_ngspice_at_one_point(request, sizing):
+    entry, _, rows = request.getfixturevalue(sizing)
+    agrees_with_ngspice(entry, rows[0])
 
 
+@pytest.mark.parametrize("sizing", ["lead", "example"])
 @pytest.mark.parametrize("off, above", [((), True), ((M3_SKEW,), False)])
-def test_lead_q_at_x_either_side_of_the_gm_c_bound(lead, off, above):
-    entry, result, rows = lead
+def test_q_at_x_either_side_of_the_gm_c_bound(request, sizing, off, above):
+    entry, result, rows = request.getfixturevalue(sizing)
     row = switched(rows, off)
     q = row.q_x
     bound = gm_c_bound(entry, result, row.f_x or admittance.FREQUENCY)
     assert enhanced(q, bound) is above, f"Q at X {q} against {bound:.2f} with {off or 'every term on'}"
 
 
-def test_lead_skew_conductance_by_hand(lead):
-    entry, result, rows = lead
+@pytest.mark.parametrize("sizing", ["lead", "example"])
+def test_skew_conductance_by_hand(request, sizing):
+    entry, result, rows = request.getfixturevalue(sizing)
     load_p = admittance.figures(entry, result).load_p
     modelled = rows[0].y_x.real - switched(rows, (M3_SKEW,)).y_x.real
     assert modelled == pytest.approx(skew_conductance_by_hand(result, load_p), rel=0.2)
 
 
 # the example sizes alone
-
-def test_example_model_against_ngspice_at_one_point(example):
-    agrees_with_ngspice(example[0], example[2][0])
-
-
-@pytest.mark.parametrize("off, above", [((), True), ((M3_SKEW,), False)])
-def test_example_q_at_x_either_side_of_the_gm_c_bound(example, off, above):
-    entry, result, rows = example
-    row = switched(rows, off)
-    q = row.q_x
-    bound = gm_c_bound(entry, result, row.f_x or admittance.FREQUENCY)
-    assert enhanced(q, bound) is above, f"Q at X {q} against {bound:.2f} with {off or 'every term on'}"
-
 
 @pytest.mark.parametrize("nqs, above", [(False, True), (True, False)])
 def test_example_nqs_charge_takes_most_of_the_q(example, nqs, above):
@@ -128,13 +119,6 @@ def test_example_nqs_charge_takes_most_of_the_q(example, nqs, above):
     _, quasi_static = admittance.simulated_q_at_x(entry)
     _, q = admittance.simulated_q_at_x(entry, admittance.RF_DEVICES, nqs=nqs)
     assert enhanced(q, quasi_static / 2) is above, f"Q at X {q} against {quasi_static:.2f} quasi-static"
-
-
-def test_example_skew_conductance_by_hand(example):
-    entry, result, rows = example
-    load_p = admittance.figures(entry, result).load_p
-    modelled = rows[0].y_x.real - switched(rows, (M3_SKEW,)).y_x.real
-    assert modelled == pytest.approx(skew_conductance_by_hand(result, load_p), rel=0.2)
 
 
 # the sizing file
