@@ -35,13 +35,13 @@ Findings on the plan
    * - R4
      - .ac shows the same \|S21\| for a node conductance of +G and -G, so a calibration that bisects on the gain can land on an oscillating point, and one pass over V_D and IB leaves the gain up to 1.6 dB off on a mismatch sample.
      - serious
-     - V_D is stepped up from the stable bound, points with negative group delay at the peak are rejected, the V_D and IB searches alternate three times, and every figure is measured last.
-     - Not built. Pending ``bpf:spec:kick``, ``bpf:spec:kick_mismatch``.
+     - V_D is stepped up from its 0.60 V floor on the peak of \|V(X1) / V(IN)\| and a step whose phase slope at that peak shows a negative node conductance ends the walk, so a step past the unstable root is never kept. Both searches alternate three times and every figure is measured last (``namlay/bench/calibrate.py``).
+     - ``tests/test_calibration.py``: a resonator whose node conductance crosses zero as V_D rises, at two slopes (the step after the last one below the target stable, or already unstable), where the calibration keeps the stable root and the mirror point at -G shows the same peak with a reversed slope. The kick and kick_mismatch rows run on the schematic in signoff.
    * - R5
      - The calibration undoes small planted faults (a mirror at 1:1.8, M4 three times wider, an open capacitor through a 0.1 fF stray), and a dead output voids the run through db() of zero.
      - serious
-     - V_D is calibrated on Zin at IN. Each circuit fault is sized beyond the calibration ranges, with the margin written in its patch, and magnitudes are floored at 1e-12 before dB. Each fault entry names one row.
-     - Not built. Pending ``unbuilt:fault:m4_upsized``, ``unbuilt:fault:cc_open``, ``unbuilt:fault:mirror_shrunk``.
+     - V_D is calibrated on the first resonator (X1), not on S21. Each circuit fault is sized beyond the calibration ranges, with the margin that ``tests/faults/circuit_faults.py check`` measured written in its patch, and magnitudes are floored at 1e-12 before dB. Where S21 has no -3 dB edges the s21 bench prints its largest value and that frequency, so a dead filter fails on a number. Each fault entry names one row.
+     - The m4_upsized and mirror_shrunk entries of ``signoff/bpf.toml``, caught by signoff on the schematic. cc_open turns the gain to the -240 dB floor at every corner, but signoff cannot judge it while the healthy gain row fails at ss_hot: pending ``bpf:faults:cc_open``.
    * - R6
      - A capacitively degenerated follower needs 400 to 550 uA a node for -2 mS, and an inverter with a feedback device about 185 uA, so either breaks the supply row at the loss the plan first assumed.
      - serious
@@ -50,8 +50,8 @@ Findings on the plan
    * - R7
      - The CI time of the benches (about 44 calibration searches, 16 kick transients and 4 extractions) was estimated at 20 to 50 minutes on 2 cores, against 35 minutes for signoff.
      - minor
-     - Sample and step counts are set from a measured wall time, never by seconds. Without benches the signoff step took 23 s and 32 s in the two CI runs of the first landing (three cells, two faults, 8 cores), and 74 s in a clean-clone run of .ci/run after the primitive repairs (nine cells, three faults, 65 s of it in the faults, 8 cores). The CI log prints its wall time on every run. No run on 2 cores has been made. The figure that matters comes with the first bench.
-     - The CI log of each landing. The bench timing stays open until the s21 bench exists.
+     - Sample and step counts are set from measured wall times, never by seconds. With the benches, signoff took 3 min 32 s on 8 cores (spec 142 s, faults 68 s) in the run of this landing; the 2-core figure is in the closing note of this landing and in the CI log of every run.
+     - The CI log of each landing, which prints the signoff wall time.
    * - R8
      - The plan took P as the port. Solving the circuit at X gives the letter's equation (1) with the g_m3 term of the numerator dropped, and at P the loss is the whole of g_m3.
      - serious
@@ -66,13 +66,13 @@ Findings on the plan
    * - R10
      - At the best workshop point M4 carried 40 nA, so the inductor was a plain gyrator.
      - serious
-     - M4 stays a part of the inductor and runs weak, as at the letter's own operating point. The study prints g_m4 / g_m3 at every calibrated point: 0.003 to 0.12.
-     - The per-corner tables of :doc:`gain_study`. That the M4 fault still fails f0_band is not shown yet: pending ``unbuilt:fault:m4_upsized``.
+     - M4 stays a part of the inductor and runs weak, as at the letter's own operating point. The study prints g_m4 / g_m3 at every calibrated point (0.009 to 0.02 at the three corners in attempt 2).
+     - The per-corner tables of :doc:`gain_study`. The m4_upsized fault fails f0_band in signoff, though not by g_m4 reaching g_m3 (G6).
    * - R11
      - An alternating bisection of IB and V_D ran to its bounds on a split passband.
      - serious
-     - The study calibrates on a fixed grid of V_D and IB1 followed by a finer grid, and judges each point with the split-passband rule. The calibration of the plan for the benches is not built.
-     - ``tests/test_measure.py`` (the dip of two humps of unequal height in both orders, and humps 2.95 and 3.05 dB apart). The calibration test on a two-hump network: pending ``unbuilt:case:split_passband``.
+     - The control current is swept over its range in 12 steps, and only the lowest-current pair of stable steps whose centres lie on either side of 2.44 GHz is halved, five times. The centre is the split-passband rule of the s21 bench.
+     - ``tests/test_calibration.py``: a passive two-hump network whose taller hump changes sides as the knob moves. A plain bisection on the largest peak ends more than 50 MHz from 2.44 GHz, the calibration within 5 MHz. The f0_band and gain rows at every corner in signoff.
    * - R12
      - The noise of real 1:4 mirrors would take NF over 15 dB at ss_hot.
      - serious
@@ -86,13 +86,13 @@ Findings on the plan
    * - R14
      - The M4 fault cannot be planted at the lowest V_D.
      - serious
-     - The patch will be sized at each corner's calibrated V_D with the calibration free to run.
-     - Not built. Pending ``unbuilt:fault:m4_upsized``.
+     - The patch was to be sized at each corner's calibrated V_D with the calibration free to run. In the committed sizing V_P sits near 0.2 V, so g_m4 / g_m3 stays at most 0.01 at 40 um and 0.38 at 1.6 mm. The patch is sized to move the centre out of band instead (G6).
+     - The m4_upsized entry of ``signoff/bpf.toml`` (caught). The g_m4 = g_m3 condition is a strict xfail in ``tests/test_circuit_faults.py`` and pending ``study:fault:m4_gm``.
    * - R15
      - The kick bench fails a healthy filter through its own DC blocks.
      - serious
-     - The study's kick bench precharges both blocks to the s21 operating point, ramps VDD, then V_D, then the control currents, and kicks at 300 ns. Even so, 10 pF blocks gave a ring ratio of 0.44 on a healthy filter, because the bias node of IN starts at 0 V and the input block recharges through the 20 kOhm bias resistor in 200 ns. The blocks are now 1 pF (65 Ohm at 2.44 GHz, 20 ns).
-     - The ring ratios of :doc:`gain_study` (0.0004 to 0.0013 wherever the centre is in band). The planted-latch test of the kick bench: pending ``unbuilt:case:power_up_latch``.
+     - The kick bench precharges both 1 pF blocks to the s21 operating point, ramps VDD, then V_D, then the control currents, and kicks at 300 ns, 240 ns after the currents reach their value. An own row holds the startup figure under 200 ns, so the wait stays longer than the block's own start-up (13.8 to 16.0 ns on the schematic).
+     - The kick row in signoff (0.0004 to 0.0006 at the three corners, at most 0.0008 over 10 samples), the startup_settle row, and the planted latch of ``tests/test_benches.py`` (ratio 1.0 against 0.0006 for the healthy filter).
    * - R16
      - The ss_hot budget ignored the growth of the calibrated current from tt.
      - serious
@@ -106,8 +106,8 @@ Findings on the plan
    * - G1
      - The sizing that meets the gain, f0, NF, supply and kick rows in the kit's default model gets its Q from the quasi-static transcapacitance of a long M3 (C_dg - C_gd of 26 fF). That M3 has an f_T of 1.08 GHz and works at 2.44 GHz. With the kit's RF model, which adds NQS channel charge, the gain falls to 4.1 dB at tt and the centre cannot reach the band at ss_hot.
      - serious
-     - The signal-path NMOS of ``cells/bpf.spice`` run with ``rfmode=1``, so every bench sees the NQS model. The gain row is recorded as attempt 1 of 3 with that figure.
-     - ``tests/test_enhancement.py`` (the term that gives the Q, and NQS taking it away), and :doc:`gain_study`. Pending ``bpf:spec:gain``.
+     - The signal-path NMOS of ``cells/bpf.spice`` run with ``rfmode=1``, so every bench sees the NQS model. Attempt 1 of 3 on the gain row gave 4.1 dB at tt. Attempt 2 (a gate resistor on M1, a short M3 and a cmim at P, about 400 sizings under NQS) gives 10.2, 6.5 and 10.4 dB on the benches.
+     - ``tests/test_enhancement.py`` on the attempt-1 sizing, :doc:`gain_study`, and the gain row in signoff. Pending ``bpf:spec:gain``, ``bpf:spec:gain/schematic``.
    * - G2
      - The per-corner point of the study's calibration could land on a false operating point: ngspice returned I_VDD of -0.64 A at ff and 85 C, V_D 1.02 V, IB1 52 uA, with no error.
      - serious
@@ -123,11 +123,31 @@ Findings on the plan
      - minor
      - The NF code adds the source's noise at 290 K and leaves the circuit at its own temperature, and the tests compare with the hand value at each temperature.
      - ``tests/test_measure.py``, where the 3.01 dB case at 27 C is held as a strict xfail.
+   * - G5
+     - Under the NQS model V_D no longer Q-enhances the inductors. In the committed sizing the peak at X1 and the gain are highest at the 0.60 V floor of V_D and fall as it rises (at tt, 14.1 dB at X1 and 10.6 dB of S21 at 0.60 V, 0.1 dB and -11.9 dB at 1.00 V). The calibration of the plan, which steps V_D up from the floor, then stays at the floor or never reaches its target.
+     - serious
+     - The calibration is kept as planned, with a target of 13 dB at X1 just under the tt peak, so V_D stays at its floor at tt and ff_cold, and at ss_hot the search ends at the step with the highest peak and says so (at_bound = 1). Finding a sizing in which V_D again sets the loss is the third attempt at the gain row.
+     - The s21 bench's printed point in every signoff run. Pending ``bpf:spec:gain/schematic``.
+   * - G6
+     - The m4_upsized fault cannot bring g_m4 to g_m3. V_P sits near 0.2 V in the committed sizing, so M4 works in weak inversion, and widening it starves M3 before g_m4 catches up (g_m4 / g_m3 of 0.01 at 40 um, 0.38 at 1.6 mm with the calibration at V_D 0.60 V).
+     - minor
+     - M4 is widened to 40 um, which loads X and P so much that the centre leaves the band at every corner (1.75 to 2.16 GHz), and the patch says that g_m4 stays below g_m3.
+     - The m4_upsized entry (caught by signoff), and the strict xfail of ``tests/test_circuit_faults.py``. Pending ``study:fault:m4_gm``.
+   * - G7
+     - The committed sizing is not a resonant filter. Its passband is 1.16 to 1.36 GHz wide with one peak near 2.2 GHz, and f0_band passes because the midpoint of its -3 dB edges falls at 2.44 GHz. The f0 definition of the specification cannot tell a narrow band from a wide one, so only the bandwidth row (stretch) sees it.
+     - serious
+     - None in the benches, because the definition is the specification's. The bandwidth row is printed as missed, and the third attempt at the gain row must also bring the bandwidth down.
+     - The bandwidth stretch row in signoff. Pending ``stretch:bandwidth``.
+   * - G8
+     - 10 dB of gain at tt and ff_cold is reached only at V_D = 0.60 V, where M1 keeps -36 mV (tt) and 18 mV (ff_cold) of V_DS - V_DSsat against the 50 mV of R13. The headroom windows of V_D differ by corner (0.70 to 0.72 V at tt, 0.76 to 0.78 V at ss_hot, 0.64 to 0.70 V at ff_cold), so no one floor of the VD range serves them all.
+     - serious
+     - None yet. The benches' calibration has no headroom rule, as in the plan, and the study reports the margin. The headroom test of ``ai`` will hold it.
+     - The study's table in :doc:`gain_study`. Pending ``study:headroom:calibrated_vd``.
 
 Cases of the second review
 --------------------------
 
-These three cases came from reading the plan. Their figures were worked from the equations quoted in each row, and that working is not committed. C1 is now recomputed by the model of the gain study, and the rules of C2 and C3 are built into the study's kick run and the measurement code. The rule each one sets is written into the description of the part in :doc:`filter`, and C2 and C3 stay on the pending list until the benches exist.
+These three cases came from reading the plan. Their figures were worked from the equations quoted in each row, and that working is not committed. C1 is now recomputed by the model of the gain study, and C2 and C3 are run by the benches and their tests. The rule each one sets is written into :doc:`filter`.
 
 .. list-table::
    :header-rows: 1
@@ -147,12 +167,12 @@ These three cases came from reading the plan. Their figures were worked from the
      - With an inverting negative-conductance stage, X can start at 0 V while the feedback device, driven from a high Y, sinks more than the current fed to X. The filter then stays dead. The s21, noise and kick benches start from .op, which can find the wanted state, and the startup bench compares the circuit with its own final values, so no row sees the latch.
      - serious
      - The kick bench starts from power-up (VDD, then VD, then IB1 and IB2 from zero), settles, then kicks, and measures the deviation of OUT from the operating point of the s21 bench, so a latched state gives a ratio near 1 and fails.
-     - The study's kick run starts from power-up and measures from the s21 operating point (``namlay/size/study.py``). The planted-latch test and the kick bench of signoff are not built: pending ``unbuilt:case:power_up_latch`` and ``bpf:spec:kick``.
+     - ``tests/test_benches.py`` builds a latch with the filter's pins (``tests/cases/latch_bpf.spice``) and runs the kick bench's own code on it: ratio 1.0. The kick row of signoff runs the bench on the filter.
    * - C3
      - With b = 0.77 mS and a target node resistance of 3.1 kOhm, each hump of the over-coupled pair shows \|Zin\| near 1/(2G), so calibration stops at G = 0.16 mS. S21 is then 15.9 dB at both humps and 7.9 dB at the true centre, and the -3 dB edges nearest the maximum enclose one hump. The bench would print f0 = 2.44 GHz and 15.9 dB, and both rows would pass.
      - serious
-     - Where another S21 peak lies within 3 dB of the maximum, the s21 bench prints gain_db as the lowest S21 between the two peaks, and the calibration uses the same rule.
-     - The rule is in ``namlay.sim.measure.passband`` with its tests in ``tests/test_measure.py``, and the study uses it. The s21 bench and the calibration of the benches are not built: pending ``unbuilt:case:split_passband`` and ``bpf:spec:gain``.
+     - Where another S21 peak lies within 3 dB of the maximum, the s21 bench prints gain_db as the lowest S21 between the two peaks, and the calibration takes its centre by the same rule.
+     - ``namlay.sim.measure.passband`` with its tests in ``tests/test_measure.py``, used by the s21 bench and the calibration, and the two-hump calibration test of ``tests/test_calibration.py``.
 
 Findings on the primitives
 --------------------------

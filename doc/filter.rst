@@ -1,7 +1,7 @@
 The filter and its benches
 ==========================
 
-The filter is two active inductors joined by a 50 fF MIM capacitor between their P nodes. The source drives an input transconductor whose drain is X1, and X2 drives an output stage, so neither termination nor the capacitor loads an X node. :doc:`gain_study` gives the schematic (``cells/bpf.spice``) and its figures. It is not laid out yet, and ``ai`` is not a cell of its own yet. What is built of the layout are the cells it will be drawn from:
+The filter is two active inductors joined by a 50 fF MIM capacitor between their P nodes. The source drives an input transconductor whose drain is X1, and X2 drives an output stage, so neither termination nor the capacitor loads an X node. :doc:`gain_study` gives the schematic (``cells/bpf.spice``), the searches that sized it and their figures. It is not laid out yet, and ``ai`` is not a cell of its own yet. What is built of the layout are the cells it will be drawn from:
 
 .. list-table::
    :header-rows: 1
@@ -15,19 +15,112 @@ The filter is two active inductors joined by a 50 fF MIM capacitor between their
    * - ``ccap50f``
      - the coupling capacitor
 
-This page holds the rules that the parts not yet built must follow. Each came from a case found against the plan (see :doc:`design_review`, C1 to C3), and each stays on ``signoff/pending`` until the part exists and the case has been run.
+Pins
+----
 
-Gain study
-----------
+.. list-table::
+   :header-rows: 1
 
-The negative-conductance candidates are compared on the whole admittance they put on X at 2.44 GHz, real and imaginary, with the coupling capacitor and the device capacitances included. The inductive susceptance of the inductor at X is at most g_m1 (g_m3 - g_m4) / (2 g_m3), and so at most g_m1 / 2, which is about 0.64 mS with all of 100 uA in M1. A candidate whose capacitive susceptance on X, with the coupling, exceeds what the inductor can cancel leaves X without a resonance at 2.44 GHz, however much negative conductance it gives. The topology and current split are chosen only when they close within 500 uA at tt, ss_hot and ff_cold.
+   * - pin
+     - direction
+     - description
+   * - IN
+     - input
+     - gate of MI, biased inside the block through 20 kOhm of rppd, AC coupled in the testbench
+   * - OUT
+     - output
+     - drain of MO, 10.1 kOhm rppd load to VDD, AC coupled in the testbench
+   * - IB1, IB2
+     - input
+     - control currents, drawn out of the pin by an external sink, 8 to 52 uA on IB1, IB2 held at 0.58 of IB1
+   * - VD
+     - input
+     - gates of both M3, 0.60 to 1.10 V
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
 
-s21 bench and calibration
--------------------------
+Benches
+-------
 
-The centre frequency is the midpoint of the two -3 dB edges nearest the S21 maximum, and the gain is S21 at that centre. Where another S21 peak lies within 3 dB of the maximum, the passband is split, and gain_db is printed as the lowest S21 between the two peaks. The calibration script uses the same rule, so it cannot settle on one hump of a split passband. For example, with b = 0.77 mS and G = 0.16 mS each hump shows 15.9 dB while the true centre shows 7.9 dB, and the bench must print 7.9 dB.
+Every bench of ``signoff/bpf.toml`` uses the testbench in ``benches/bpf_testbench.spi``: a 1 kOhm source and a 1 kOhm load, each behind a 1 pF DC block and both noiseless, a voltage source on VD and ideal sinks on IB1 and IB2. S21 is 2 V(OUT side of the load block) / V(source). The s21, noise, kick and compress benches are signoff command benches (``namlay bench NAME``), because each first runs the calibration, which takes up to 37 ngspice runs. Each run has a folder of its own under the bench's ``$SIGNOFF_DIR/runs``. The startup and mc benches are plain decks (``benches/startup.sp``, ``benches/mc.sp``) at the committed typical point, and a post script (``namlay bench post``) reads the files they write.
 
-Kick bench
-----------
+.. list-table::
+   :header-rows: 1
 
-The kick bench starts from power-up rather than from .op: VDD first, then VD, then IB1 and IB2 ramped from zero. It lets the filter settle, applies the 1 mV, 100 ps kick, and measures the deviation of OUT from the operating point that the s21 bench found. A filter latched in a dead state (X near 0 V with M1 off) then shows a ratio near 1 and fails the kick row, while .op-based benches could have found the live state and passed.
+   * - bench
+     - what it runs
+     - figures it prints
+   * - s21
+     - calibration, then S21 from 0.5 to 4.5 GHz in 10 MHz steps at the final point
+     - f0_ghz, gain_db, bw_mhz, ripple_db, spur_db (when a peak lies outside the edges), idd_ua, and the point (vd_v, ib1_ua, ib2_ua, x1_peak_db, at_bound, band_measured)
+   * - noise
+     - calibration, then .noise at the centre, referred to the source, with the source's 4kTR added at 290 K
+     - nf_db
+   * - kick
+     - calibration, then power-up (VDD over 10 ns, VD at 20 to 30 ns, IB1 and IB2 at 40 to 60 ns) with both DC blocks precharged to the s21 operating point, a 1 mV, 100 ps pulse at 300 ns and 100 ns of .tran in 10 ps steps
+     - ring_ratio, the peak deviation of OUT from the s21 operating point over 90 to 100 ns after the kick, divided by that over 0 to 10 ns
+   * - compress
+     - calibration, then .tran at the centre for 12 source amplitudes from 2 to 240 mV, 30 ns to settle and 24 cycles read
+     - vin_1db_mv, the fundamental amplitude at IN where the gain from IN to OUT has fallen 1 dB below that of the smallest amplitude
+   * - startup
+     - VDD over 1 ns, IB1 and IB2 stepped on at 10 ns, no testbench capacitor on any pin, 500 ns of .tran
+     - settle_ns (until I(VDD) and V(X1) stay within 1 % of their final values), started (1 when those final values lie within 1 % of the .op at the same bias)
+   * - mc
+     - S21 at the committed typical point, no search
+     - f0_ghz
+
+The figures come from ``namlay.sim.measure``, the code that the gain study uses. signoff runs s21 and kick on 10 mismatch samples and mc on 40, each with its own seed in signoff's header. A mismatch sample is calibrated on its own, and a calibration runs many ngspice processes, each of which reads the same header and so draws the same sample.
+
+The startup and kick benches are tied by an own row of ``signoff/bpf.toml``: the kick comes 240 ns after the control currents reach their value, so the filter must settle within 200 ns of them.
+
+Calibration
+-----------
+
+The calibration lives in ``namlay/bench/calibrate.py`` and its settings in ``specs/bpf_calibration.toml``. It starts with IB1 at the middle of its range and repeats three rounds of two searches.
+
+1. V_D is stepped up from 0.60 V in 11 steps of 50 mV, all in one ngspice run, at the present control current. The walk stops at the first step whose peak of \|V(X1) / V(IN)\| reaches the target (13 dB) or whose phase slope at that peak shows a negative node conductance. The last step is then halved five times (1.6 mV). A point that reaches the target but is unstable is never kept, so the search cannot settle on the oscillating root (R4). Where the target is never reached, the stable step with the highest peak is kept and the outcome says so.
+2. With V_D held, IB1 is swept from 8 to 52 uA in 12 steps, and the lowest-current pair of neighbouring stable steps whose centres lie on either side of 2.44 GHz is halved five times (0.125 uA). The centre is the one of the s21 bench, the midpoint of the -3 dB edges around every peak within 3 dB of the maximum, so a passband whose taller hump changes sides does not throw the search across the band (R11). Where no pair brackets 2.44 GHz, the step whose centre lies nearest is kept.
+
+Every figure is then measured at the final point, in one more run. A search that ends at a bound leaves the figures as measured there, and the bench prints at_bound = 1, so a row fails instead of being rescued. Where S21 has no pair of -3 dB edges in the sweep, the bench prints the largest value of S21 as gain_db and its frequency as f0_ghz with band_measured = 0, so the rows fail on a number. A dead output is floored at -240 dB.
+
+The first resonator is probed at X1 rather than at S21, so an open coupling capacitor or a dead second inductor cannot be rescued by more V_D. In the committed sizing V_D does not Q-enhance the inductors any more (G5 of :doc:`design_review`): the peak at X1 is highest at the floor of V_D and falls as V_D rises. The target of 13 dB lies just below the tt peak, so at tt and ff_cold the calibration keeps V_D at its floor.
+
+Typical point
+-------------
+
+``specs/bpf_point.spi`` holds the point that the calibration finds at tt on the schematic (V_D 0.600 V, IB1 47.1 uA), written by ``namlay bench point``. A test calibrates again and compares the file. The mc and startup decks read it.
+
+Circuit faults
+--------------
+
+``tests/faults/circuit_faults.py`` writes the three patches from the committed sizing and measures them on patched copies (``check``). Each patch changes the sizing file and the generated schematic, and its header gives what check measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - change
+     - at the calibrated point (tt, ss_hot, ff_cold)
+     - row
+   * - m4_upsized
+     - M4 from 0.94 to 40 um (0.13 um, 8 fingers)
+     - centre 1.934, 1.748 and 2.156 GHz
+     - f0_band
+   * - cc_open
+     - the coupling capacitor removed
+     - S21 at the -240 dB floor
+     - gain
+   * - mirror_shrunk
+     - mirrors into X1 and X2 from 1:4 to 1:1
+     - no -3 dB edges; largest S21 at 0.58, 0.51 and 0.66 GHz
+     - f0_band
+
+The M4 fault does not do what the plan asks of it. g_m4 should reach g_m3 at the calibrated V_D, but V_P sits near 0.2 V, so M4 stays in weak inversion, and g_m4 / g_m3 is at most 0.01 at 40 um and 0.38 at 1.6 mm. The fault is sized to move the centre out of band instead (G6 of :doc:`design_review`), and a strict xfail in ``tests/test_circuit_faults.py`` holds the miss.
+
+Rules from the second review
+----------------------------
+
+The centre frequency is the midpoint of the two -3 dB edges nearest the S21 maximum, and the gain is S21 at that centre. Where another S21 peak lies within 3 dB of the maximum, the passband is split, and gain_db is the lowest S21 between the two peaks (case C3). For example, with b = 0.77 mS and G = 0.16 mS each hump shows 15.9 dB while the true centre shows 7.9 dB, and the bench prints 7.9 dB.
+
+The kick bench starts from power-up rather than from .op, and measures from the operating point that the s21 bench found (case C2). A filter latched in another state then shows a ratio near 1. ``tests/test_benches.py`` builds such a latch with the filter's pins (``tests/cases/latch_bpf.spice``, a cross-coupled pair whose .op is the symmetric state while power-up tips it over) and gets a ratio of 1.0, against 0.0006 for the filter at its typical point.

@@ -1,4 +1,5 @@
 import sys
+from pathlib import Path
 
 import click
 
@@ -130,6 +131,105 @@ def sim_bpf(corners, sizing, workers, no_figures, plot_path, quasi_static):
     if plot_path:
         study.plot(results, plot_path)
         click.echo(f"wrote {plot_path}")
+
+
+@main.group()
+def bench():
+    """The filter's benches: calibration, then one kind of figure, printed as "name = number"."""
+
+
+def _filter_bench(corner):
+    from namlay.bench import bpf as benches
+    from namlay.sim import ngspice
+
+    def log(text):
+        click.echo(f"  {text}", err=True)
+
+    if corner:
+        return benches.FilterBench(corner=ngspice.corner(corner), log=log)
+    return benches.FilterBench.from_signoff(log=log)
+
+
+def _calibrated(corner):
+    from namlay.bench import bpf as benches
+    filter_bench = _filter_bench(corner)
+    calibrated = filter_bench.calibrate()
+    click.echo(f"calibrated in {calibrated.outcome.runs} runs"
+               + (f": {calibrated.outcome.problem}" if calibrated.outcome.problem else ""), err=True)
+    return filter_bench, calibrated, benches
+
+
+_CORNER = click.option("--corner", default=None,
+                       help="run on the committed schematic at this corner (default: inside a signoff run)")
+
+
+@bench.command("s21")
+@_CORNER
+def bench_s21(corner):
+    """Centre, gain, bandwidth, ripple, spur and supply current at the calibrated point."""
+    _, calibrated, benches = _calibrated(corner)
+    benches.print_figures(benches.s21_figures(calibrated))
+
+
+@bench.command("noise")
+@_CORNER
+def bench_noise(corner):
+    """Noise figure at the centre, referred to the 1 kOhm source at 290 K."""
+    filter_bench, calibrated, benches = _calibrated(corner)
+    figures = {"f0_ghz": calibrated.point.f0_hz / 1e9 if calibrated.point.f0_hz else float("nan"),
+               "nf_db": filter_bench.noise_figure(calibrated.point)}
+    benches.print_figures({name: value for name, value in figures.items() if value == value})
+
+
+@bench.command("kick")
+@_CORNER
+def bench_kick(corner):
+    """Ring ratio of a 1 mV, 100 ps kick after power-up."""
+    filter_bench, calibrated, benches = _calibrated(corner)
+    benches.print_figures({"ring_ratio": filter_bench.ring_ratio(calibrated.point)})
+
+
+@bench.command("compress")
+@_CORNER
+def bench_compress(corner):
+    """Input amplitude at which the gain at the centre has fallen by 1 dB."""
+    filter_bench, calibrated, benches = _calibrated(corner)
+    inputs, gains, point = filter_bench.compression(calibrated.point)
+    for amplitude, gain in zip(inputs, gains):
+        click.echo(f"  at {amplitude * 1e3:.3g} mV the gain is {gain:.2f} dB", err=True)
+    benches.print_figures({"vin_1db_mv": point * 1e3, "small_gain_db": gains[0]})
+
+
+@bench.command("point")
+@click.option("--corner", default="tt", show_default=True)
+@click.option("-o", "--out", default=None, help="point file (default: specs/bpf_point.spi)")
+def bench_point(corner, out):
+    """Calibrate the committed schematic and write the typical point that mc and startup read."""
+    from namlay.bench import bpf as benches
+    from namlay.sim import ngspice
+
+    def log(text):
+        click.echo(f"  {text}", err=True)
+
+    calibrated = benches.FilterBench(corner=ngspice.corner(corner), log=log).calibrate()
+    path = Path(out) if out else benches.POINT
+    path.write_text(benches.point_text(calibrated, corner))
+    click.echo(f"wrote {path}" + (f" ({calibrated.outcome.problem})" if calibrated.outcome.problem else ""))
+
+
+@bench.command("post")
+@click.argument("deck", type=click.Choice(["mc", "startup"]))
+@click.option("--folder", default=None, help="the deck's run folder (default: $SIGNOFF_DIR)")
+def bench_post(deck, folder):
+    """Figures of a plain deck from the files it wrote."""
+    import os
+
+    from namlay.bench import bpf as benches
+    folder = folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise NamlayError("no run folder: give --folder or run under signoff, which sets SIGNOFF_DIR")
+    figures = benches.post_mc(folder) if deck == "mc" else benches.post_startup(folder)
+    benches.print_figures(figures)
 
 
 def run():

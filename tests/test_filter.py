@@ -72,12 +72,18 @@ def test_typical_corner_settles_after_the_kick(typical):
 
 # the admittance model's copy of the filter
 
+def test_admittance_model_refuses_the_gate_resistor():
+    from namlay.size import admittance
+    with pytest.raises(NamlayError, match="no gate resistor"):
+        admittance.lead_candidate(bpf.load(), admittance.Bias(0.7, 40e-6))
+
+
 def test_admittance_lead_has_the_devices_of_the_filter_netlist():
     from namlay.size import admittance
     from namlay.size.circuit import Mim, Rppd
     from namlay.size.devices import Device
 
-    sizing = bpf.load()
+    sizing = bpf.load(admittance.ATTEMPT_1)
     entry = admittance.lead_candidate(sizing, admittance.Bias(0.79, 25e-6))
     modelled = {}
     for part in list(entry.core) + list(entry.parts):

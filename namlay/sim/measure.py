@@ -258,3 +258,87 @@ def ring_ratio(time_s, v, kick_s, baseline_v, window_s=10e-9, span_s=100e-9):
     if first == 0:
         raise NamlayError("the waveform does not move from the baseline in the first window after the kick")
     return last / first
+
+
+# large signal
+
+def fundamental(time_s, v, freq_hz, start_s, cycles):
+    """Peak amplitude of the component at freq_hz over a whole number of cycles from start_s.
+
+    The waveform is resampled on an even grid of 64 points a cycle before the sums, so the
+    simulator's own time steps may be uneven.
+    """
+    time, wave = _pair(time_s, "time", v, "waveform", allow_complex=False)
+    freq = _number(freq_hz, "freq_hz")
+    start = _number(start_s, "start_s")
+    if freq <= 0:
+        raise NamlayError(f"freq_hz must be positive, got {freq_hz!r}")
+    if int(cycles) != cycles or cycles < 1:
+        raise NamlayError(f"cycles must be a whole number of at least 1, got {cycles!r}")
+    stop = start + cycles / freq
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise NamlayError(f"the window {start * 1e9:g} to {stop * 1e9:g} ns lies outside the waveform "
+                          f"({time[0] * 1e9:g} to {time[-1] * 1e9:g} ns)")
+    count = int(cycles) * 64
+    grid = start + np.arange(count) / (64 * freq)
+    samples = np.interp(grid, time, wave.astype(float))
+    phase = 2 * np.pi * freq * (grid - start)
+    return float(2 * abs(np.sum(samples * np.exp(-1j * phase))) / count)
+
+
+def compression_point(amplitudes, gains_db, drop_db=1.0):
+    """Input amplitude at which the gain has fallen drop_db below that of the smallest amplitude,
+    interpolated on a log scale of amplitude between the two samples around it."""
+    amplitude = _axis(amplitudes, "amplitudes")
+    gain = _array(gains_db, "gains_db").astype(float)
+    if gain.size != amplitude.size:
+        raise NamlayError(f"gains_db has {gain.size} points but amplitudes has {amplitude.size}")
+    if amplitude[0] <= 0:
+        raise NamlayError(f"amplitudes must be positive, the first is {amplitude[0]:g}")
+    drop = _number(drop_db, "drop_db")
+    if drop <= 0:
+        raise NamlayError(f"drop_db must be positive, got {drop_db!r}")
+
+    level = gain[0] - drop
+    below = np.flatnonzero(gain <= level)
+    if below.size == 0:
+        raise NamlayError(f"the gain falls by only {gain[0] - gain.min():.2f} dB up to {amplitude[-1]:g}, "
+                          f"less than the {drop:g} dB asked for; extend the amplitudes")
+    index = int(below[0])
+    share = (gain[index - 1] - level) / (gain[index - 1] - gain[index])
+    logs = np.log(amplitude)
+    return float(np.exp(logs[index - 1] + share * (logs[index] - logs[index - 1])))
+
+
+# settling
+
+def settle_time(time_s, v, start_s, final, tolerance=0.01):
+    """Time from start_s until v stays within tolerance times |final| of final.
+
+    The edge is interpolated between the last sample outside the band and the next one. A
+    waveform that ends outside the band has not settled, which is an error.
+    """
+    time, wave = _pair(time_s, "time", v, "waveform", allow_complex=False)
+    start = _number(start_s, "start_s")
+    target = _number(final, "final")
+    share = _number(tolerance, "tolerance")
+    if not 0 < share < 1:
+        raise NamlayError(f"tolerance must lie between 0 and 1, got {tolerance!r}")
+    if target == 0:
+        raise NamlayError("final is 0, so a band relative to it is empty")
+    if not time[0] <= start < time[-1]:
+        raise NamlayError(f"start_s {start:g} lies outside the waveform ({time[0]:g} to {time[-1]:g} s)")
+
+    band = share * abs(target)
+    error = np.abs(wave.astype(float) - target)
+    after = time >= start
+    outside = np.flatnonzero(after & (error > band))
+    if outside.size == 0:
+        return 0.0
+    last = int(outside[-1])
+    if last == time.size - 1:
+        raise NamlayError(f"the waveform ends {error[-1]:.4g} from its final value {target:.4g}, "
+                          f"outside the {share:.0%} band, so it has not settled")
+    fraction = (error[last] - band) / (error[last] - error[last + 1])
+    edge = time[last] + fraction * (time[last + 1] - time[last])
+    return float(max(edge - start, 0.0))

@@ -112,13 +112,19 @@ class Job:
     corner: Corner = field(default_factory=lambda: corner("tt"))
     seed: int = DEFAULT_SEED
     includes: tuple = ()
+    # signoff's header of models, temperature and mismatch seed, used in place of the corner
+    header: Path | None = None
 
 
 def deck(job, models):
-    lines = [f"* {job.name} at {job.corner.name}"]
-    lines += job.corner.library_lines(models)
+    if job.header:
+        lines = [f"* {job.name} under {Path(job.header).name}", f".include {Path(job.header).resolve()}"]
+        seeding = []
+    else:
+        lines = [f"* {job.name} at {job.corner.name}"] + job.corner.library_lines(models)
+        seeding = [f"set rndseed={job.seed}"]
     lines += [f".include {Path(path).resolve()}" for path in job.includes]
-    lines += [job.netlist.strip(), ".control", "set num_threads=1", f"set rndseed={job.seed}",
+    lines += [job.netlist.strip(), ".control", "set num_threads=1", *seeding,
               "option noinit", job.control.strip(), "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -139,13 +139,21 @@ def lead_bias(sizing, corner="tt"):
     return Bias(point.vd, point.ib1, corner, point.op["idd"], band.gain_db, band.f0_hz)
 
 
-def lead_candidate(sizing=None, bias=None, path=bpf.SIZING):
+# the table was made for attempt 1 of the gain row; the model has no gate resistor, so the
+# committed sizing of attempt 2 is checked with ngspice alone
+ATTEMPT_1 = bpf.ROOT / "specs" / "bpf_sizing_attempt1.toml"
+
+
+def lead_candidate(sizing=None, bias=None, path=ATTEMPT_1):
     """Candidate d built from a filter sizing (filter.Sizing, by default the one in path).
 
     Inductor 1, its mirror and MI with its bias are as the filter netlist has them. As in candidate
     d, MO hangs on the same X and the coupling capacitor runs from P to ground.
     """
     sizing = sizing or bpf.load(path)
+    if sizing.r_gate:
+        raise NamlayError("the admittance model has no gate resistor on M1, so it cannot hold a sizing "
+                          f"with r_gate = {sizing.r_gate:g} ohm")
     bias = bias or lead_bias(sizing)
     s = sizing
     bias_unit = bpf.Mos(s.mirror.w * s.bias_units, s.mirror.l, s.mirror.ng * s.bias_units)

@@ -47,6 +47,7 @@ class Sizing:
     r_in: float = 20000.0       # bias diode to IN, ohm
     r_out: float = 8000.0       # load of MO, ohm
     c_p_side: float = 0.0       # side of the cmim from each P node to VSS, um (0 for none)
+    r_gate: float = 0.0         # rppd from X to the gate of M1, ohm (0 for none)
     ib_ratio: float = 0.5       # IB2 over IB1, held by the calibration
     rfmode: int = 0             # 1 runs the signal-path NMOS in the kit's RF model, which has NQS charge
 
@@ -90,11 +91,18 @@ def netlist(sizing, name="bpf"):
     ]
     for k in ("1", "2"):
         x, p, g, ref, src, srcr = f"X{k}", f"P{k}", f"G{k}", f"IB{k}", f"S{k}", f"SR{k}"
+        gate = f"XG{k}" if s.r_gate else x
         lines += [
             f"* inductor {k}",
-            s.m1.line(f"M1_{k}", p, x, "VSS", "VSS", "sg13_lv_nmos", s.rfmode),
+            s.m1.line(f"M1_{k}", p, gate, "VSS", "VSS", "sg13_lv_nmos", s.rfmode),
             s.m3.line(f"M3_{k}", x, "VD", p, "VSS", "sg13_lv_nmos", s.rfmode),
             s.m4.line(f"M4_{k}", x, p, "VSS", "VSS", "sg13_lv_nmos", s.rfmode),
+        ]
+        # The gate resistor lags the drive of M1 by R C_gs1, which cancels part of the loss at X.
+        # It carries no DC, so the bias of X is unchanged.
+        if s.r_gate:
+            lines.append(rppd(f"RG_{k}", x, gate, s.r_gate))
+        lines += [
             f"* control current mirror {k}, 1:{s.ratio}, degenerated, output gate filtered",
             s.mirror.line(f"MR_{k}", ref, ref, srcr, "VDD", "sg13_lv_pmos"),
             rppd(f"RR_{k}", "VDD", srcr, s.r_mirror),

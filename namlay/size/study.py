@@ -7,25 +7,24 @@ The grids have fixed step counts, so a run takes the same number of simulations 
 
 import math
 import os
-import shutil
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from namlay.errors import NamlayError
+from namlay.bench import bpf as benches
+from namlay.bench import calibrate as calibration
 from namlay.sim import measure, ngspice
 from namlay.size import filter as bpf
 
 ROOT = Path(__file__).resolve().parents[2]
 INCLUDES = (ROOT / "cells" / "ccap50f.spice",)
 
-# datasheet ranges of the knobs; the ratio of IB2 to IB1 is the sizing's
-VD_RANGE = (0.60, 1.10)
-IB_RANGE = (8e-6, 52e-6)
+# datasheet ranges of the knobs, shared with the benches; the ratio of IB2 to IB1 is the sizing's
+VD_RANGE = calibration.load().vd_range
+IB_RANGE = calibration.load().ib_range
 
 BAND_HZ = (2.40e9, 2.48e9)
 CENTRE_HZ = 2.44e9
@@ -33,36 +32,14 @@ TARGET_GAIN_DB = 13.0
 HEADROOM_V = 0.05
 # the top of the IB range keeps VDD at or below 475 uA at ss_hot, and tt is aimed near 270 uA
 SUPPLY_CAP_A = 475e-6
-MAX_SUPPLY_A = 10e-3
 
 COARSE_VD = 26
 COARSE_IB = 23
 FINE_VD = 9
 FINE_IB = 9
-SWEEP = (1.5e9, 3.5e9, 201)
 
-KICK_AT_S = 300e-9
-KICK_SPAN_S = 100e-9
-KICK_STEP_S = 10e-12
-
-TESTBENCH = """
-XDUT IN OUT IB1 IB2 VD VDD 0 bpf
-VDD VDD 0 {vdd}
-VVD VD 0 {vd}
-IIB1 IB1 0 {ib1}
-IIB2 IB2 0 {ib2}
-VS SRC 0 dc 0 ac 1
-RS SRC SIN 1k noisy=0
-CS SIN IN 1p
-CL OUT OL 1p
-RL OL 0 1k noisy=0
-"""
-
-# operating-point figures, each an ngspice expression on the testbench above
-OP = {
-    "idd": "-i(vdd)",
-    "vin": "v(in)", "vout": "v(out)",
-    "vx1": "v(xdut.x1)", "vp1": "v(xdut.p1)", "vx2": "v(xdut.x2)", "vp2": "v(xdut.p2)",
+# device figures of the schematic, beside the bench's own pin and net figures
+DEVICE_OP = {
     "im1_1": "@n.xdut.xm1_1.nsg13_lv_nmos[ids]", "im1_2": "@n.xdut.xm1_2.nsg13_lv_nmos[ids]",
     "im4_1": "@n.xdut.xm4_1.nsg13_lv_nmos[ids]", "im4_2": "@n.xdut.xm4_2.nsg13_lv_nmos[ids]",
     "imi": "@n.xdut.xmi.nsg13_lv_nmos[ids]", "imo": "@n.xdut.xmo.nsg13_lv_nmos[ids]",
@@ -89,6 +66,16 @@ class Point:
     problem: str = ""
 
     @property
+    def ib(self):
+        return self.ib1
+
+    @property
+    def f0_hz(self):
+        # the headroom note of a fallback point leaves its centre standing
+        band = self.passband
+        return None if band is None or band.dead else band.f0_hz
+
+    @property
     def headroom(self):
         """V_DS - V_DSsat of M1 and M3 in both inductors, the least of each."""
         op = self.op
@@ -109,61 +96,18 @@ class Point:
                 and (not headroom or min(self.headroom) >= HEADROOM_V) and self.op["idd"] <= supply_cap)
 
 
-def testbench(sizing, vd=0.7, ib1=20e-6, ib2=None, vdd=1.2):
-    ib2 = sizing.ib_ratio * ib1 if ib2 is None else ib2
-    return bpf.netlist(sizing) + TESTBENCH.format(vdd=vdd, vd=vd, ib1=ib1, ib2=ib2)
-
-
-def _sweep_control(points):
-    start, stop, count = SWEEP
-    lines = []
-    for index, (vd, ib1, ib2) in enumerate(points):
-        lines += [f"alter vvd dc={vd:.6g}", f"alter iib1 dc={ib1:.6g}", f"alter iib2 dc={ib2:.6g}", "op"]
-        for name, expression in OP.items():
-            lines += [f"let {name}_{index} = {expression}", f'echo "{name}_{index} = $&{name}_{index}"']
-        lines += [f"ac lin {count} {start:g} {stop:g}", "let s21 = 2*v(ol)",
-                  "let s21re = real(s21)", "let s21im = imag(s21)",
-                  f"wrdata s21_{index}.txt s21re s21im", "destroy all"]
-    return "\n".join(lines)
+def filter_bench(sizing, corner):
+    return benches.FilterBench(corner=ngspice.corner(corner), sizing=sizing, cells=INCLUDES,
+                               cells_text=bpf.netlist(sizing), op={**benches.OP, **DEVICE_OP})
 
 
 def sweep(sizing, corner, points, label="sweep"):
-    """Operating point and S21 at each (vd, ib1, ib2), all in one ngspice run."""
-    folder = Path(tempfile.mkdtemp(prefix=f"namlay-{label}-"))
-    try:
-        job = ngspice.Job(label, testbench(sizing), _sweep_control(points), ngspice.corner(corner),
-                          includes=INCLUDES)
-        result = ngspice.run(job, folder=folder)
-        if result.failed:
-            raise NamlayError(f"{label} at {corner} failed: {result.failed}{result._why()}")
-        found = []
-        for index, (vd, ib1, ib2) in enumerate(points):
-            op = {}
-            for name in OP:
-                key = f"{name}_{index}"
-                if key not in result.figures:
-                    raise NamlayError(f"{label} at {corner} printed no {key}{result._why()}")
-                op[name] = result.figures[key]
-            point = Point(corner, vd, ib1, ib2, op)
-
-            # ngspice can settle on a false operating point (seen at ff_hot with I_VDD of -0.64 A),
-            # so a supply current outside 0 to 10 mA marks the point as failed
-            if not 0 <= op["idd"] <= MAX_SUPPLY_A:
-                point.problem = f"the operating point failed (I_VDD {op['idd'] * 1e6:.4g} uA)"
-                found.append(point)
-                continue
-            data = np.loadtxt(folder / f"s21_{index}.txt")
-            point.freq, point.s21 = data[:, 0], data[:, 1] + 1j * data[:, 3]
-            try:
-                point.passband = measure.passband(point.freq, point.s21)
-                if not point.passband.dead:
-                    point.delay_s = measure.group_delay_s(point.freq, point.s21, point.passband.peak_hz)
-            except NamlayError as error:
-                point.problem = str(error)
-            found.append(point)
-        return found
-    finally:
-        shutil.rmtree(folder, ignore_errors=True)
+    """Operating point and S21 at each (vd, ib1, ib2), all in one ngspice run of the bench's
+    testbench. IB2 is always the sizing's ratio of IB1."""
+    found = filter_bench(sizing, corner).evaluate([(vd, ib1) for vd, ib1, _ in points], label)
+    return [Point(corner, point.vd, point.ib, sizing.ib_ratio * point.ib, point.op, point.freq, point.s21,
+                  point.passband, point.delay_s, point.problem or point.band_problem)
+            for point in found]
 
 
 def _steps(low, high, count):
@@ -227,58 +171,14 @@ def calibrate(sizing, corner, target=TARGET_GAIN_DB, supply_cap=SUPPLY_CAP_A, pr
     return chosen
 
 
-# noise at the centre
+# noise and kick at the chosen point, with the benches' own code
 
 def noise_figure(sizing, point):
-    f0 = point.passband.f0_hz
-    control = "\n".join([f"noise v(ol) vs lin 1 {f0:.6g} {f0:.6g}", "setplot noise1",
-                         "print inoise_spectrum"])
-    job = ngspice.Job("noise", testbench(sizing, point.vd, point.ib1, point.ib2), control,
-                      ngspice.corner(point.corner), includes=INCLUDES)
-    result = ngspice.run(job)
-    if result.failed:
-        raise NamlayError(f"noise at {point.corner} failed: {result.failed}{result._why()}")
-    return measure.noise_figure_db(result["inoise_spectrum"])
-
-
-# kick from power-up
-
-def kick_bench(sizing, point):
-    """The testbench ramps VDD, then VD, then the control currents, with the DC blocks precharged
-    to the s21 operating point, then kicks the source with 1 mV for 100 ps."""
-    op = point.op
-    stop = KICK_AT_S + KICK_SPAN_S
-    bench = f"""
-XDUT IN OUT IB1 IB2 VD VDD 0 bpf
-VDD VDD 0 pwl(0 0 10n 1.2)
-VVD VD 0 pwl(0 0 20n 0 30n {point.vd:.6g})
-IIB1 IB1 0 pwl(0 0 40n 0 60n {point.ib1:.6g})
-IIB2 IB2 0 pwl(0 0 40n 0 60n {point.ib2:.6g})
-VS SRC 0 pulse(0 1m {KICK_AT_S:.6g} 10p 10p 100p 1)
-RS SRC SIN 1k
-CS SIN IN 1p ic={-op['vin']:.6g}
-CL OUT OL 1p ic={op['vout']:.6g}
-RL OL 0 1k
-"""
-    control = "\n".join([f"tran {KICK_STEP_S:.3g} {stop:.6g} {KICK_AT_S - 20e-9:.6g} {KICK_STEP_S:.3g} uic",
-                         "let vo = v(out)", "wrdata kick.txt vo"])
-    return bpf.netlist(sizing) + bench, control
+    return filter_bench(sizing, point.corner).noise_figure(point)
 
 
 def ring_ratio(sizing, point):
-    netlist, control = kick_bench(sizing, point)
-    folder = Path(tempfile.mkdtemp(prefix="namlay-kick-"))
-    try:
-        result = ngspice.run(ngspice.Job("kick", netlist, control, ngspice.corner(point.corner),
-                                         includes=INCLUDES), folder=folder)
-        if result.failed or not (folder / "kick.txt").is_file():
-            raise NamlayError(f"kick at {point.corner} failed: {result.failed or 'no waveform'}{result._why()}")
-        data = np.loadtxt(folder / "kick.txt")
-    finally:
-        shutil.rmtree(folder, ignore_errors=True)
-    time, wave = data[:, 0], data[:, 1]
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    return measure.ring_ratio(time[keep], wave[keep], KICK_AT_S, point.op["vout"], span_s=KICK_SPAN_S)
+    return filter_bench(sizing, point.corner).ring_ratio(point)
 
 
 # a whole corner

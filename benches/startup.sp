@@ -1,0 +1,19 @@
+startup: the filter from VDD on, then the control currents from zero, no testbench capacitor on its pins
+.include $ROOT/specs/bpf_point.spi
+XDUT IN OUT IB1 IB2 VD VDD 0 bpf
+VDD VDD 0 dc {vdd} pwl(0 0 1n {vdd})
+VVD VD 0 dc {vd_typ} pwl(0 0 1n 0 2n {vd_typ})
+IIB1 IB1 0 dc {ib1_typ} pwl(0 0 10n 0 10.1n {ib1_typ})
+IIB2 IB2 0 dc {ib2_typ} pwl(0 0 10n 0 10.1n {ib2_typ})
+.control
+set num_threads=1
+op
+let idd_op = -i(vdd)
+let vx1_op = v(xdut.x1)
+echo "$&idd_op $&vx1_op" > startup_op.txt
+tran 0.1n 500n
+let idd = -i(vdd)
+let vx1 = v(xdut.x1)
+wrdata startup.txt idd vx1
+.endc
+.end

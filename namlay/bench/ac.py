@@ -1,0 +1,161 @@
+"""Operating point and AC response of a testbench at a list of knob settings, in one ngspice run."""
+
+import shutil
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from namlay.errors import NamlayError
+from namlay.sim import measure, ngspice
+
+SWEEP = (0.5e9, 4.5e9, 401)
+
+
+@dataclass
+class Point:
+    vd: float
+    ib: float
+    op: dict
+    freq: np.ndarray = field(repr=False, default=None)
+    s21: np.ndarray = field(repr=False, default=None)
+    first: np.ndarray = field(repr=False, default=None)
+    passband: measure.Passband = None
+    delay_s: float = float("nan")
+    first_peak_db: float = float("nan")
+    first_peak_hz: float = float("nan")
+    first_delay_s: float = float("nan")
+    problem: str = ""
+    band_problem: str = ""
+
+    @property
+    def f0_hz(self):
+        band = self.passband
+        if self.problem or self.band_problem or band is None or band.dead:
+            return None
+        return band.f0_hz
+
+    @property
+    def first_stable(self):
+        """The first resonator shows a rising phase lag through its peak, as a positive node
+        conductance gives; a negative one gives the same magnitude with the slope reversed."""
+        return not self.problem and self.first_delay_s > 0
+
+    @property
+    def stable(self):
+        """The first resonator and S21 both show a rising phase lag through their peaks."""
+        return self.first_stable and self.f0_hz is not None and self.delay_s > 0
+
+
+@dataclass
+class AcBench:
+    """A testbench whose two knobs (V_D and the control current) are set by alter lines.
+
+    knobs(vd, ib) gives the lines, first and s21 are ngspice expressions of the first resonator's
+    response and of S21, and op names the operating-point figures to read at each point.
+    """
+    name: str
+    netlist: str
+    knobs: object
+    first: str
+    s21: str
+    op: dict = field(default_factory=dict)
+    corner: ngspice.Corner | None = None
+    header: Path | None = None
+    includes: tuple = ()
+    folder: Path | None = None
+    sweep: tuple = SWEEP
+    check_op: object = None
+    runs: int = 0
+
+    def job(self, label, netlist, control):
+        if self.header:
+            return ngspice.Job(label, netlist, control, header=self.header, includes=self.includes)
+        return ngspice.Job(label, netlist, control, self.corner or ngspice.corner("tt"), includes=self.includes)
+
+    def run(self, label, netlist, control, read=None):
+        """One ngspice run in a folder of its own; read(result, folder) picks what is needed before
+        a temporary folder goes."""
+        self.runs += 1
+        if self.folder:
+            folder = Path(self.folder) / f"{self.runs:04d}_{label.replace(' ', '_')}"
+            keep = True
+        else:
+            folder = Path(tempfile.mkdtemp(prefix=f"namlay-{label.replace(' ', '_')}-"))
+            keep = False
+        try:
+            result = ngspice.run(self.job(label, netlist, control), folder=folder)
+            if result.failed:
+                raise NamlayError(f"{self.name} {label} failed in {folder}: {result.failed}{result._why()}")
+            return read(result, folder) if read else result
+        finally:
+            if not keep:
+                shutil.rmtree(folder, ignore_errors=True)
+
+    def _control(self, points):
+        start, stop, count = self.sweep
+        lines = []
+        for index, (vd, ib) in enumerate(points):
+            lines += self.knobs(vd, ib) + ["op"]
+            for name, expression in self.op.items():
+                lines += [f"let {name}_{index} = {expression}", f'echo "{name}_{index} = $&{name}_{index}"']
+            lines += [f"ac lin {count} {start:g} {stop:g}",
+                      f"let s21 = {self.s21}", f"let first = {self.first}",
+                      "let s21re = real(s21)", "let s21im = imag(s21)",
+                      "let firstre = real(first)", "let firstim = imag(first)",
+                      f"wrdata ac_{index}.txt s21re s21im firstre firstim", "destroy all"]
+        return "\n".join(lines)
+
+    def evaluate(self, points, label="sweep"):
+        points = [(float(vd), float(ib)) for vd, ib in points]
+        if not points:
+            raise NamlayError(f"{self.name}: no points to evaluate")
+        return self.run(label, self.netlist, self._control(points),
+                        lambda result, folder: self._read(result, folder, points, label))
+
+    def _read(self, result, folder, points, label):
+        found = []
+        for index, (vd, ib) in enumerate(points):
+            op = {}
+            for name in self.op:
+                key = f"{name}_{index}"
+                if key not in result.figures:
+                    raise NamlayError(f"{self.name} {label} printed no {key}{result._why()}")
+                op[name] = result.figures[key]
+            point = Point(vd, ib, op)
+            point.problem = self.check_op(op) if self.check_op else ""
+            if point.problem:
+                found.append(point)
+                continue
+
+            path = folder / f"ac_{index}.txt"
+            if not path.is_file():
+                raise NamlayError(f"{self.name} {label} wrote no {path.name}{result._why()}")
+            data = np.loadtxt(path)
+            if data.ndim != 2 or data.shape[1] < 8:
+                raise NamlayError(f"{self.name} {label}: {path.name} has shape {data.shape}, not 8 columns")
+            point.freq = data[:, 0]
+            point.s21 = data[:, 1] + 1j * data[:, 3]
+            point.first = data[:, 5] + 1j * data[:, 7]
+            first_db = 20 * np.log10(np.maximum(np.abs(point.first), measure.FLOOR))
+            peak = int(np.argmax(first_db))
+            point.first_peak_db = float(first_db[peak])
+            point.first_peak_hz = float(point.freq[peak])
+            try:
+                point.first_delay_s = measure.group_delay_s(point.freq, point.first, point.first_peak_hz)
+            except NamlayError as error:
+                point.problem = f"first resonator: {error}"
+                found.append(point)
+                continue
+
+            # a passband that cannot be measured leaves the first resonator's figures standing
+            try:
+                point.passband = measure.passband(point.freq, point.s21)
+                if not point.passband.dead:
+                    point.delay_s = measure.group_delay_s(point.freq, point.s21, point.passband.peak_hz)
+            except NamlayError as error:
+                point.passband = None
+                point.band_problem = str(error)
+            found.append(point)
+        return found

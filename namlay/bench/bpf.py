@@ -1,0 +1,312 @@
+"""The filter's testbench, its calibration and the figures measured at the calibrated point."""
+
+import math
+import re
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from namlay.bench import calibrate as calibration
+from namlay.bench.ac import AcBench
+from namlay.errors import NamlayError
+from namlay.sim import measure, ngspice
+from namlay.size import filter as sizing_file
+
+ROOT = Path(__file__).resolve().parents[2]
+CELLS = (ROOT / "cells" / "ccap50f.spice", ROOT / "cells" / "bpf.spice")
+MAX_SUPPLY_A = 10e-3
+
+TESTBENCH = ROOT / "benches" / "bpf_testbench.spi"
+
+# operating-point figures read through the pins and labelled nets only, so they hold on an
+# extracted netlist too
+OP = {
+    "idd": "-i(vdd)",
+    "vin": "v(in)", "vout": "v(out)",
+    "vx1": "v(xdut.x1)", "vp1": "v(xdut.p1)", "vx2": "v(xdut.x2)", "vp2": "v(xdut.p2)",
+}
+
+KICK_AT_S = 300e-9
+KICK_SPAN_S = 100e-9
+KICK_STEP_S = 10e-12
+
+# peak source amplitudes of the compression runs, V. At 0.32 V the transient stops with a
+# time step too small at ff_cold, so the list ends at 0.24 V.
+COMPRESS_AMPLITUDES = (0.002, 0.005, 0.01, 0.015, 0.02, 0.03, 0.04, 0.06, 0.08, 0.12, 0.16, 0.24)
+COMPRESS_SETTLE_S = 30e-9
+COMPRESS_CYCLES = 24
+COMPRESS_SAMPLES_PER_CYCLE = 40
+
+
+def _supply_problem(op):
+    # ngspice can settle on a false operating point (seen at ff and 85 C with I_VDD of -0.64 A)
+    if not 0 <= op["idd"] <= MAX_SUPPLY_A:
+        return f"the operating point failed (I_VDD {op['idd'] * 1e6:.4g} uA)"
+    return ""
+
+
+@dataclass
+class Calibrated:
+    outcome: calibration.Outcome
+    ib2: float
+
+    @property
+    def point(self):
+        return self.outcome.point
+
+
+class FilterBench:
+    """The filter in its testbench, from the committed cells at a corner, or from signoff's header
+    and netlist."""
+
+    def __init__(self, corner=None, header=None, cells=None, cells_text="", folder=None, sizing=None,
+                 settings=None, vdd=1.2, log=None, op=None):
+        self.sizing = sizing or sizing_file.load()
+        self.settings = settings or calibration.load()
+        self.vdd = vdd
+        self.log = log
+        self.cells_text = cells_text
+        # signoff's header sets vdd itself
+        self.own_vdd = header is None
+        ratio = self.sizing.ib_ratio
+        low_vd, low_ib = self.settings.vd_range[0], self.settings.ib_range[0]
+        self.ac = AcBench(
+            "bpf", self.netlist(low_vd, low_ib),
+            knobs=lambda vd, ib: [f"alter vvd dc={vd:.7g}", f"alter iib1 dc={ib:.7g}",
+                                  f"alter iib2 dc={ratio * ib:.7g}"],
+            first="v(xdut.x1)/v(in)", s21="2*v(ol)", op=op or OP,
+            corner=corner, header=header, includes=tuple(cells if cells is not None else CELLS),
+            folder=folder, check_op=_supply_problem)
+
+    @classmethod
+    def from_signoff(cls, log=None):
+        """The bench inside a signoff command run, which sets these variables."""
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise NamlayError(f"not run by signoff: {', '.join(missing)} unset")
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if not Path(os.environ[name]).is_file():
+                raise NamlayError(f"{name} names {os.environ[name]}, which does not exist")
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "runs"
+        folder.mkdir(parents=True, exist_ok=True)
+        try:
+            vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        except ValueError:
+            raise NamlayError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+        return cls(header=Path(os.environ["SIGNOFF_HEADER"]), cells=(Path(os.environ["SIGNOFF_NETLIST"]),),
+                   folder=folder, vdd=vdd, log=log)
+
+    @property
+    def runs(self):
+        return self.ac.runs
+
+    def evaluate(self, points, label="sweep"):
+        return self.ac.evaluate(points, label)
+
+    def calibrate(self, ib_start=None):
+        outcome = calibration.calibrate(lambda points: self.evaluate(points, "calibration"),
+                                        self.settings, ib_start, self.log)
+        return Calibrated(outcome, self.sizing.ib_ratio * outcome.ib)
+
+    def netlist(self, vd, ib):
+        lines = [f".param vd_set={vd:.7g} ib1_set={ib:.7g} ib2_set={self.sizing.ib_ratio * ib:.7g}"]
+        if self.own_vdd:
+            lines.append(f".param vdd={self.vdd:.6g}")
+        return "\n".join(lines) + "\n" + self.cells_text + f".include {TESTBENCH}\n"
+
+    # figures at the calibrated point
+
+    def noise_figure(self, point):
+        f0 = point.f0_hz
+        if f0 is None:
+            raise NamlayError("the calibrated point has no centre frequency, so no noise figure can be taken")
+        control = "\n".join([f"noise v(ol) vs lin 1 {f0:.7g} {f0:.7g}", "setplot noise1",
+                             "print inoise_spectrum"])
+        result = self.ac.run("noise", self.netlist(point.vd, point.ib), control)
+        return measure.noise_figure_db(result["inoise_spectrum"])
+
+    def kick_netlist(self, point):
+        """Power-up with VDD, then VD, then the control currents, with the DC blocks precharged to the
+        s21 operating point, then a 1 mV, 100 ps kick at the source."""
+        op = point.op
+        ib2 = self.sizing.ib_ratio * point.ib
+        return self.cells_text + f"""
+XDUT IN OUT IB1 IB2 VD VDD 0 bpf
+VDD VDD 0 pwl(0 0 10n {self.vdd:.6g})
+VVD VD 0 pwl(0 0 20n 0 30n {point.vd:.7g})
+IIB1 IB1 0 pwl(0 0 40n 0 60n {point.ib:.7g})
+IIB2 IB2 0 pwl(0 0 40n 0 60n {ib2:.7g})
+VS SRC 0 pulse(0 1m {KICK_AT_S:.6g} 10p 10p 100p 1)
+RS SRC SIN 1k
+CS SIN IN 1p ic={-op['vin']:.7g}
+CL OUT OL 1p ic={op['vout']:.7g}
+RL OL 0 1k
+"""
+
+    def ring_ratio(self, point):
+        stop = KICK_AT_S + KICK_SPAN_S
+        control = "\n".join([f"tran {KICK_STEP_S:.3g} {stop:.6g} {KICK_AT_S - 20e-9:.6g} {KICK_STEP_S:.3g} uic",
+                             "let vo = v(out)", "wrdata kick.txt vo"])
+
+        def read(result, folder):
+            path = folder / "kick.txt"
+            if not path.is_file():
+                raise NamlayError(f"the kick run wrote no waveform{result._why()}")
+            return np.loadtxt(path)
+
+        data = self.ac.run("kick", self.kick_netlist(point), control, read)
+        time, wave = data[:, 0], data[:, 1]
+        keep = np.concatenate(([True], np.diff(time) > 0))
+        return measure.ring_ratio(time[keep], wave[keep], KICK_AT_S, point.op["vout"], span_s=KICK_SPAN_S)
+
+    def compression(self, point, amplitudes=COMPRESS_AMPLITUDES):
+        """Fundamental at IN and OUT at f0 for each source amplitude, then the 1 dB point."""
+        f0 = point.f0_hz
+        if f0 is None:
+            raise NamlayError("the calibrated point has no centre frequency, so no compression can be taken")
+        period = 1 / f0
+        start = COMPRESS_SETTLE_S
+        stop = start + COMPRESS_CYCLES * period
+        step = period / COMPRESS_SAMPLES_PER_CYCLE
+        netlist = self.netlist(point.vd, point.ib)
+        lines = []
+        for index, amplitude in enumerate(amplitudes):
+            lines += [f"alter @vs[sin] = [ 0 {amplitude:.6g} {f0:.7g} ]",
+                      f"tran {step:.4g} {stop + 0.2e-9:.7g} {start - 1e-9:.7g} {step:.4g}",
+                      "let vi = v(in)", "let vo = v(out)", f"wrdata tran_{index}.txt vi vo", "destroy all"]
+
+        def read(result, folder):
+            found = []
+            for index in range(len(amplitudes)):
+                path = folder / f"tran_{index}.txt"
+                if not path.is_file():
+                    raise NamlayError(f"the compression run wrote no {path.name}{result._why()}")
+                found.append(np.loadtxt(path))
+            return found
+
+        waves = self.ac.run("compress", netlist, "\n".join(lines), read)
+        inputs, gains = [], []
+        for data in waves:
+            time = data[:, 0]
+            keep = np.concatenate(([True], np.diff(time) > 0))
+            amplitude_in = measure.fundamental(time[keep], data[keep, 1], f0, start, COMPRESS_CYCLES)
+            amplitude_out = measure.fundamental(time[keep], data[keep, 3], f0, start, COMPRESS_CYCLES)
+            inputs.append(amplitude_in)
+            gains.append(20 * math.log10(max(amplitude_out, measure.FLOOR) / max(amplitude_in, measure.FLOOR)))
+        return inputs, gains, measure.compression_point(inputs, gains)
+
+
+def s21_figures(calibrated):
+    """The figures of the s21 bench, with the calibrated point beside them."""
+    outcome = calibrated.outcome
+    point = outcome.point
+    band = point.passband
+    figures = {"vd_v": outcome.vd, "ib1_ua": outcome.ib * 1e6, "ib2_ua": calibrated.ib2 * 1e6,
+               "x1_peak_db": point.first_peak_db, "at_bound": 1.0 if outcome.at_bound else 0.0,
+               "runs": float(outcome.runs)}
+    if "idd" in point.op:
+        figures["idd_ua"] = point.op["idd"] * 1e6
+    for name in ("vin", "vout", "vx1", "vp1", "vx2", "vp2"):
+        if name in point.op:
+            figures[f"{name}_v"] = point.op[name]
+    if band is None or band.dead:
+        # Without two -3 dB edges there is no centre. The maximum of S21 and its frequency are
+        # printed instead, so the rows fail on a number rather than on a missing figure.
+        figures["band_measured"] = 0.0
+        if point.s21 is not None:
+            magnitude = 20 * np.log10(np.maximum(np.abs(point.s21), measure.FLOOR))
+            peak = int(np.argmax(magnitude))
+            figures.update(gain_db=float(magnitude[peak]), f0_ghz=float(point.freq[peak]) / 1e9)
+        return figures
+    figures["band_measured"] = 1.0
+    figures["gain_db"] = band.gain_db
+    if not band.dead:
+        figures.update(f0_ghz=band.f0_hz / 1e9, bw_mhz=band.bw_hz / 1e6, ripple_db=band.ripple_db,
+                       peak_ghz=band.peak_hz / 1e9, delay_ns=point.delay_s * 1e9)
+        if band.spur_db is not None:
+            figures["spur_db"] = band.spur_db
+    return figures
+
+
+def print_figures(figures, stream=None):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", file=stream, flush=True)
+
+
+# the committed typical point, read by the mc and startup decks
+
+POINT = ROOT / "specs" / "bpf_point.spi"
+_POINT_LINE = re.compile(r"^\.param\s+vd_typ=(\S+)\s+ib1_typ=(\S+)\s+ib2_typ=(\S+)\s*$", re.M)
+
+
+def point_text(calibrated, corner):
+    outcome, band = calibrated.outcome, calibrated.point.passband
+    figures = (f"centre {band.f0_hz / 1e9:.4f} GHz, gain {band.gain_db:.2f} dB"
+               if band is not None and not band.dead else "no centre")
+    return (f"* typical calibrated point of the filter, {corner} on the schematic ({figures})\n"
+            "* written by namlay bench point; do not edit by hand\n"
+            f".param vd_typ={outcome.vd:.7g} ib1_typ={outcome.ib:.7g} ib2_typ={calibrated.ib2:.7g}\n")
+
+
+def read_point(path=POINT):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NamlayError(f"cannot read the typical point {path}: {error}") from None
+    match = _POINT_LINE.search(text)
+    if not match:
+        raise NamlayError(f"{path} holds no '.param vd_typ=... ib1_typ=... ib2_typ=...' line")
+    try:
+        return tuple(float(value) for value in match.groups())
+    except ValueError:
+        raise NamlayError(f"{path} has a garbled value in {match.group(0)!r}") from None
+
+
+def _table(folder, name, columns):
+    path = Path(folder) / name
+    if not path.is_file():
+        raise NamlayError(f"the deck wrote no {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise NamlayError(f"{path} is garbled ({error})") from None
+    if data.shape[1] < columns or data.shape[0] < 3:
+        raise NamlayError(f"{path} has shape {data.shape}, expected at least 3 rows of {columns} columns")
+    return data
+
+
+def post_mc(folder):
+    """Centre of the mc deck's S21 (wrdata mc_s21.txt of its real and imaginary parts)."""
+    data = _table(folder, "mc_s21.txt", 4)
+    band = measure.passband(data[:, 0], data[:, 1] + 1j * data[:, 3])
+    if band.dead:
+        return {"gain_db": band.gain_db}
+    return {"f0_ghz": band.f0_hz / 1e9, "gain_db": band.gain_db}
+
+
+STARTUP_STEP_S = 10e-9
+STARTUP_TOLERANCE = 0.01
+
+
+def post_startup(folder):
+    """Settling of the supply current and V(X1) after the control currents step on at 10 ns,
+    judged against the values at the end, and whether the end matches the operating point."""
+    data = _table(folder, "startup.txt", 4)
+    time, supply, x1 = data[:, 0], data[:, 1], data[:, 3]
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    time, supply, x1 = time[keep], supply[keep], x1[keep]
+    path = Path(folder) / "startup_op.txt"
+    try:
+        supply_op, x1_op = (float(value) for value in path.read_text().split())
+    except (OSError, ValueError) as error:
+        raise NamlayError(f"cannot read the operating point {path}: {error}") from None
+
+    settle = max(measure.settle_time(time, supply, STARTUP_STEP_S, supply[-1], STARTUP_TOLERANCE),
+                 measure.settle_time(time, x1, STARTUP_STEP_S, x1[-1], STARTUP_TOLERANCE))
+    started = (abs(supply[-1] - supply_op) <= STARTUP_TOLERANCE * abs(supply_op)
+               and abs(x1[-1] - x1_op) <= STARTUP_TOLERANCE * abs(x1_op))
+    return {"settle_ns": settle * 1e9, "started": 1.0 if started else 0.0,
+            "idd_ua": supply[-1] * 1e6, "vx1_v": x1[-1]}

@@ -1,0 +1,176 @@
+"""Writes the filter's circuit-fault patches from the committed sizing, and measures their margins.
+
+    python tests/faults/circuit_faults.py write    # the three .patch files beside this script
+    python tests/faults/circuit_faults.py check    # calibrate each patched copy at the three corners
+
+Each patch is a diff of specs/bpf_sizing.toml and cells/bpf.spice (cc_open of the netlist only),
+so the signoff copy simulates the damaged schematic. The margins in the headers come from check,
+and tests/test_circuit_faults.py holds them.
+"""
+
+import difflib
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from dataclasses import replace
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from namlay.size import filter as bpf  # noqa: E402
+
+FAULTS = Path(__file__).resolve().parent
+SIZING = "specs/bpf_sizing.toml"
+CELL = "cells/bpf.spice"
+
+# M4 of the m4_upsized fault, in um, and its fingers
+M4_FAULT = bpf.Mos(w=40.0, l=0.13, ng=8)
+
+HEADERS = {
+    "m4_upsized": """\
+Deliberate test bug for the filter schematic. Apply it to a scratch copy only.
+It widens M4 of both inductors from {m4_w} um to {fault_w} um (L {fault_l} um, {fault_ng} fingers). Its
+gate capacitance loads P and its drain loads X, and the control currents cannot pull the
+centre back into the band. With the calibration free to run, the centre ends at {margins}
+(tt, ss_hot, ff_cold, from 'python tests/faults/circuit_faults.py check'). spec:f0_band must fail.
+Note that g_m4 does not reach g_m3: V_P sits near 0.2 V, so M4 stays in weak inversion, and at
+the calibrated point g_m4 / g_m3 is at most 0.01 (tests/test_circuit_faults.py holds this miss).
+""",
+    "cc_open": """\
+Deliberate test bug for the filter schematic. Apply it to a scratch copy only.
+It removes the 50 fF coupling capacitor between P1 and P2, so nothing but device
+capacitance joins the two inductors. V_D is calibrated on the first resonator, which does not
+see the capacitor, so no setting of V_D or the control currents brings the signal across. The
+gain at the calibrated point is {margins} (tt, ss_hot, ff_cold, from
+'python tests/faults/circuit_faults.py check'). spec:gain must fail.
+""",
+    "mirror_shrunk": """\
+Deliberate test bug for the filter schematic. Apply it to a scratch copy only.
+It shrinks the mirrors that feed X1 and X2 from 1:{ratio} to 1:1, so the top of the control-current
+range ({ib_top} uA into IB1) gives X1 a quarter of the current that the healthy filter can reach.
+With the calibration free to run, {margins} (tt, ss_hot, ff_cold, from
+'python tests/faults/circuit_faults.py check'), against the band of 2.40 to 2.48 GHz.
+spec:f0_band must fail.
+""",
+}
+
+# measured by check on the committed sizing; written into the headers
+MARGINS = {
+    "m4_upsized": "1.934, 1.748 and 2.156 GHz",
+    "cc_open": "-240 dB at each corner, the floor, because no signal\nreaches OUT",
+    "mirror_shrunk": "S21 has no -3 dB edges at any corner, and its largest\nvalue lies at 0.58, 0.51 and 0.66 GHz (-25.8, -25.1 and -27.2 dB)",
+}
+
+
+def sizing_text(text, sizing):
+    """The committed sizing file with the fields of a changed sizing put in."""
+    def section(name, mos):
+        nonlocal text
+        pattern = re.compile(rf"(\[{name}\]\nw = )[^\n]+(\nl = )[^\n]+")
+        text, count = pattern.subn(rf"\g<1>{mos.w:g}\g<2>{mos.l:g}", text)
+        if count != 1:
+            raise SystemExit(f"{SIZING} has no [{name}] section of w and l")
+        if mos.ng != 1:
+            text = text.replace(f"[{name}]\nw = {mos.w:g}\nl = {mos.l:g}",
+                                f"[{name}]\nw = {mos.w:g}\nl = {mos.l:g}\nng = {mos.ng}")
+
+    section("m4", sizing.m4)
+    text, count = re.subn(r"(?m)^ratio = \d+$", f"ratio = {sizing.ratio}", text)
+    if count != 1:
+        raise SystemExit(f"{SIZING} has no ratio line")
+    return text
+
+
+def diff(path, before, after):
+    lines = difflib.unified_diff(before.splitlines(keepends=True), after.splitlines(keepends=True),
+                                 f"a/{path}", f"b/{path}")
+    return "".join(lines)
+
+
+def patches():
+    sizing = bpf.load()
+    sizing_before = (ROOT / SIZING).read_text()
+    cell_before = (ROOT / CELL).read_text()
+    if cell_before != bpf.cell_text(sizing):
+        raise SystemExit(f"{CELL} is not what {SIZING} gives; regenerate it first")
+
+    upsized = replace(sizing, m4=M4_FAULT)
+    shrunk = replace(sizing, ratio=1)
+    opened = "".join(line for line in cell_before.splitlines(keepends=True) if not line.startswith("XCC "))
+    if opened == cell_before:
+        raise SystemExit(f"{CELL} has no XCC line")
+
+    values = dict(m4_w=sizing.m4.w, fault_w=M4_FAULT.w, fault_l=M4_FAULT.l, fault_ng=M4_FAULT.ng,
+                  ratio=sizing.ratio, ib_top=52)
+    bodies = {
+        "m4_upsized": diff(SIZING, sizing_before, sizing_text(sizing_before, upsized))
+        + diff(CELL, cell_before, bpf.cell_text(upsized)),
+        "cc_open": diff(CELL, cell_before, opened),
+        "mirror_shrunk": diff(SIZING, sizing_before, sizing_text(sizing_before, shrunk))
+        + diff(CELL, cell_before, bpf.cell_text(shrunk)),
+    }
+    return {name: HEADERS[name].format(margins=MARGINS[name], **values) + "\n" + body
+            for name, body in bodies.items()}
+
+
+def patched_copy(name, folder):
+    """cells/ and specs/ of the project with one fault applied, in folder."""
+    for part in ("cells", "specs"):
+        shutil.copytree(ROOT / part, Path(folder) / part)
+    done = subprocess.run(["patch", "-p1", "-s", "-d", str(folder), "-i", str(FAULTS / f"{name}.patch")],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise RuntimeError(f"{name}.patch does not apply: {done.stdout}{done.stderr}")
+    return Path(folder)
+
+
+GM_OP = {
+    "gm3_1": "@n.xdut.xm3_1.nsg13_lv_nmos[gm]", "gm4_1": "@n.xdut.xm4_1.nsg13_lv_nmos[gm]",
+    "gm3_2": "@n.xdut.xm3_2.nsg13_lv_nmos[gm]", "gm4_2": "@n.xdut.xm4_2.nsg13_lv_nmos[gm]",
+}
+
+
+def calibrated(folder, corner):
+    from namlay.bench import bpf as benches
+    from namlay.sim import ngspice
+
+    bench = benches.FilterBench(corner=ngspice.corner(corner), sizing=bpf.load(folder / SIZING),
+                                cells=(folder / "cells" / "ccap50f.spice", folder / CELL),
+                                op={**benches.OP, **GM_OP})
+    return bench.calibrate()
+
+
+def gm_ratio(op):
+    return min(op["gm4_1"] / op["gm3_1"], op["gm4_2"] / op["gm3_2"])
+
+
+def check(corners=("tt", "ss_hot", "ff_cold")):
+    for name in HEADERS:
+        with tempfile.TemporaryDirectory() as folder:
+            copy = patched_copy(name, folder)
+            for corner in corners:
+                from namlay.bench import bpf as benches
+                found = calibrated(copy, corner)
+                figures = benches.s21_figures(found)
+                text = (f"{name} {corner}: V_D {found.outcome.vd:.4f} V, IB1 {found.outcome.ib * 1e6:.2f} uA, "
+                        f"f0_ghz {figures.get('f0_ghz', float('nan')):.3f}, gain_db {figures.get('gain_db', float('nan')):.1f}, "
+                        f"band_measured {figures['band_measured']:.0f}, g_m4/g_m3 {gm_ratio(found.point.op):.2f}")
+                print(text + (f" ({found.outcome.problem})" if found.outcome.problem else ""), flush=True)
+
+
+def main(argv):
+    if argv[1:] == ["write"]:
+        for name, text in patches().items():
+            (FAULTS / f"{name}.patch").write_text(text)
+            print(f"wrote tests/faults/{name}.patch")
+    elif argv[1:] == ["check"]:
+        check()
+    else:
+        raise SystemExit(__doc__)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

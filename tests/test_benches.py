@@ -1,0 +1,142 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from namlay.bench import bpf
+from namlay.errors import NamlayError
+from namlay.sim import ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+# the committed typical point
+
+def test_committed_point_is_what_the_calibration_gives_now():
+    calibrated = bpf.FilterBench(corner=ngspice.corner("tt")).calibrate()
+    assert bpf.POINT.read_text() == bpf.point_text(calibrated, "tt")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* nothing here\n", "holds no"),
+    (".param vd_typ=0.7 ib1_typ=4e-05x ib2_typ=2e-05\n", "garbled value"),
+])
+def test_point_refuses_bad_files(tmp_path, text, message):
+    path = tmp_path / "point.spi"
+    path.write_text(text)
+    with pytest.raises(NamlayError, match=message):
+        bpf.read_point(path)
+
+
+def test_point_missing_file(tmp_path):
+    with pytest.raises(NamlayError, match="cannot read the typical point"):
+        bpf.read_point(tmp_path / "none.spi")
+
+
+# kick from power-up (case C2)
+
+def test_a_latched_circuit_rings_near_1_and_the_filter_does_not():
+    """The latch case's operating point is its symmetric one, but power-up tips it to a side, so
+    OUT sits far from the s21 operating point in both windows."""
+    latch = bpf.FilterBench(corner=ngspice.corner("tt"), cells=(CASES / "latch_bpf.spice",))
+    point = latch.evaluate([(0.7, 20e-6)])[0]
+    latched = latch.ring_ratio(point)
+
+    healthy_bench = bpf.FilterBench(corner=ngspice.corner("tt"))
+    vd, ib1, _ = bpf.read_point()
+    healthy = healthy_bench.ring_ratio(healthy_bench.evaluate([(vd, ib1)])[0])
+    print(f"ring ratio: latch {latched:.3g}, filter at the typical point {healthy:.3g}")
+    assert latched > 0.5
+    assert healthy < 0.1
+
+
+# post scripts of the plain decks
+
+def write_startup(folder, tau=4e-9, end=None, op=None):
+    time = np.linspace(0, 200e-9, 2001)
+    rise = np.where(time < 10e-9, 0.0, 1 - np.exp(-(time - 10e-9) / tau))
+    supply, x1 = 400e-6 * rise, 0.65 * rise
+    if end is not None:
+        x1[-1] = end
+    np.savetxt(folder / "startup.txt", np.column_stack([time, supply, time, x1]))
+    (folder / "startup_op.txt").write_text(op if op is not None else "0.0004 0.65\n")
+
+
+def test_startup_settles_as_an_rc_by_hand(tmp_path):
+    write_startup(tmp_path)
+    figures = bpf.post_startup(tmp_path)
+    assert figures["settle_ns"] == pytest.approx(4 * np.log(100), rel=0.01)
+    assert figures["started"] == 1.0
+
+
+@pytest.mark.parametrize("supply_op, started", [(0.000404, 1.0), (0.000405, 0.0)])
+def test_startup_end_just_inside_and_outside_1_percent_of_the_operating_point(tmp_path, supply_op, started):
+    write_startup(tmp_path, op=f"{supply_op} 0.65\n")
+    assert bpf.post_startup(tmp_path)["started"] == started
+
+
+def test_startup_takes_the_slower_of_the_two_signals(tmp_path):
+    time = np.linspace(0, 200e-9, 2001)
+    fast = 1 - np.exp(-np.maximum(time - 10e-9, 0) / 2e-9)
+    slow = 1 - np.exp(-np.maximum(time - 10e-9, 0) / 8e-9)
+    for first, second in ((fast, slow), (slow, fast)):
+        np.savetxt(tmp_path / "startup.txt", np.column_stack([time, 4e-4 * first, time, 0.65 * second]))
+        (tmp_path / "startup_op.txt").write_text("0.0004 0.65\n")
+        assert bpf.post_startup(tmp_path)["settle_ns"] == pytest.approx(8 * np.log(100), rel=0.01)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("no waveform", "wrote no"),
+    ("no operating point", "cannot read the operating point"),
+    ("garbled operating point", "cannot read the operating point"),
+    ("garbled waveform", "garbled"),
+    ("short waveform", "expected at least 3 rows"),
+])
+def test_startup_refuses_missing_or_garbled_files(tmp_path, damage, message):
+    write_startup(tmp_path)
+    if damage == "no waveform":
+        (tmp_path / "startup.txt").unlink()
+    elif damage == "no operating point":
+        (tmp_path / "startup_op.txt").unlink()
+    elif damage == "garbled operating point":
+        (tmp_path / "startup_op.txt").write_text("0.0004\n")
+    elif damage == "garbled waveform":
+        (tmp_path / "startup.txt").write_text("0 1 0 x\n1 2 1 3\n")
+    else:
+        (tmp_path / "startup.txt").write_text("0 1 0 1\n")
+    with pytest.raises(NamlayError, match=message):
+        bpf.post_startup(tmp_path)
+
+
+def test_mc_post_reads_the_centre_of_a_tank(tmp_path):
+    # a parallel tank at 2.44 GHz fed from 1 kOhm: its centre is the edge midpoint, near 2.44 GHz
+    freq = np.linspace(0.5e9, 4.5e9, 4001)
+    omega = 2 * np.pi * freq
+    conductance, capacitance = 2e-3, 1e-12
+    inductance = 1 / ((2 * np.pi * 2.44e9) ** 2 * capacitance)
+    s21 = 2 * 1e-3 / (conductance + 1j * (omega * capacitance - 1 / (omega * inductance)))
+    np.savetxt(tmp_path / "mc_s21.txt", np.column_stack([freq, s21.real, freq, s21.imag]))
+    assert bpf.post_mc(tmp_path)["f0_ghz"] == pytest.approx(2.44 * (1 + (conductance / (4 * np.pi * 2.44e9 * capacitance)) ** 2) ** 0.5, rel=1e-3)
+
+
+def test_mc_post_refuses_a_missing_file(tmp_path):
+    with pytest.raises(NamlayError, match="wrote no"):
+        bpf.post_mc(tmp_path)
+
+
+# the command line
+
+def test_bench_outside_signoff_says_so(run_namlay):
+    done = run_namlay("bench", "s21")
+    assert done.returncode == 1
+    assert "not run by signoff" in done.stderr
+
+
+def test_s21_bench_prints_its_figures(run_namlay):
+    done = run_namlay("bench", "s21", "--corner", "tt")
+    assert done.returncode == 0, done.stderr
+    figures = ngspice.parse_figures(done.stdout)
+    for name in ("f0_ghz", "gain_db", "bw_mhz", "idd_ua", "ripple_db", "vd_v", "ib1_ua", "x1_peak_db"):
+        assert name in figures
+    assert "round 3" in done.stderr

@@ -83,6 +83,11 @@ signoff runs the kit's DRC without the antenna rules, and runs the density rules
 | ring_deleted | the ring generator draws no tap segments | `make check-layout` (no closed ptap guard ring) |
 | cap_pitch | the space between MIM units falls from 1.64 um to 0.50 um | the kit's DRC on ccap50f (Mim.b) |
 | ring_metal_cut | the ring generator leaves out its own Metal1 over the right-hand tap segment | `make check-layout` (the Metal1 of the ring is not closed) |
+| m4_upsized | M4 of both inductors widened from 0.94 to 40 um | the s21 bench (f0_band): the centre leaves the band at every corner |
+| cc_open | the coupling capacitor removed from the schematic | the s21 bench (gain); signoff cannot judge it while the healthy gain row fails at ss_hot, so it is on `signoff/pending` |
+| mirror_shrunk | the mirrors into X1 and X2 shrunk from 1:4 to 1:1 | the s21 bench (f0_band): no passband is left in range |
+
+The circuit-fault patches are written from the committed sizing by `python tests/faults/circuit_faults.py write`, and `check` calibrates each patched copy at the three corners and prints the margins that the patch headers quote.
 
 ## The filter schematic and the gain study
 
@@ -103,7 +108,32 @@ namlay sim bpf --quasi-static --corners tt    # every device in the default mode
 | `namlay.size.admittance` | the admittance at X and P of each candidate at 2.44 GHz and the current it needs, each entry checked with ngspice |
 | `namlay.size.study` | the study's calibration, noise and kick runs |
 
-The findings, the tables per corner and the record of the gain row are in [doc/gain_study.rst](doc/gain_study.rst). In short: in the default quasi-static model the filter meets the gain row at the three corners, but its Q comes from M3's transcapacitance above M3's f_T, and with the NQS model the gain is 4.1 dB at tt. The gain row is open as attempt 1 of 3.
+The findings, the tables per corner and the record of the gain row are in [doc/gain_study.rst](doc/gain_study.rst). In short: the first sizing met the gain row only through M3's quasi-static transcapacitance above its f_T (4.1 dB at tt with NQS). The committed sizing is attempt 2 of 3, with a gate resistor on M1, a short M3 and a cmim at P, and gives 10.2, 6.5 and 10.4 dB at tt, ss_hot and ff_cold on the benches. It is a broadband stage rather than a resonator (about 1.2 to 1.4 GHz of bandwidth), so the gain row and the bandwidth row stay open.
+
+`python -m namlay.size.search` is the random search of attempt 2 (seed 20261224, fixed trial counts).
+
+## Benches
+
+`signoff/bpf.toml` runs six benches on the filter at tt, ss_hot and ff_cold, and s21 and kick on 10 mismatch samples. [doc/filter.rst](doc/filter.rst) describes each bench, the calibration and the typical point.
+
+```sh
+namlay bench s21 --corner tt        # calibrate the committed schematic, then print the s21 figures
+namlay bench noise --corner ss_hot  # likewise kick and compress
+namlay bench point                  # recalibrate at tt and rewrite specs/bpf_point.spi
+```
+
+Without `--corner`, a bench runs as a signoff command, from signoff's header and netlist. It prints each figure as `name = number` on stdout and the progress of the calibration on stderr.
+
+| bench | kind | figures |
+|---|---|---|
+| s21 | command, `namlay bench s21` | f0_ghz, gain_db, bw_mhz, ripple_db, spur_db, idd_ua and the calibrated point |
+| noise | command, `namlay bench noise` | nf_db |
+| kick | command, `namlay bench kick` | ring_ratio |
+| compress | command, `namlay bench compress` | vin_1db_mv |
+| startup | deck `benches/startup.sp`, post `namlay bench post startup` | settle_ns, started |
+| mc | deck `benches/mc.sp`, post `namlay bench post mc` | f0_ghz at the committed typical point |
+
+The calibration (`namlay/bench/calibrate.py`, settings in `specs/bpf_calibration.toml`) steps V_D up from its floor on the first resonator, then sweeps IB1 and halves the step that brackets 2.44 GHz, in three rounds with fixed counts. `tests/test_calibration.py` runs it on a resonator whose conductance crosses zero and on a passive network with two humps.
 
 ## Tests and CI
 
