@@ -21,7 +21,7 @@ Findings on the plan
      - In the rebuilt inductor V_X = V_GS1 and V_P = V_GS4, so the letter's headroom condition on V_D holds by construction and checks nothing. M3 needs V_DS3 = V_GS1 - V_GS4 above V_DSsat3, and with M1 and M4 at equal current density that margin is about 50 mV at tt and gone at ss, -40 C.
      - serious
      - M1 runs at 5 to 20 times the current density of M4, and the sizing holds V_GS1 - V_GS4 - V_DSsat3 of at least 50 mV at tt, ss_hot, ff_cold, ss at -40 C and ff at 85 C as an .op constraint.
-     - Not built. The headroom test of the ``ai`` cell. Pending: ``unbuilt:cell:ai``.
+     - ``tests/test_ai.py`` prints V_DS - V_DSsat of M1 and M3 of ``ai`` at tt, ss_hot, ff_cold, ss at -40 C and ff at 85 C over the IB range at the 0.60 V floor of V_D, with g_m4 / g_m3 beside it. It fails (M3 -47 mV at ff and 85 C, M1 down to -176 mV) and is held as a strict xfail. Pending ``study:headroom:ai_floor``.
    * - R2
      - With 1:2 mirrors the reference currents add half the core current, so the supply reaches about 550 uA at tt and 620 uA at ss_hot after calibration, against 500 uA.
      - serious
@@ -67,7 +67,7 @@ Findings on the plan
      - At the best workshop point M4 carried 40 nA, so the inductor was a plain gyrator.
      - serious
      - M4 stays a part of the inductor and runs weak, as at the letter's own operating point. The study prints g_m4 / g_m3 at every calibrated point (0.009 to 0.02 at the three corners in attempt 2).
-     - The per-corner tables of :doc:`gain_study`. The m4_upsized fault fails f0_band in signoff, though not by g_m4 reaching g_m3 (G6).
+     - The per-corner tables of :doc:`gain_study` and the headroom test of ``tests/test_ai.py``, which prints g_m4 / g_m3 (0.000 to 0.104 at the V_D floor). The m4_upsized fault fails f0_band in signoff, though not by g_m4 reaching g_m3 (G6).
    * - R11
      - An alternating bisection of IB and V_D ran to its bounds on a split passband.
      - serious
@@ -82,7 +82,7 @@ Findings on the plan
      - M1 has no drain headroom at the points that show gain.
      - serious
      - The study's calibration takes a point only if M1 and M3 of both inductors keep 50 mV of V_DS - V_DSsat (PSP's vdss). The floor of the V_D range is 0.6 V. At tt, ss_hot, ff_cold and ss at -40 C the calibrated points keep 51 mV or more. At ff and 85 C no point in band does (34 and 30 mV quasi-static, -38 mV on M1 with NQS).
-     - The headroom columns of :doc:`gain_study`. The ff and 85 C crossing is open: pending ``study:headroom:ff_hot``. The headroom test of ``ai``: pending ``unbuilt:cell:ai``.
+     - The headroom columns of :doc:`gain_study` and the headroom test of ``tests/test_ai.py`` (strict xfail, M1 keeps 50 mV at the V_D floor only below about 10 uA at tt). Pending ``study:headroom:ai_floor``, ``study:headroom:calibrated_vd`` and ``study:headroom:ff_hot``.
    * - R14
      - The M4 fault cannot be planted at the lowest V_D.
      - serious
@@ -126,7 +126,7 @@ Findings on the plan
    * - G5
      - Under the NQS model V_D no longer Q-enhances the inductors. In the committed sizing the peak at X1 and the gain are highest at the 0.60 V floor of V_D and fall as it rises (at tt, 14.1 dB at X1 and 10.6 dB of S21 at 0.60 V, 0.1 dB and -11.9 dB at 1.00 V). The calibration of the plan, which steps V_D up from the floor, then stays at the floor or never reaches its target.
      - serious
-     - The calibration is kept as planned, with a target of 13 dB at X1 just under the tt peak, so V_D stays at its floor at tt and ff_cold, and at ss_hot the search ends at the step with the highest peak and says so (at_bound = 1). Finding a sizing in which V_D again sets the loss is the third attempt at the gain row.
+     - The calibration is kept as planned, with a target of 13 dB at X1 just under the tt peak, so V_D stays at its floor at tt and ff_cold, and at ss_hot the search ends at the step with the highest peak and says so (calibration_met = 0). Finding a sizing in which V_D again sets the loss is the third attempt at the gain row.
      - The s21 bench's printed point in every signoff run. Pending ``bpf:spec:gain/schematic``.
    * - G6
      - The m4_upsized fault cannot bring g_m4 to g_m3. V_P sits near 0.2 V in the committed sizing, so M4 works in weak inversion, and widening it starves M3 before g_m4 catches up (g_m4 / g_m3 of 0.01 at 40 um, 0.38 at 1.6 mm with the calibration at V_D 0.60 V).

@@ -1,7 +1,7 @@
 The filter and its benches
 ==========================
 
-The filter is two active inductors joined by a 50 fF MIM capacitor between their P nodes. The source drives an input transconductor whose drain is X1, and X2 drives an output stage, so neither termination nor the capacitor loads an X node. :doc:`gain_study` gives the schematic (``cells/bpf.spice``), the searches that sized it and their figures. It is not laid out yet, and ``ai`` is not a cell of its own yet. What is built of the layout are the cells it will be drawn from:
+The filter is two active inductors joined by a 50 fF MIM capacitor between their P nodes. The source drives an input transconductor whose drain is X1, and X2 drives an output stage, so neither termination nor the capacitor loads an X node. :doc:`gain_study` gives the schematic (``cells/bpf.spice``), the searches that sized it and their figures. It is not laid out yet. One inductor with the mirror output that feeds it is the cell ``ai`` (``cells/ai.spice``, generated from the same sizing), which has a schematic and a zin bench but no layout yet. What is built of the layout are the cells the filter will be drawn from:
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,7 @@ Every bench of ``signoff/bpf.toml`` uses the testbench in ``benches/bpf_testbenc
      - figures it prints
    * - s21
      - calibration, then S21 from 0.5 to 4.5 GHz in 10 MHz steps at the final point
-     - f0_ghz, gain_db, bw_mhz, ripple_db, spur_db (when a peak lies outside the edges), idd_ua, and the point (vd_v, ib1_ua, ib2_ua, x1_peak_db, at_bound, band_measured)
+     - f0_ghz, gain_db, bw_mhz, ripple_db, spur_db (when a peak lies outside the edges), idd_ua, and the point (vd_v, ib1_ua, ib2_ua, x1_peak_db, calibration_met, band_measured)
    * - noise
      - calibration, then .noise at the centre, referred to the source, with the source's 4kTR added at 290 K
      - nf_db
@@ -69,8 +69,13 @@ Every bench of ``signoff/bpf.toml`` uses the testbench in ``benches/bpf_testbenc
    * - mc
      - S21 at the committed typical point, no search
      - f0_ghz
+   * - zin (cell ``ai``)
+     - .ac of Zin at X from 10 MHz to 20 GHz, 100 points a decade, with the filter's mirror reference and V_D at the typical point, at 10, 25 and 45 uA of control current
+     - for each current (low, mid, high): f0 (where the phase of Zin falls through 0), q and l_nh at 2.44 GHz, f_ind_max (the highest frequency with Im(Zin) > 0), and the peak Q below f0
 
 The figures come from ``namlay.sim.measure``, the code that the gain study uses. signoff runs s21 and kick on 10 mismatch samples and mc on 40, each with its own seed in signoff's header. A mismatch sample is calibrated on its own, and a calibration runs many ngspice processes, each of which reads the same header and so draws the same sample.
+
+The zin bench has own rows: Zin at X must stay inductive up to 2.44 GHz at each of its three currents. On the schematic it does so at 10 and 25 uA at every corner, but at 45 uA and ss_hot the tuning has reversed (M1 leaves saturation above about 30 uA with V_D at 0.60 V) and Zin is inductive only up to 2.20 GHz. The inductor's Q at 2.44 GHz is 0.1 to 1.0, which fits a broadband stage rather than a resonator.
 
 The startup and kick benches are tied by an own row of ``signoff/bpf.toml``: the kick comes 240 ns after the control currents reach their value, so the filter must settle within 200 ns of them.
 
@@ -82,7 +87,7 @@ The calibration lives in ``namlay/bench/calibrate.py`` and its settings in ``spe
 1. V_D is stepped up from 0.60 V in 11 steps of 50 mV, all in one ngspice run, at the present control current. The walk stops at the first step whose peak of \|V(X1) / V(IN)\| reaches the target (13 dB) or whose phase slope at that peak shows a negative node conductance. The last step is then halved five times (1.6 mV). A point that reaches the target but is unstable is never kept, so the search cannot settle on the oscillating root (R4). Where the target is never reached, the stable step with the highest peak is kept and the outcome says so.
 2. With V_D held, IB1 is swept from 8 to 52 uA in 12 steps, and the lowest-current pair of neighbouring stable steps whose centres lie on either side of 2.44 GHz is halved five times (0.125 uA). The centre is the one of the s21 bench, the midpoint of the -3 dB edges around every peak within 3 dB of the maximum, so a passband whose taller hump changes sides does not throw the search across the band (R11). Where no pair brackets 2.44 GHz, the step whose centre lies nearest is kept.
 
-Every figure is then measured at the final point, in one more run. A search that ends at a bound leaves the figures as measured there, and the bench prints at_bound = 1, so a row fails instead of being rescued. Where S21 has no pair of -3 dB edges in the sweep, the bench prints the largest value of S21 as gain_db and its frequency as f0_ghz with band_measured = 0, so the rows fail on a number. A dead output is floored at -240 dB.
+Every figure is then measured at the final point, in one more run. A search that ends at a bound, or that never reaches its target, leaves the figures as measured there, and the bench prints calibration_met = 0, so a row fails instead of being rescued. Where S21 has no pair of -3 dB edges in the sweep, the bench prints the largest value of S21 as gain_db and its frequency as f0_ghz with band_measured = 0, so the rows fail on a number. A dead output is floored at -240 dB.
 
 The first resonator is probed at X1 rather than at S21, so an open coupling capacitor or a dead second inductor cannot be rescued by more V_D. In the committed sizing V_D does not Q-enhance the inductors any more (G5 of :doc:`design_review`): the peak at X1 is highest at the floor of V_D and falls as V_D rises. The target of 13 dB lies just below the tt peak, so at tt and ff_cold the calibration keeps V_D at its floor.
 

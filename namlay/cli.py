@@ -218,17 +218,19 @@ def bench_point(corner, out):
 
 
 @bench.command("post")
-@click.argument("deck", type=click.Choice(["mc", "startup"]))
+@click.argument("deck", type=click.Choice(["mc", "startup", "zin"]))
 @click.option("--folder", default=None, help="the deck's run folder (default: $SIGNOFF_DIR)")
 def bench_post(deck, folder):
     """Figures of a plain deck from the files it wrote."""
     import os
 
+    from namlay.bench import ai
     from namlay.bench import bpf as benches
     folder = folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise NamlayError("no run folder: give --folder or run under signoff, which sets SIGNOFF_DIR")
-    figures = benches.post_mc(folder) if deck == "mc" else benches.post_startup(folder)
+    posts = {"mc": benches.post_mc, "startup": benches.post_startup, "zin": ai.post_zin}
+    figures = posts[deck](folder)
     benches.print_figures(figures)
 
 

@@ -13,6 +13,25 @@ def test_committed_schematic_is_the_generated_one():
     assert bpf.CELL.read_text() == bpf.cell_text(bpf.load())
 
 
+def test_committed_inductor_is_the_generated_one():
+    assert bpf.AI_CELL.read_text() == bpf.ai_text(bpf.load())
+
+
+def test_inductor_cell_holds_the_devices_of_inductor_1():
+    def devices(text, suffix):
+        found = {}
+        for line in text.splitlines():
+            if line.startswith("X"):
+                name, *rest = line.split()
+                found[name.removesuffix(suffix)] = [word for word in rest if "=" in word]
+        return found
+
+    cell = devices(bpf.ai_netlist(bpf.load()), "")
+    inductor = devices(bpf.netlist(bpf.load()), "_1")
+    assert set(cell) == {"XM1", "XM3", "XM4", "XRG", "XMP", "XRP", "XCP"}
+    assert {name: inductor[name] for name in cell} == cell
+
+
 def test_schematic_holds_kit_devices_and_own_cells_only():
     text = bpf.netlist(bpf.load())
     models = {line.split()[-1] if "=" not in line.split()[-1] else

@@ -205,7 +205,7 @@ def s21_figures(calibrated):
     point = outcome.point
     band = point.passband
     figures = {"vd_v": outcome.vd, "ib1_ua": outcome.ib * 1e6, "ib2_ua": calibrated.ib2 * 1e6,
-               "x1_peak_db": point.first_peak_db, "at_bound": 1.0 if outcome.at_bound else 0.0,
+               "x1_peak_db": point.first_peak_db, "calibration_met": 1.0 if outcome.met else 0.0,
                "runs": float(outcome.runs)}
     if "idd" in point.op:
         figures["idd_ua"] = point.op["idd"] * 1e6

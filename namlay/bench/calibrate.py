@@ -84,8 +84,9 @@ class Outcome:
     problem: str = ""
 
     @property
-    def at_bound(self):
-        return self.problem != ""
+    def met(self):
+        """Both searches reached their aims in the last round."""
+        return self.problem == ""
 
 
 def _grid(low, high, count):

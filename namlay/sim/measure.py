@@ -342,3 +342,87 @@ def settle_time(time_s, v, start_s, final, tolerance=0.01):
     fraction = (error[last] - band) / (error[last] - error[last + 1])
     edge = time[last] + fraction * (time[last + 1] - time[last])
     return float(max(edge - start, 0.0))
+
+
+# input impedance of an inductor
+
+def _impedance(freq_hz, z):
+    freq, response = _pair(freq_hz, "frequency", z, "Zin")
+    if response.dtype.kind != "c":
+        raise NamlayError("Zin must be complex; a magnitude carries no phase")
+    if freq[0] <= 0:
+        raise NamlayError(f"frequency must be positive, starts at {freq[0]:g} Hz")
+    return freq, response
+
+
+def _falls(freq, z):
+    """Frequencies where Im(Z) turns from inductive to capacitive, interpolated in log frequency."""
+    im = z.imag
+    found = []
+    for index in np.flatnonzero((im[:-1] > 0) & (im[1:] <= 0)):
+        share = im[index] / (im[index] - im[index + 1])
+        logs = np.log(freq[index:index + 2])
+        found.append(float(np.exp(logs[0] + share * (logs[1] - logs[0]))))
+    return found
+
+
+def self_resonance_hz(freq_hz, z):
+    """The first frequency at which Zin turns from inductive to capacitive.
+
+    A rise from capacitive to inductive (a slow capacitive term at the bottom of the sweep) is
+    passed over."""
+    freq, response = _impedance(freq_hz, z)
+    falls = _falls(freq, response)
+    if not falls:
+        inductive = response.imag > 0
+        state = ("inductive throughout" if np.all(inductive) else "never inductive" if not np.any(inductive)
+                 else "still inductive at the end")
+        raise NamlayError(f"Zin has no self-resonance in {freq[0]:g} to {freq[-1]:g} Hz ({state})")
+    return falls[0]
+
+
+def highest_inductive_hz(freq_hz, z):
+    """The highest frequency at which Zin is inductive, the last fall to capacitive."""
+    freq, response = _impedance(freq_hz, z)
+    if response.imag[-1] > 0:
+        raise NamlayError(f"Zin is still inductive at the end of the sweep ({freq[-1]:g} Hz)")
+    falls = _falls(freq, response)
+    if not falls:
+        raise NamlayError(f"Zin is never inductive in {freq[0]:g} to {freq[-1]:g} Hz")
+    return falls[-1]
+
+
+def _at(freq, values, at_hz):
+    at = _number(at_hz, "at_hz")
+    if not freq[0] <= at <= freq[-1]:
+        raise NamlayError(f"at_hz {at:g} lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    return float(np.interp(np.log(at), np.log(freq), values))
+
+
+def inductance_h(freq_hz, z, at_hz):
+    """Im(Z) / omega at at_hz, negative where Z is capacitive."""
+    freq, response = _impedance(freq_hz, z)
+    return _at(freq, response.imag / (2 * np.pi * freq), at_hz)
+
+
+def quality(freq_hz, z, at_hz):
+    """Im(Z) / Re(Z) at at_hz."""
+    freq, response = _impedance(freq_hz, z)
+    real = _at(freq, response.real, at_hz)
+    if real == 0:
+        raise NamlayError(f"Re(Zin) is zero at {at_hz:g} Hz, so Q is unbounded")
+    return _at(freq, response.imag, at_hz) / real
+
+
+def peak_quality(freq_hz, z):
+    """The largest sampled Im(Z) / Re(Z) up to the self-resonance, and its frequency."""
+    freq, response = _impedance(freq_hz, z)
+    below = freq <= self_resonance_hz(freq, response)
+    if np.any(response.real[below] <= 0):
+        where = freq[below][int(np.argmax(response.real[below] <= 0))]
+        raise NamlayError(f"Re(Zin) is not positive at {where:g} Hz, below the self-resonance, "
+                          "so the peak Q is unbounded")
+    ratio = response.imag[below] / response.real[below]
+    index = int(np.argmax(ratio))
+    return float(ratio[index]), float(freq[below][index])
+

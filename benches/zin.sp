@@ -1,0 +1,34 @@
+zin: impedance of one active inductor at X, at three control currents, V_D at the typical point
+.include $ROOT/specs/bpf_point.spi
+XDUT X P VD G VDD 0 ai
+VDD VDD 0 dc {vdd}
+VVD VD 0 dc {vd_typ}
+* mirror reference as in the filter, the output units are inside the cell
+XMR IB IB SR VDD sg13_lv_pmos w=1.03u l=0.3u ng=1
+XRR VDD SR 0 rppd w=0.5u l=10.77u
+XRF IB G 0 rppd w=0.5u l=76.925u
+XCF G VDD cap_cmim w=5u l=5u
+IIB IB 0 dc 25u
+* test current into X, AC only so that the bias stays the cell's own
+IX 0 X dc 0 ac 1
+.control
+set num_threads=1
+alter iib dc=10u
+ac dec 100 10meg 20g
+let zre = real(v(x))
+let zim = imag(v(x))
+wrdata zin_low.txt zre zim
+destroy all
+alter iib dc=25u
+ac dec 100 10meg 20g
+let zre = real(v(x))
+let zim = imag(v(x))
+wrdata zin_mid.txt zre zim
+destroy all
+alter iib dc=45u
+ac dec 100 10meg 20g
+let zre = real(v(x))
+let zim = imag(v(x))
+wrdata zin_high.txt zre zim
+.endc
+.end

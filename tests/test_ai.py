@@ -1,0 +1,117 @@
+import math
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+import pytest
+
+from namlay.bench import ai, calibrate
+from namlay.errors import NamlayError
+from namlay.sim import measure, ngspice
+
+DEVICE = "@n.xdut.x{name}.nsg13_lv_nmos[{value}]"
+HEADROOM_V = 0.050
+HEADROOM_CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot")
+
+
+def device(name, value):
+    return DEVICE.format(name=name, value=value)
+
+
+# tuning law, equation (3) with B = 0
+
+SLOPE_CURRENTS = np.geomspace(8e-6, 52e-6, 8)
+THRESHOLD_ROUNDS = 3
+
+
+def slope_control(currents):
+    """V_D is set to V_T3 + V_T4 as the kit gives them at 30 uA, which is where the overdrive of M4
+    (V_GS4 = V_D - V_GS3) and so B of equation (4) vanish. The threshold of M3 moves with V_P through
+    the body effect, so the sum is taken three times, which settles it to within a millivolt."""
+    threshold_sum = f"{device('m3', 'vth')} + {device('m4', 'vth')}"
+    lines = ["alter iib dc=30u"]
+    for _ in range(THRESHOLD_ROUNDS):
+        lines += ["op", f"let vd_set = {threshold_sum}", "alter vvd dc = $&vd_set"]
+    lines += ['echo "vd_set = $&vd_set"']
+    for index, current in enumerate(currents):
+        lines += [f"alter iib dc={current:.6g}", "op",
+                  f"let im1_{index} = {device('m1', 'ids')}", f'echo "im1_{index} = $&im1_{index}"',
+                  "ac dec 100 100meg 20g", "let zre = real(v(x))", "let zim = imag(v(x))",
+                  f"wrdata slope_{index}.txt zre zim", "destroy all"]
+    return "\n".join(lines)
+
+
+def log_slope(x, y):
+    return float(np.polyfit(np.log(x), np.log(y), 1)[0])
+
+
+def test_log_slope_of_a_square_root_by_hand():
+    currents = np.array([8e-6, 20e-6, 52e-6])
+    assert log_slope(currents, 3e9 * np.sqrt(currents)) == pytest.approx(0.5, abs=1e-9)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "slope 0.23 at tt (V_D = 0.632 V): f0 rises as about I^0.42 up to 23 uA, peaks at 4.0 GHz near 30 uA "
+    "and falls to 3.6 GHz at 52 uA, because M1 (drain at V_P) leaves saturation above about 20 uA"))
+def test_resonance_tracks_the_root_of_the_control_current_near_2_vt(tmp_path):
+    result = ai.run_deck(tmp_path, ngspice.corner("tt"), slope_control(SLOPE_CURRENTS))
+    omega = np.array([2 * math.pi * measure.self_resonance_hz(*ai.read_zin(tmp_path / f"slope_{index}.txt"))
+                      for index in range(SLOPE_CURRENTS.size)])
+    m1_current = np.array([result[f"im1_{index}"] for index in range(SLOPE_CURRENTS.size)])
+    slope = log_slope(SLOPE_CURRENTS, omega)
+
+    print(f"V_D = V_T3 + V_T4 = {result['vd_set']:.3f} V at tt")
+    for current, drain, value in zip(SLOPE_CURRENTS, m1_current, omega):
+        print(f"  IB {current * 1e6:5.1f} uA  I(M1) {drain * 1e6:6.1f} uA  f0 {value / (2 * math.pi * 1e9):.3f} GHz")
+    print(f"slope of log omega0 over log IB {slope:.3f}, over log I(M1) {log_slope(m1_current, omega):.3f}")
+    assert slope == pytest.approx(0.5, abs=0.1)
+
+
+# headroom of M1 and M3 at the floor of V_D
+
+OP = {"vx": "v(x)", "vp": "v(p)", "vdsat1": device("m1", "vdss"), "vdsat3": device("m3", "vdss"),
+      "im1": device("m1", "ids"), "im3": device("m3", "ids"),
+      "gm3": device("m3", "gm"), "gm4": device("m4", "gm")}
+
+
+def headroom_control(vd, currents):
+    lines = [f"alter vvd dc={vd:.6g}"]
+    for index, current in enumerate(currents):
+        lines += [f"alter iib dc={current:.6g}", "op"]
+        for name, expression in OP.items():
+            lines += [f"let {name}_{index} = {expression}", f'echo "{name}_{index} = $&{name}_{index}"']
+    return "\n".join(lines)
+
+
+def headroom_rows(result, corner, currents):
+    rows = []
+    for index, current in enumerate(currents):
+        op = {name: result[f"{name}_{index}"] for name in OP}
+        rows.append({"corner": corner, "ib": current, "m1": op["vp"] - op["vdsat1"],
+                     "m3": op["vx"] - op["vp"] - op["vdsat3"], "ratio": op["gm4"] / op["gm3"]})
+    return rows
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "at V_D = 0.60 V M1 keeps -176 mV at ss_cold and -134 mV at tt (IB 52 uA), and M3 -47 mV at ff_hot "
+    "(IB 8 uA); design review G8"))
+def test_m1_and_m3_keep_50_mv_above_saturation_at_the_floor_of_vd():
+    settings = calibrate.load()
+    vd = settings.vd_range[0]
+    currents = np.linspace(*settings.ib_range, settings.ib_steps)
+    jobs = {name: ai.job(ngspice.corner(name), headroom_control(vd, currents)) for name in HEADROOM_CORNERS}
+    with ThreadPoolExecutor(3) as pool:
+        results = dict(zip(jobs, pool.map(ngspice.run, jobs.values())))
+    for name, result in results.items():
+        if result.failed:
+            raise NamlayError(f"the headroom run at {name} failed: {result.failed}{result._why()}")
+
+    rows = [row for name in HEADROOM_CORNERS for row in headroom_rows(results[name], name, currents)]
+    print(f"V_DS - V_DSsat at V_D = {vd:.2f} V")
+    print(f"{'corner':8s} {'IB (uA)':>8s} {'M1 (mV)':>8s} {'M3 (mV)':>8s} {'gm4/gm3':>8s}")
+    for row in rows:
+        print(f"{row['corner']:8s} {row['ib'] * 1e6:8.1f} {row['m1'] * 1e3:8.1f} {row['m3'] * 1e3:8.1f} "
+              f"{row['ratio']:8.3f}")
+    worst = min(rows, key=lambda row: min(row["m1"], row["m3"]))
+    print(f"worst: {min(worst['m1'], worst['m3']) * 1e3:.1f} mV at {worst['corner']}, IB {worst['ib'] * 1e6:.1f} uA")
+    assert min(row["m1"] for row in rows) >= HEADROOM_V
+    assert min(row["m3"] for row in rows) >= HEADROOM_V

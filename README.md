@@ -114,6 +114,8 @@ The findings, the tables per corner and the record of the gain row are in [doc/g
 
 ## Benches
 
+`cells/ai.spice` is one active inductor with the mirror output that feeds X (ports X P VD G VDD VSS), generated from the same sizing as the filter. `tests/test_ai.py` holds the tuning-law test (slope of f0 against the control current) and the headroom test of M1 and M3 at five corners; both fail on the committed sizing and are strict xfails (see `signoff/pending`).
+
 `signoff/bpf.toml` runs six benches on the filter at tt, ss_hot and ff_cold, and s21 and kick on 10 mismatch samples. [doc/filter.rst](doc/filter.rst) describes each bench, the calibration and the typical point.
 
 ```sh
@@ -132,6 +134,7 @@ Without `--corner`, a bench runs as a signoff command, from signoff's header and
 | compress | command, `namlay bench compress` | vin_1db_mv |
 | startup | deck `benches/startup.sp`, post `namlay bench post startup` | settle_ns, started |
 | mc | deck `benches/mc.sp`, post `namlay bench post mc` | f0_ghz at the committed typical point |
+| zin | deck `benches/zin.sp` on the cell `ai`, post `namlay bench post zin` | f0, q, l_nh and f_ind_max of Zin at X at 10, 25 and 45 uA (suffixes _low, _mid, _high) |
 
 The calibration (`namlay/bench/calibrate.py`, settings in `specs/bpf_calibration.toml`) steps V_D up from its floor on the first resonator, then sweeps IB1 and halves the step that brackets 2.44 GHz, in three rounds with fixed counts. `tests/test_calibration.py` runs it on a resonator whose conductance crosses zero and on a passive network with two humps.
 
