@@ -50,7 +50,7 @@ Findings on the plan
    * - R7
      - The CI time of the benches (about 44 calibration searches, 16 kick transients and 4 extractions) was estimated at 20 to 50 minutes on 2 cores, against 35 minutes for signoff.
      - minor
-     - Sample and step counts are set from measured wall times, never by seconds. With the benches, signoff took 3 min 32 s on 8 cores (spec 142 s, faults 68 s) in the run of this landing; the 2-core figure is in the closing note of this landing and in the CI log of every run.
+     - Sample and step counts are set from measured wall times, never by seconds. With every bench at three corners, 10 mismatch samples of s21 and kick, 40 mc samples and six faults, signoff took 3 min 32 s on 8 cores (spec 142 s, faults 68 s). A clean clone of main at 2cdd841 ran .ci/run under taskset on two cores in 15 min 44 s: install 30 s, layouts 53 s, pytest 6 min 4 s, signoff 8 min 15 s (spec 380 s, faults 114 s). That leaves the 60 minutes with room, so the counts of the plan stand (11 V_D steps and 5 halvings, 12 IB steps and 5 halvings, 3 rounds).
      - The CI log of each landing, which prints the signoff wall time.
    * - R8
      - The plan took P as the port. Solving the circuit at X gives the letter's equation (1) with the g_m3 term of the numerator dropped, and at P the loss is the whole of g_m3.

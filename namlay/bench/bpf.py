@@ -11,7 +11,7 @@ import numpy as np
 from namlay.bench import calibrate as calibration
 from namlay.bench.ac import AcBench
 from namlay.errors import NamlayError
-from namlay.sim import measure, ngspice
+from namlay.sim import measure
 from namlay.size import filter as sizing_file
 
 ROOT = Path(__file__).resolve().parents[2]
