@@ -13,6 +13,20 @@ from namlay.sim import measure, ngspice
 SWEEP = (0.5e9, 4.5e9, 401)
 
 
+def read_table(path, columns):
+    """The columns of a wrdata file, at least 3 rows of at least the given count."""
+    path = Path(path)
+    if not path.is_file():
+        raise NamlayError(f"the deck wrote no {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise NamlayError(f"{path} is garbled ({error})") from None
+    if data.shape[1] < columns or data.shape[0] < 3:
+        raise NamlayError(f"{path} has shape {data.shape}, expected at least 3 rows of {columns} columns")
+    return data
+
+
 @dataclass
 class Point:
     vd: float
@@ -129,12 +143,10 @@ class AcBench:
                 found.append(point)
                 continue
 
-            path = folder / f"ac_{index}.txt"
-            if not path.is_file():
-                raise NamlayError(f"{self.name} {label} wrote no {path.name}{result._why()}")
-            data = np.loadtxt(path)
-            if data.ndim != 2 or data.shape[1] < 8:
-                raise NamlayError(f"{self.name} {label}: {path.name} has shape {data.shape}, not 8 columns")
+            try:
+                data = read_table(folder / f"ac_{index}.txt", 8)
+            except NamlayError as error:
+                raise NamlayError(f"{self.name} {label}: {error}{result._why()}") from None
             point.freq = data[:, 0]
             point.s21 = data[:, 1] + 1j * data[:, 3]
             point.first = data[:, 5] + 1j * data[:, 7]

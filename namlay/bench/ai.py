@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from namlay.bench.ac import read_table
 from namlay.errors import NamlayError
 from namlay.sim import measure, ngspice
 
@@ -81,15 +82,9 @@ def run_deck(folder, corner, control=None, path=DECK, cells=CELLS, vdd=1.2):
 
 def read_zin(path):
     """Frequency and complex Zin from a wrdata file of the real and the imaginary part."""
-    path = Path(path)
-    if not path.is_file():
-        raise NamlayError(f"the deck wrote no {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise NamlayError(f"{path} is garbled ({error})") from None
-    if data.shape[1] != 4 or data.shape[0] < 3:
-        raise NamlayError(f"{path} has shape {data.shape}, expected at least 3 rows of 4 columns")
+    data = read_table(path, 4)
+    if data.shape[1] != 4:
+        raise NamlayError(f"{path} has {data.shape[1]} columns, not the 4 of two wrdata vectors")
     if not np.array_equal(data[:, 0], data[:, 2]):
         raise NamlayError(f"{path} holds two different frequency columns")
     return data[:, 0], data[:, 1] + 1j * data[:, 3]

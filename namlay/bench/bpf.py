@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from namlay.bench import calibrate as calibration
-from namlay.bench.ac import AcBench
+from namlay.bench.ac import AcBench, read_table
 from namlay.errors import NamlayError
 from namlay.sim import measure
 from namlay.size import filter as sizing_file
@@ -266,16 +266,7 @@ def read_point(path=POINT):
 
 
 def _table(folder, name, columns):
-    path = Path(folder) / name
-    if not path.is_file():
-        raise NamlayError(f"the deck wrote no {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise NamlayError(f"{path} is garbled ({error})") from None
-    if data.shape[1] < columns or data.shape[0] < 3:
-        raise NamlayError(f"{path} has shape {data.shape}, expected at least 3 rows of {columns} columns")
-    return data
+    return read_table(Path(folder) / name, columns)
 
 
 def post_mc(folder):

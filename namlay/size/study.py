@@ -23,8 +23,9 @@ ROOT = Path(__file__).resolve().parents[2]
 INCLUDES = (ROOT / "cells" / "ccap50f.spice",)
 
 # datasheet ranges of the knobs, shared with the benches; the ratio of IB2 to IB1 is the sizing's
-VD_RANGE = calibration.load().vd_range
-IB_RANGE = calibration.load().ib_range
+_SETTINGS = calibration.load()
+VD_RANGE = _SETTINGS.vd_range
+IB_RANGE = _SETTINGS.ib_range
 
 BAND_HZ = (2.40e9, 2.48e9)
 CENTRE_HZ = 2.44e9
