@@ -23,22 +23,31 @@ define ringed
 	$(NAMLAY) prim ring --kind $(2) --around $(GDS)/$(1)_core.gds -o $(GDS)/$(1).gds
 endef
 
-# signed-off cells of the filter, then the sizes that once failed the kit's DRC
+# signed-off cells of the filter, the sizes that once failed the kit's DRC, the devices of the active
+# inductor on their own, then the active inductor drawn from primitives (its parts go to build/gds/ai_parts).
+# The cells pass the layout check before ai is drawn from the same generators.
 layout: venv
 	$(call ringed,xpair,ptap,pair --dev sg13_lv_nmos --w 2.0 --l 0.13 --fingers 2 --style cross --dummies 1)
 	$(call ringed,pmirror14,ntap,mirror --dev sg13_lv_pmos --ratio 1:4 --w 2.0 --l 0.5 --style centroid --dummies 1)
 	$(NAMLAY) prim cap --kind cap_cmim --value 50f -o $(GDS)/ccap50f.gds
+	$(NAMLAY) prim cap --kind cap_cmim --value 5.72f --exit top -o $(GDS)/ccap6f_top.gds
 	$(call ringed,xpair_l135,ptap,pair --dev sg13_lv_nmos --w 2.0 --l 0.135 --fingers 2 --style cross --dummies 1)
 	$(call ringed,pmirror62_l545,ntap,mirror --dev sg13_lv_pmos --ratio 6:2 --w 3.31 --l 0.545 --style centroid --dummies 2)
 	$(call ringed,pmirror44_w3965,ntap,mirror --dev sg13_lv_pmos --ratio 4:4 --w 3.965 --l 0.43 --style interdig --dummies 2)
 	$(call ringed,xpair31_l675,ptap,pair --dev sg13_lv_nmos --w 1.5 --l 0.675 --fingers 3:1 --style interdig --dummies 1)
 	$(call ringed,nmirror14_l515,ptap,mirror --dev sg13_lv_nmos --ratio 1:4 --w 2.5 --l 0.515 --style centroid --dummies 1)
 	$(call ringed,pxpair11_l295,ntap,pair --dev sg13_lv_pmos --w 1.11 --l 0.295 --fingers 1 --style interdig --dummies 2)
+	$(call ringed,xpair_ai,ptap,pair --dev sg13_lv_nmos --w 5.29:1.11 --l 0.13:0.295 --fingers 1 --style apart --open-gate --dummies 1)
+	$(call ringed,nmos_m3,ptap,mos --dev sg13_lv_nmos --w 8.61 --l 0.365 --fingers 1 --dummies 1)
+	$(call ringed,pmos_mp,ntap,mos --dev sg13_lv_pmos --w 1.03 --l 0.3 --fingers 4 --dummies 1)
+	$(NAMLAY) check layout $(foreach cell,$(RINGED),$(GDS)/$(cell).gds)
+	$(NAMLAY) cell ai -o $(GDS)/ai.gds
 
-RINGED := xpair pmirror14 xpair_l135 pmirror62_l545 pmirror44_w3965 xpair31_l675 nmirror14_l515 pxpair11_l295
+RINGED := xpair pmirror14 xpair_l135 pmirror62_l545 pmirror44_w3965 xpair31_l675 nmirror14_l515 pxpair11_l295 \
+          xpair_ai nmos_m3 pmos_mp
 
 check-layout:
-	$(NAMLAY) check layout $(foreach cell,$(RINGED),$(GDS)/$(cell).gds)
+	$(NAMLAY) check layout $(foreach cell,$(RINGED),$(GDS)/$(cell).gds) $(GDS)/ai.gds
 
 test: venv
 	$(BIN)/pytest -q

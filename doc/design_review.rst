@@ -21,7 +21,7 @@ Findings on the plan
      - In the rebuilt inductor V_X = V_GS1 and V_P = V_GS4, so the letter's headroom condition on V_D holds by construction and checks nothing. M3 needs V_DS3 = V_GS1 - V_GS4 above V_DSsat3, and with M1 and M4 at equal current density that margin is about 50 mV at tt and gone at ss, -40 C.
      - serious
      - M1 runs at 5 to 20 times the current density of M4, and the sizing holds V_GS1 - V_GS4 - V_DSsat3 of at least 50 mV at tt, ss_hot, ff_cold, ss at -40 C and ff at 85 C as an .op constraint.
-     - ``tests/test_ai.py`` prints V_DS - V_DSsat of M1 and M3 of ``ai`` at tt, ss_hot, ff_cold, ss at -40 C and ff at 85 C over the IB range at the 0.60 V floor of V_D, with g_m4 / g_m3 beside it. It fails (M3 -47 mV at ff and 85 C, M1 down to -176 mV) and is held as a strict xfail. Pending ``study:headroom:ai_floor``.
+     - ``tests/test_ai.py`` prints V_DS - V_DSsat of M1 and M3 of ``ai`` at tt, ss_hot, ff_cold, ss at -40 C and ff at 85 C over the IB range at the 0.60 V floor of V_D, with g_m4 / g_m3 beside it. It fails (M3 -47 mV at ff and 85 C, M1 down to -176 mV) and is held as a strict xfail. Pending ``study:headroom:ai_floor``. The laid-out ``ai`` shows the same reversal at 45 uA and ss_hot in the zin bench on the extracted netlist (pending ``bpf:spec:ai_inductive_high``).
    * - R2
      - With 1:2 mirrors the reference currents add half the core current, so the supply reaches about 550 uA at tt and 620 uA at ss_hot after calibration, against 500 uA.
      - serious
@@ -56,7 +56,7 @@ Findings on the plan
      - The plan took P as the port. Solving the circuit at X gives the letter's equation (1) with the g_m3 term of the numerator dropped, and at P the loss is the whole of g_m3.
      - serious
      - IN and OUT are the X nodes, with a large capacitance at P and a small one at X.
-     - ``tests/test_model.py`` (Z at X is equation (1) plus g_m3 over its denominator, Z at P does not match) and ``tests/test_equation.py`` (hand and simulated ω0 and Q side by side). The ``ai`` cell itself: pending ``unbuilt:cell:ai``.
+     - ``tests/test_model.py`` (Z at X is equation (1) plus g_m3 over its denominator, Z at P does not match) and ``tests/test_equation.py`` (hand and simulated ω0 and Q side by side). The ``ai`` cell has X as its port, and signoff runs its zin bench at X on the extracted netlist at the three corners (:doc:`ai`).
 
    * - R9
      - Case C1. With the terminations and the capacitor at X, X cannot resonate at 2.44 GHz within the budget.
@@ -67,7 +67,7 @@ Findings on the plan
      - At the best workshop point M4 carried 40 nA, so the inductor was a plain gyrator.
      - serious
      - M4 stays a part of the inductor and runs weak, as at the letter's own operating point. The study prints g_m4 / g_m3 at every calibrated point (0.009 to 0.02 at the three corners in attempt 2).
-     - The per-corner tables of :doc:`gain_study` and the headroom test of ``tests/test_ai.py``, which prints g_m4 / g_m3 (0.000 to 0.104 at the V_D floor). The m4_upsized fault fails f0_band in signoff, though not by g_m4 reaching g_m3 (G6).
+     - The per-corner tables of :doc:`gain_study` and the headroom test of ``tests/test_ai.py``, which prints g_m4 / g_m3 of the ``ai`` schematic (0.000 to 0.104 at the V_D floor, with M4 at 1.11 um). The m4_upsized fault fails f0_band in signoff, though not by g_m4 reaching g_m3 (G6).
    * - R11
      - An alternating bisection of IB and V_D ran to its bounds on a split passband.
      - serious
@@ -82,7 +82,7 @@ Findings on the plan
      - M1 has no drain headroom at the points that show gain.
      - serious
      - The study's calibration takes a point only if M1 and M3 of both inductors keep 50 mV of V_DS - V_DSsat (PSP's vdss). The floor of the V_D range is 0.6 V. At tt, ss_hot, ff_cold and ss at -40 C the calibrated points keep 51 mV or more. At ff and 85 C no point in band does (34 and 30 mV quasi-static, -38 mV on M1 with NQS).
-     - The headroom columns of :doc:`gain_study` and the headroom test of ``tests/test_ai.py`` (strict xfail, M1 keeps 50 mV at the V_D floor only below about 10 uA at tt). Pending ``study:headroom:ai_floor``, ``study:headroom:calibrated_vd`` and ``study:headroom:ff_hot``.
+     - The headroom columns of :doc:`gain_study` and the headroom test of ``tests/test_ai.py`` on the ``ai`` schematic (strict xfail, M1 keeps 50 mV at the V_D floor only below about 10 uA at tt). Pending ``study:headroom:ai_floor``, ``study:headroom:calibrated_vd`` and ``study:headroom:ff_hot``.
    * - R14
      - The M4 fault cannot be planted at the lowest V_D.
      - serious
@@ -143,6 +143,26 @@ Findings on the plan
      - serious
      - None yet. The benches' calibration has no headroom rule, as in the plan, and the study reports the margin. The headroom test of ``ai`` will hold it.
      - The study's table in :doc:`gain_study`. Pending ``study:headroom:calibrated_vd``.
+   * - G9
+     - The pair's row carries three Metal2 tracks over every finger, which needs 1.11 um, and the sizing had M4 at 0.94 um. The gate resistor also breaks the cross-coupling of M1 and M4.
+     - minor
+     - M4 is 1.11/0.295 um in the sizing, the schematics and the fault patches. S21 on the schematic moved by at most 0.1 dB and 7 MHz at the three corners (10.13, 6.44 and 10.40 dB, ``signoff sim signoff/bpf.toml s21 --schematic``), and the fault margins are unchanged to 0.4 dB. The pair primitive takes unequal devices in the apart style and puts M1's gate on a port of its own (``--open-gate``), and RG closes the loop in the ``ai`` top cell.
+     - ``xpair_ai`` and ``ai`` in ``signoff/bpf.toml`` (drc, lvs), ``tests/test_prims.py``.
+   * - G10
+     - The first ``ai`` floorplan ran every bus over the parts, 0.8 um apart, with the resistors lying down. Magic found 15.8 fF of wiring at X and 13 fF at P, and Zin at X of the extracted cell turned capacitive at 1.6 to 2.0 GHz at 10 uA and at 2.1 GHz at 25 uA and ss_hot.
+     - serious
+     - X, P and S run under the parts, where their pins sit, the resistors stand so that each head is met from its own side, and buses are packed 1 um apart on a level and 1.5 um between levels. The wiring fell to 8.0 fF at X and 9.3 fF at P, and Zin stays inductive up to 2.68 GHz or more at 25 uA at every corner. At 10 uA it is still capacitive at 2.27 GHz (tt) and 2.05 GHz (ss_hot).
+     - The zin bench on the extracted ``ai`` in every signoff run (:doc:`ai`). Pending ``bpf:spec:ai_inductive_low``.
+   * - G11
+     - The cap primitive closes its ring of dummy top plates around the PLUS route, so PLUS can only be reached on TopMetal2.
+     - minor
+     - ``--exit`` leaves out the dummies on one side, runs the route out on TopMetal1 and brings PLUS and MINUS down to Metal3 pads. The exit route over the Metal5 plate adds about 1.2 fF from PLUS to MINUS (2.14 fF against 0.93 fF for the closed array), so P sees about 7.9 fF where 5.7 fF was sized.
+     - ``ccap6f_top`` and ``ai`` in ``signoff/bpf.toml`` (drc, lvs), ``tests/test_cap.py``. The extra capacitance is in the extracted netlist that the zin bench runs on.
+   * - G12
+     - The layout check judged only cross-coupled pairs and mirrors, so a lone device in ``ai`` would have gone unchecked.
+     - minor
+     - Every device that is not a dummy is judged by the same ring and end-dummy rules. The ``ai`` layout shows four such devices, each in its own ring.
+     - ``tests/test_layout_check.py``, ``make check-layout`` on ``ai``, ``xpair_ai``, ``nmos_m3`` and ``pmos_mp``.
 
 Cases of the second review
 --------------------------

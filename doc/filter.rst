@@ -1,7 +1,7 @@
 The filter and its benches
 ==========================
 
-The filter is two active inductors joined by a 50 fF MIM capacitor between their P nodes. The source drives an input transconductor whose drain is X1, and X2 drives an output stage, so neither termination nor the capacitor loads an X node. :doc:`gain_study` gives the schematic (``cells/bpf.spice``), the searches that sized it and their figures. It is not laid out yet. One inductor with the mirror output that feeds it is the cell ``ai`` (``cells/ai.spice``, generated from the same sizing), which has a schematic and a zin bench but no layout yet. What is built of the layout are the cells the filter will be drawn from:
+The filter is two active inductors joined by a 50 fF MIM capacitor between their P nodes. The source drives an input transconductor whose drain is X1, and X2 drives an output stage, so neither termination nor the capacitor loads an X node. :doc:`gain_study` gives the schematic (``cells/bpf.spice``), the searches that sized it and their figures. It is not laid out yet. One inductor with the mirror output that feeds it is the cell ``ai`` (``cells/ai.spice``, generated from the same sizing), which is laid out from the primitives and signed off on its own (:doc:`ai`). What is built of the layout are the cells the filter will be drawn from:
 
 .. list-table::
    :header-rows: 1
@@ -14,6 +14,14 @@ The filter is two active inductors joined by a 50 fF MIM capacitor between their
      - the PMOS mirror that sources four times the control current drawn from IB1 or IB2 into X
    * - ``ccap50f``
      - the coupling capacitor
+   * - ``xpair_ai``
+     - M1 and M4 of one inductor, each on its own diffusion, with M1's gate on the port G1 for the gate resistor. M4 is drawn at the pair's least finger of 1.11 um, which the sizing now uses
+   * - ``nmos_m3``
+     - M3 of one inductor
+   * - ``pmos_mp``
+     - MP, the mirror output that feeds X
+   * - ``ccap6f_top``
+     - the 1.9 x 1.9 um cmim at P of one inductor, with PLUS and MINUS on Metal3 pads so that the signal routing on Metal2 to Metal4 can reach it
 
 Pins
 ----
@@ -75,7 +83,7 @@ Every bench of ``signoff/bpf.toml`` uses the testbench in ``benches/bpf_testbenc
 
 The figures come from ``namlay.sim.measure``, the code that the gain study uses. signoff runs s21 and kick on 10 mismatch samples and mc on 40, each with its own seed in signoff's header. A mismatch sample is calibrated on its own, and a calibration runs many ngspice processes, each of which reads the same header and so draws the same sample.
 
-The zin bench has own rows: Zin at X must stay inductive up to 2.44 GHz at each of its three currents. On the schematic it does so at 10 and 25 uA at every corner, but at 45 uA and ss_hot the tuning has reversed (M1 leaves saturation above about 30 uA with V_D at 0.60 V) and Zin is inductive only up to 2.20 GHz. The inductor's Q at 2.44 GHz is 0.1 to 1.0, which fits a broadband stage rather than a resonator.
+The zin bench has own rows: Zin at X must stay inductive up to 2.44 GHz at each of its three currents. signoff runs it on the extracted ``ai``, where it holds at 25 uA at every corner, but not at 10 uA at tt and ss_hot, where the wiring capacitance at X brings the self-resonance down to 2.27 and 2.05 GHz, nor at 45 uA and ss_hot, where the tuning has reversed (M1 leaves saturation above about 30 uA with V_D at 0.60 V). :doc:`ai` gives the figures. The inductor's Q at 2.44 GHz is 0.2 to 0.8, which fits a broadband stage rather than a resonator.
 
 The startup and kick benches are tied by an own row of ``signoff/bpf.toml``: the kick comes 240 ns after the control currents reach their value, so the filter must settle within 200 ns of them.
 
@@ -109,7 +117,7 @@ Circuit faults
      - at the calibrated point (tt, ss_hot, ff_cold)
      - row
    * - m4_upsized
-     - M4 from 0.94 to 40 um (0.13 um, 8 fingers)
+     - M4 from 1.11 to 40 um (0.13 um, 8 fingers)
      - centre 1.934, 1.748 and 2.156 GHz
      - f0_band
    * - cc_open
@@ -118,7 +126,7 @@ Circuit faults
      - gain
    * - mirror_shrunk
      - mirrors into X1 and X2 from 1:4 to 1:1
-     - no -3 dB edges; largest S21 at 0.58, 0.51 and 0.66 GHz
+     - no -3 dB edges; largest S21 at 0.57, 0.51 and 0.66 GHz
      - f0_band
 
 The M4 fault does not do what the plan asks of it. g_m4 should reach g_m3 at the calibrated V_D, but V_P sits near 0.2 V, so M4 stays in weak inversion, and g_m4 / g_m3 is at most 0.01 at 40 um and 0.38 at 1.6 mm. The fault is sized to move the centre out of band instead (G6 of :doc:`design_review`), and a strict xfail in ``tests/test_circuit_faults.py`` holds the miss.

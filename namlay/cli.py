@@ -23,20 +23,37 @@ def prim():
 
 @prim.command("pair")
 @click.option("--dev", default="sg13_lv_nmos", show_default=True, help="kit device")
-@click.option("--w", "width", default="2.0", show_default=True, help="finger width in um")
-@click.option("--l", "length", default="0.13", show_default=True, help="gate length in um")
+@click.option("--w", "width", default="2.0", show_default=True,
+              help="finger width in um, or W1:W2 for M1 and M2 (unequal sizes need --style apart)")
+@click.option("--l", "length", default="0.13", show_default=True,
+              help="gate length in um, or L1:L2 for M1 and M2 (unequal sizes need --style apart)")
 @click.option("--fingers", default="2", show_default=True,
-              help="fingers per device, or N1:N2 for M1 and M2 (interdig takes any counts, cross equal even ones)")
-@click.option("--style", type=click.Choice(["cross", "interdig"]), default="cross", show_default=True,
-              help="cross: common centroid; interdig: interleaved")
+              help="fingers per device, or N1:N2 for M1 and M2 (interdig and apart take any counts, cross equal even ones)")
+@click.option("--style", type=click.Choice(["cross", "interdig", "apart"]), default="cross", show_default=True,
+              help="cross: common centroid; interdig: interleaved; apart: each device on its own diffusion")
+@click.option("--open-gate", is_flag=True, help="M1's gate is the port G1 instead of D2")
 @click.option("--dummies", default=1, show_default=True, help="dummy fingers at each row end")
 @click.option("-o", "--out", default="build/xpair.gds", show_default=True)
 @click.option("--name", default=None, help="cell name (default: the file's stem)")
-def prim_pair(dev, width, length, fingers, style, dummies, out, name):
-    """Cross-coupled pair: M1 drains D1 with gate D2, M2 drains D2 with gate D1."""
+def prim_pair(dev, width, length, fingers, style, open_gate, dummies, out, name):
+    """Cross-coupled pair: M1 drains D1 with gate D2 (or G1), M2 drains D2 with gate D1."""
     from namlay import prims
     _report(prims.cross_pair(w=width, l=length, dummies=dummies, fingers=fingers, style=style,
-                             dev=dev, out=out, cell=name))
+                             dev=dev, out=out, cell=name, open_gate=open_gate))
+
+
+@prim.command("mos")
+@click.option("--dev", default="sg13_lv_nmos", show_default=True, help="kit device")
+@click.option("--w", "width", default="2.0", show_default=True, help="finger width in um, at least 0.70")
+@click.option("--l", "length", default="0.13", show_default=True, help="gate length in um")
+@click.option("--fingers", default="1", show_default=True, help="number of fingers")
+@click.option("--dummies", default=1, show_default=True, help="dummy fingers at each row end")
+@click.option("-o", "--out", default="build/mos.gds", show_default=True)
+@click.option("--name", default=None, help="cell name (default: the file's stem)")
+def prim_mos(dev, width, length, fingers, dummies, out, name):
+    """Single transistor with drain D, gate G, source S and bulk B, dummies at both ends."""
+    from namlay import prims
+    _report(prims.mos(w=width, l=length, fingers=fingers, dummies=dummies, dev=dev, out=out, cell=name))
 
 
 @prim.command("mirror")
@@ -69,12 +86,34 @@ def prim_ring(kind, around, out, name, width):
 @prim.command("cap")
 @click.option("--kind", type=click.Choice(["cap_cmim"]), default="cap_cmim", show_default=True)
 @click.option("--value", default="50f", show_default=True, help="capacitance, e.g. 50f")
+@click.option("--exit", "exit_side", type=click.Choice(["none", "top", "bottom", "left", "right"]), default="none",
+              show_default=True, help="open the dummy ring on this side and land PLUS and MINUS on Metal3")
 @click.option("-o", "--out", default=None, help="output GDS (default: build/cap_VALUE.gds)")
 @click.option("--name", default=None, help="cell name (default: the file's stem)")
-def prim_cap(kind, value, out, name):
+def prim_cap(kind, value, exit_side, out, name):
     """Array of equal MIM units with a ring of dummies."""
     from namlay import prims
-    _report(prims.cap(kind=kind, value=value, out=out, cell=name))
+    _report(prims.cap(kind=kind, value=value, out=out, cell=name, exit_side=exit_side))
+
+
+@main.group()
+def cell():
+    """Cells drawn from the primitives."""
+
+
+@cell.command("ai")
+@click.option("-o", "--out", default="build/gds/ai.gds", show_default=True, help="output GDS; its parts go beside it")
+@click.option("--sizing", "sizing_path", default=None, help="sizing TOML (default: specs/bpf_sizing.toml)")
+@click.option("--picture", "png", default=None, help="also write a PNG of the layout here")
+def cell_ai(out, sizing_path, png):
+    """The active inductor: its primitives in a row, routed over a channel, ports labelled."""
+    from namlay import cells
+    from namlay.size import filter as bpf
+    cells.build_ai(out, sizing_path or bpf.SIZING, log=lambda text: click.echo(text, err=True))
+    click.echo(f"wrote {out}")
+    if png:
+        cells.picture(out, png)
+        click.echo(f"wrote {png}")
 
 
 @main.group()

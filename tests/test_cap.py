@@ -14,6 +14,7 @@ from namlay.errors import NamlayError
 from namlay.prims import mim
 from namlay.prims.runner import run_script
 
+ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
 UNIT = re.compile(r"XC\d+ PLUS MINUS cap_cmim w=(\d+(?:\.\d+)?)u l=(\d+(?:\.\d+)?)u")
 TARGET_FF = 50.0
@@ -228,7 +229,7 @@ def plate_params(offset_um):
     side = 2.835
     return {"cell": "plate", "side": side, "core": 2, "unit_space": mim.UNIT_SPACE,
             "tm1_min_width": mim.TM1_MIN_WIDTH, "m5_over_mim": mim.M5_OVER_MIM,
-            "plate_width": mim.plate_width(side) + offset_um}
+            "plate_width": mim.plate_width(side) + offset_um, "exit": "none"}
 
 
 @pytest.mark.parametrize("offset_um", [-0.005, -0.004, 0.004, 0.005])
@@ -274,3 +275,208 @@ def test_unknown_kind_from_cli(tmp_path, monkeypatch):
         run()
     assert stop.value.code == 2
     assert list(tmp_path.iterdir()) == []
+
+
+# array opened on one side
+
+def drawn(gds):
+    """Merged region of a layer and the labels of its text layer, read from the top cell."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+
+    def region(number):
+        found = kdb.Region()
+        found.insert(kdb.Region(top.begin_shapes_rec(layout.layer(number, 0))))
+        return found.merged()
+
+    def labels(number):
+        return {shape.text.string: shape.text.trans.disp for shape in top.shapes(layout.layer(number, 25)).each()
+                if shape.is_text()}
+
+    return layout.dbu, region, labels
+
+
+def spot(point):
+    return kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+
+
+def under(point, region):
+    """The polygons of region under a label."""
+    return region.interacting(spot(point))
+
+
+def down_to_metal5(pad, region):
+    found = pad
+    for number in (49, 50, 66, 67):
+        found = region(number).interacting(found)
+    return found
+
+
+@pytest.fixture(scope="module")
+def cap6_top(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cap6_top")
+    return prims.cap(kind="cap_cmim", value="5.72f", exit_side="top", out=folder / "ccap6f_top.gds")
+
+
+def test_exit_labels_sit_on_metal3(cap6_top):
+    dbu, region, labels = drawn(cap6_top.gds)
+    metal3 = region(30)
+    found = labels(30)
+    assert set(found) == {"PLUS", "MINUS"}
+    for net, point in found.items():
+        assert not spot(point).inside(metal3).is_empty(), f"{net} label is not inside drawn Metal3"
+        pad = under(point, metal3).bbox().to_dtype(dbu)
+        pin = cap6_top.report["pins"][net]
+        assert pin["layer"] == "Metal3"
+        assert [round(value, 3) for value in (pad.left, pad.bottom, pad.right, pad.top)] == pin["box_um"]
+    assert labels(126) == {} and labels(67) == {}
+
+
+def test_exit_lands_plus_beyond_the_plate(cap6_top):
+    dbu, region, labels = drawn(cap6_top.gds)
+    metal3, mims = region(30), region(36)
+    plus_pad = under(labels(30)["PLUS"], metal3)
+    minus_pad = under(labels(30)["MINUS"], metal3)
+
+    plate = down_to_metal5(minus_pad, region)
+    assert plate.count() == 1 and mims.inside(plate).count() == mims.count()
+    outline = kdb.Region(plate.bbox())
+    assert (plus_pad & outline).is_empty()
+    assert plus_pad.bbox().bottom > plate.bbox().top
+
+    island = down_to_metal5(plus_pad, region)
+    assert island.count() == 1 and not island.interacting(plate).count()
+    island_gap = kdb.Region(island.bbox().enlarged(round(0.21 / dbu))) & plate
+    assert island_gap.is_empty(), "the island is closer than M5.b to the plate"
+
+    route = region(126).interacting(region(125).interacting(island))
+    assert route.count() == 1
+    assert mims.inside(route).count() == 1
+    assert region(125).interacting(route).count() == 1
+
+
+EXIT_CASES = [
+    ("5.72f", "top", 1), ("5.72f", "bottom", 1), ("5.72f", "left", 1), ("5.72f", "right", 1),
+    ("50f", "top", 2), ("78f", "right", 1),
+    (exact(mim.min_ff()), "left", 1), (exact(mim.capacity_ff()), "bottom", 1),
+]
+BEYOND = {
+    "top": lambda pad, plate: pad.bottom > plate.top,
+    "bottom": lambda pad, plate: pad.top < plate.bottom,
+    "left": lambda pad, plate: pad.right < plate.left,
+    "right": lambda pad, plate: pad.left > plate.right,
+}
+
+
+@pytest.mark.parametrize("value, exit_side, freed", EXIT_CASES,
+                         ids=["core1-top", "core1-bottom", "core1-left", "core1-right", "core2-top", "core3-right",
+                              "smallest-left", "largest-bottom"])
+def test_exit_frees_the_middle_dummies(value, exit_side, freed, tmp_path):
+    made = prims.cap(value=value, exit_side=exit_side, out=tmp_path / "open.gds")
+    report = made.report
+    core = report["core"]
+    assert report["exit"] == exit_side and report["freed"] == freed
+    assert report["dummies"] == 4 * (core + 1) - freed
+
+    dbu, region, labels = drawn(made.gds)
+    mims, topvia1, topmetal1 = region(36), region(125), region(126)
+    assert mims.count() == core * core + report["dummies"]
+
+    # every dummy keeps its own via, inside the one ring
+    plus_pad = under(labels(30)["PLUS"], region(30))
+    island = down_to_metal5(plus_pad, region)
+    route = topmetal1.interacting(topvia1.interacting(island))
+    ring = topmetal1 - route
+    assert ring.count() == 1
+    assert mims.inside(ring).count() == report["dummies"]
+    assert topvia1.inside(ring).count() == report["vias"] == report["dummies"]
+    assert (topvia1 & mims).is_empty()
+    assert topvia1.space_check(round(0.42 / dbu)).is_empty()
+
+    plate = down_to_metal5(under(labels(30)["MINUS"], region(30)), region)
+    assert BEYOND[exit_side](plus_pad.bbox(), plate.bbox())
+
+    assert len(UNIT.findall(made.spice.read_text())) == core * core
+
+
+def test_exit_keeps_the_twin(cap6_top, tmp_path):
+    closed = prims.cap(value="5.72f", out=tmp_path / "ccap6f_top.gds")
+    assert cap6_top.spice.read_text() == closed.spice.read_text()
+
+
+@pytest.mark.parametrize("exit_side", ["middle", "", "TOP", "top,left"])
+def test_bad_exit_from_cli(exit_side, tmp_path, monkeypatch, capsys):
+    out = tmp_path / "bad.gds"
+    monkeypatch.setattr(sys, "argv", ["namlay", "prim", "cap", "--value", "5.72f", "--exit", exit_side, "-o", str(out)])
+    with pytest.raises(SystemExit) as stop:
+        run()
+    assert stop.value.code == 2
+    assert "Invalid value for '--exit'" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("exit_side", ["middle", None, "nokit"])
+def test_bad_exit_from_python(exit_side, tmp_path):
+    with pytest.raises(NamlayError, match=f"unknown exit '{exit_side}'"):
+        prims.cap(value="5.72f", exit_side=exit_side, out=tmp_path / "bad.gds")
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("exit_side, reason", [("sideways", "unknown exit 'sideways'"), (None, "KeyError: 'exit'")],
+                         ids=["garbled", "missing"])
+def test_bad_exit_in_generator(exit_side, reason, tmp_path):
+    params = plate_params(0.0)
+    if exit_side is None:
+        del params["exit"]
+    else:
+        params["exit"] = exit_side
+    outputs = {"gds": tmp_path / "plate.gds", "report": tmp_path / "plate.report.json"}
+    with pytest.raises(NamlayError) as failed:
+        run_script("cap.py", params, outputs)
+    assert reason in str(failed.value)
+    assert list(tmp_path.iterdir()) == []
+
+
+# The closed 50f cell as it was before the exit option, figure for figure.
+CLOSED_50F = {36: (16, 128.5956), 67: (1, 304.8516), 125: (12, 2.1168), 126: (2, 205.6756), 129: (64, 11.2896)}
+
+
+def test_default_stays_closed(cap50, tmp_path, monkeypatch):
+    dbu, region, labels = drawn(cap50.gds)
+    for number, (count, area) in CLOSED_50F.items():
+        found = region(number)
+        assert (found.count(), round(found.area() * dbu * dbu, 4)) == (count, area), f"layer {number}"
+    for number in (30, 49, 50, 66):
+        assert region(number).is_empty()
+    assert cap50.report["bbox_um"] == [-0.6, -0.6, 16.86, 16.86]
+    assert cap50.report["exit"] == "none" and cap50.report["freed"] == 0
+    assert labels(126) == {"PLUS": kdb.Vector(8130, 8130)} and labels(67) == {"MINUS": kdb.Vector(-300, -300)}
+
+    out = tmp_path / "ccap50f.gds"
+    monkeypatch.setattr(sys, "argv", ["namlay", "prim", "cap", "--value", "50f", "--exit", "none", "-o", str(out)])
+    run()
+    before, after = kdb.Layout(), kdb.Layout()
+    before.read(str(cap50.gds))
+    after.read(str(out))
+    assert kdb.LayoutDiff().compare(before, after)
+
+
+# signed-off cap cells against their committed schematics
+
+def makefile_caps():
+    """(prim arguments, cell) of every cap that `make layout` builds."""
+    calls = re.findall(r"^\t\$\(NAMLAY\) prim cap (.*) -o \$\(GDS\)/(\w+)\.gds$", (ROOT / "Makefile").read_text(), re.M)
+    assert len(calls) >= 2, "the Makefile's cap calls were not found"
+    return calls
+
+
+@pytest.mark.parametrize("arguments, cell", makefile_caps(), ids=[cell for _, cell in makefile_caps()])
+def test_cap_twin_matches_committed_schematic(arguments, cell, tmp_path, run_namlay):
+    done = run_namlay("prim", "cap", *arguments.split(), "-o", str(tmp_path / f"{cell}.gds"))
+    assert done.returncode == 0, done.stderr
+    committed = (ROOT / "cells" / f"{cell}.spice").read_text()
+    twin = (tmp_path / f"{cell}.spice").read_text()
+    assert f".subckt {cell} PLUS MINUS" in committed and f".subckt {cell} PLUS MINUS" in twin
+    assert sorted(UNIT.findall(twin)) == sorted(UNIT.findall(committed))
+    assert len(UNIT.findall(committed)) >= 1

@@ -10,16 +10,21 @@ def test_documented_calls_work_from_a_fresh_folder(tmp_path, run_namlay):
     calls = [
         ["prim", "pair", "--dev", "sg13_lv_nmos", "--w", "2.0", "--l", "0.13", "--style", "cross", "--dummies", "1",
          "-o", "build/xpair.gds"],
+        ["prim", "pair", "--w", "5.29:1.11", "--l", "0.13:0.295", "--fingers", "1", "--style", "apart", "--open-gate",
+         "-o", "build/xpair_ai.gds"],
+        ["prim", "mos", "--dev", "sg13_lv_pmos", "--w", "1.03", "--l", "0.3", "--fingers", "4"],
         ["prim", "mirror", "--dev", "sg13_lv_pmos", "--ratio", "1:2", "--style", "centroid"],
         ["prim", "ring", "--kind", "ptap", "--around", "build/xpair.gds"],
         ["prim", "ring", "--kind", "ntap", "--around", "build/mirror_1to2.gds"],
         ["prim", "cap", "--kind", "cap_cmim", "--value", "50f"],
+        ["prim", "cap", "--kind", "cap_cmim", "--value", "5.72f", "--exit", "top"],
     ]
     for call in calls:
         done = run_namlay(*call, cwd=tmp_path)
         assert done.returncode == 0, done.stderr
     made = sorted(path.name for path in (tmp_path / "build").glob("*.gds"))
-    assert made == ["cap_50f.gds", "mirror_1to2.gds", "mirror_1to2_ring.gds", "xpair.gds", "xpair_ring.gds"]
+    assert made == ["cap_50f.gds", "cap_5p72f.gds", "mirror_1to2.gds", "mirror_1to2_ring.gds", "mos.gds", "xpair.gds",
+                    "xpair_ai.gds", "xpair_ring.gds"]
     for gds in made:
         assert (tmp_path / "build" / gds).with_suffix(".spice").is_file()
 

@@ -210,9 +210,75 @@ def test_dummy_just_past_the_row_gap_fails(tmp_path, dummy_gap, passed):
 
 
 def test_transistor_without_pair_or_mirror_fails(tmp_path):
+    # the lone transistor is judged as a device now, and its ring has no dummies in it
     report = check_file(cases.write_lone(tmp_path / "lone.gds"))
     assert not report.passed
-    assert "no pair or mirror found among 1 transistor finger" in report.text()
+    assert "no dummy at the left end of device at (0.41, 1.00)" in report.text()
+
+
+# devices in no pair or mirror
+
+def test_device_in_its_ring_passes(tmp_path):
+    # a cell with neither pair nor mirror passes on the rings and dummies of its devices
+    report = check_file(cases.write_device(tmp_path / "device.gds"))
+    assert report.passed, report.text()
+    assert "device at (0.66, 1.00): 1 NMOS device, 2 fingers, closed ptap ring" in report.text()
+
+
+def test_device_without_ring_fails(tmp_path):
+    report = check_file(cases.write_device(tmp_path / "device.gds", ring=None))
+    assert not report.passed
+    assert "no closed ptap guard ring around device at (0.66, 1.00)" in report.text()
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_device_without_a_dummy_fails(tmp_path, side):
+    report = check_file(cases.write_device(tmp_path / "device.gds", **{side: None}))
+    assert not report.passed
+    assert f"no dummy at the {side} end of device at (0.66, 1.00)" in report.text()
+
+
+@pytest.mark.parametrize("device_first, labels", [
+    (True, ["device at (0.66, 1.00)", "pair at (2.79, 1.00)"]),
+    (False, ["pair at (1.17, 1.00)", "device at (3.30, 1.00)"]),
+])
+def test_pair_beside_a_device_in_one_row_passes(tmp_path, device_first, labels):
+    report = check_file(cases.write_shared_row(tmp_path / "shared.gds", device_first))
+    assert report.passed, report.text()
+    assert [structure.label for structure in report.structures] == labels
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("device_first", [True, False])
+def test_missing_dummy_in_a_shared_row_is_reported_once_for_each(tmp_path, device_first, side):
+    # the pair and the device both lose that row end, and each says so exactly once
+    report = check_file(cases.write_shared_row(tmp_path / "shared.gds", device_first, **{side: None}))
+    assert not report.passed
+    assert sorted(structure.name for structure in report.structures) == ["device", "pair"]
+    for structure in report.structures:
+        assert len(structure.problems) == 1, report.text()
+        assert structure.problems[0].startswith(f"no dummy at the {side} end of {structure.label} ")
+    assert report.text().count("no dummy at") == 2
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("device_first", [True, False])
+def test_device_without_a_dummy_fails_beside_a_good_pair(tmp_path, device_first, side):
+    report = check_file(cases.write_pair_and_device(tmp_path / "two.gds", device_first, **{side: None}))
+    assert not report.passed
+    structures = {structure.name: structure for structure in report.structures}
+    assert sorted(structures) == ["device", "pair"]
+    assert not structures["pair"].problems
+    device_x = "0.66" if device_first else "10.66"
+    assert structures["device"].problems == [
+        f"no dummy at the {side} end of device at ({device_x}, 1.00) "
+        "(the row at y = 1.00 ends in a finger of the device)"]
+
+
+def test_dummies_without_a_device_fail(tmp_path):
+    report = check_file(cases.write_dummies_only(tmp_path / "dummies.gds"))
+    assert not report.passed
+    assert "no device found among 2 transistor fingers (every one is a dummy)" in report.text()
 
 
 def test_no_transistors_fails(tmp_path):

@@ -9,7 +9,7 @@ import pytest
 
 from namlay import prims
 from namlay.errors import NamlayError
-from namlay.prims import rows
+from namlay.prims import rows, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -110,6 +110,64 @@ def test_garbled_fingers_fail_cleanly_from_the_command(tmp_path, run_namlay):
     assert not list(tmp_path.iterdir())
 
 
+@pytest.mark.parametrize("text, sizes", [("5.29:1.11", (5.29, 1.11)), ("2.0", (2.0, 2.0)), (" 1.5 : 2u ", (1.5, 2.0)),
+                                         ("1110n:1.11", (1.11, 1.11))])
+def test_size_pair_parse(text, sizes):
+    assert rows.size_pair(text, "--w", "W") == pytest.approx(sizes)
+
+
+@pytest.mark.parametrize("text", ["", "5.29:", ":1.11", "1:2:3", "a:1.11", "1.11:-2", "1.11:2.001", "1.11;2"])
+def test_garbled_size_pair_fails(text):
+    with pytest.raises(NamlayError, match="--l"):
+        rows.size_pair(text, "--l", "L")
+
+
+def test_garbled_length_pair_fails_cleanly_from_the_command(tmp_path, run_namlay):
+    done = run_namlay("prim", "pair", "--l", "0.13:x", "--style", "apart", "-o", str(tmp_path / "p.gds"))
+    assert done.returncode == 1
+    assert "--l 'x' is not a length" in done.stderr
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("style", ["cross", "interdig"])
+@pytest.mark.parametrize("w, l", [("5.29:1.11", "0.13"), ("2.0", "0.13:0.295")])
+def test_shared_diffusion_styles_refuse_unequal_sizes(style, w, l):
+    with pytest.raises(NamlayError, match="use --style apart"):
+        prims.cross_pair(w=w, l=l, fingers=2, style=style, out="build/unused.gds")
+
+
+@pytest.mark.parametrize("w", ["1.105:1.11", "1.11:1.105"])
+def test_apart_refuses_a_finger_below_three_tracks(w):
+    with pytest.raises(NamlayError, match="below 1.11 um"):
+        prims.cross_pair(w=w, l="0.13:0.295", fingers=1, style="apart", out="build/unused.gds")
+
+
+@pytest.mark.parametrize("fingers", ["0", "x", "1.5", "2:2", ""])
+def test_garbled_mos_fingers_fail(fingers):
+    with pytest.raises(NamlayError, match="fingers"):
+        prims.mos(fingers=fingers, out="build/unused.gds")
+
+
+def test_mos_refuses_a_finger_below_two_tracks(tmp_path, run_namlay):
+    done = run_namlay("prim", "mos", "--w", "0.695", "-o", str(tmp_path / "m.gds"))
+    assert done.returncode == 1
+    assert "below 0.70 um, which the two Metal2 tracks" in done.stderr
+    assert not list(tmp_path.iterdir())
+
+
+def test_open_gate_twin():
+    text = spice.pair("xp", "sg13_lv_nmos", ((5.29, 0.13), (1.11, 0.295)), (1, 2), open_gate=True)
+    assert ports(text) == ["D1", "D2", "G1", "S", "B"]
+    assert devices(text) == [(("D1", "G1", "S", "B"), "sg13_lv_nmos", "5.29u", "0.13u", "1"),
+                             (("D2", "D1", "S", "B"), "sg13_lv_nmos", "2.22u", "0.295u", "2")]
+
+
+def test_mos_twin():
+    text = spice.transistor("m", "sg13_lv_pmos", 1.03, 0.3, 4)
+    assert ports(text) == ["D", "G", "S", "B"]
+    assert devices(text) == [(("D", "G", "S", "B"), "sg13_lv_pmos", "4.12u", "0.3u", "4")]
+
+
 # finger plans
 
 @pytest.mark.parametrize("ref, out", [(1, 4), (1, 2), (2, 3), (4, 1), (2, 2)])
@@ -187,6 +245,54 @@ def test_metal2_tracks_keep_their_space_at_any_width(tmp_path):
     made = prims.mirror("4:4", w="3.965", l="0.43", dummies=2, style="interdig", out=tmp_path / "m.gds")
     dbu, metal2 = shapes(made.gds, (10, 0))
     assert metal2.merged().space_check(round(0.21 / dbu)).is_empty()
+
+
+def gates(gds):
+    """(left, bottom, width, length) in um of every gate, left to right."""
+    dbu, poly = shapes(gds, (5, 0))
+    _, activ = shapes(gds, (1, 0))
+    found = []
+    for polygon in (poly & activ).each():
+        box = polygon.bbox()
+        found.append((round(box.left * dbu, 3), round(box.bottom * dbu, 3),
+                      round(box.height() * dbu, 3), round(box.width() * dbu, 3)))
+    return sorted(found)
+
+
+def labels(gds):
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.top_cells()[0]
+    found = set()
+    for layer in ((8, 25), (10, 25)):
+        found |= {shape.text.string for shape in top.shapes(layout.layer(*layer)).each() if shape.is_text()}
+    return found
+
+
+def test_apart_row_draws_each_device_at_its_own_size(tmp_path):
+    made = prims.cross_pair(w="5.29:1.11", l="0.13:0.295", fingers=1, style="apart", open_gate=True,
+                            out=tmp_path / "ai.gds")
+    drawn = gates(made.gds)
+
+    # dummy, M1, M2, dummy, each dummy at the size of its neighbour
+    assert [(width, length) for _, _, width, length in drawn] == [(5.29, 0.13), (5.29, 0.13), (1.11, 0.295),
+                                                                   (1.11, 0.295)]
+    assert {bottom for _, bottom, _, _ in drawn} == {0.0}
+    assert labels(made.gds) == {"D1", "D2", "G1", "S", "B"}
+
+
+def test_mos_at_the_narrowest_finger_takes_a_ring(tmp_path, run_namlay):
+    core = tmp_path / "m_core.gds"
+    done = run_namlay("prim", "mos", "--dev", "sg13_lv_pmos", "--w", "0.70", "--l", "0.3", "--fingers", "2",
+                      "-o", str(core))
+    assert done.returncode == 0, done.stderr
+    assert [(width, length) for _, _, width, length in gates(core)] == [(0.7, 0.3)] * 4
+    assert labels(core) == {"D", "G", "S", "B"}
+    done = run_namlay("prim", "ring", "--kind", "ntap", "--around", str(core), "-o", str(tmp_path / "m.gds"))
+    assert done.returncode == 0, done.stderr
+    twin = (tmp_path / "m.spice").read_text()
+    assert ports(twin) == ["D", "G", "S", "B"]
+    assert devices(twin) == [(("D", "G", "S", "B"), "sg13_lv_pmos", "1.4u", "0.3u", "2")]
 
 
 # generated twins against the committed schematics

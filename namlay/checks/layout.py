@@ -1,6 +1,12 @@
-"""Guard rings and end dummies of the transistor pairs and mirrors in a GDS.
+"""Guard rings and end dummies of every transistor device in a GDS.
 
-A ring counts when its tap, the Metal1 over the tap and the contacts between them all go round the structure.
+Fingers that share kind, gate net and terminal nets make one device. Cross-coupled pairs and mirrors
+are judged as such, and each device in neither is judged alone as a "device" by the same rules, so a
+cell without a pair or mirror fails only on its rings and dummies. A ring counts when its tap, the
+Metal1 over the tap and the contacts between them all go round the structure.
+
+Where a device shares a row with a pair or mirror, each of them is judged on the row ends, so a
+missing end dummy there is reported once under each structure in the row.
 """
 
 from dataclasses import dataclass, field
@@ -76,7 +82,9 @@ class Structure:
         return f"{self.name} at ({x:.2f}, {y:.2f})"
 
     def summary(self):
-        text = f"{self.label}: {len(self.devices)} {self.kind} devices, {len(self.fingers)} fingers"
+        devices, fingers = len(self.devices), len(self.fingers)
+        text = (f"{self.label}: {devices} {self.kind} {'device' if devices == 1 else 'devices'}, "
+                f"{fingers} {'finger' if fingers == 1 else 'fingers'}")
         if not self.problems:
             text += f", closed {TAP_OF[self.kind]} ring and dummies at both row ends"
         return text
@@ -232,14 +240,14 @@ def inspect(layout, top, report):
         verb = "is" if len(boxes) == 1 else "are"
         report.problems.append(f"{gates}{well_text} {verb} {state_text}, so {outcome} (the first at {where})")
     if not fingers:
-        report.problems.append("no transistors found, which fails because the check is meant for pair and mirror cells")
+        report.problems.append("no transistors found, which fails because the check is meant for transistor cells")
         return
 
     structures = find_structures(fingers, dbu)
     if not structures:
         fingers_text = "1 transistor finger" if len(fingers) == 1 else f"{len(fingers)} transistor fingers"
-        report.problems.append(f"no pair or mirror found among {fingers_text}, "
-                               "which fails because the check is meant for pair and mirror cells")
+        report.problems.append(f"no device found among {fingers_text} (every one is a dummy), "
+                               "which fails because there is nothing to judge")
         return
 
     # closed rings, each hole with its ring polygon
@@ -281,6 +289,7 @@ def find_structures(fingers, dbu):
 
     # pairs, each drain on the other's gate
     found = []
+    taken = set()
     for first, second in combinations(devices, 2):
         kind, gate, terminals = first
         other_kind, other_gate, other_terminals = second
@@ -288,6 +297,7 @@ def find_structures(fingers, dbu):
             continue
         if gate in other_terminals and other_gate in terminals and gate not in terminals and other_gate not in other_terminals:
             found.append(Structure("pair", kind, [devices[first], devices[second]], dbu))
+            taken.update((first, second))
 
     # mirrors, one gate net with a diode-connected device on it
     by_gate = {}
@@ -296,6 +306,12 @@ def find_structures(fingers, dbu):
     for (kind, gate), keys in by_gate.items():
         if len(keys) > 1 and any(gate in key[2] for key in keys):
             found.append(Structure("mirror", kind, [devices[key] for key in keys], dbu))
+            taken.update(keys)
+
+    # every other device on its own
+    for key, members in devices.items():
+        if key not in taken:
+            found.append(Structure("device", key[0], [members], dbu))
     return found
 
 

@@ -27,31 +27,54 @@ def _outputs(out, default_name, cell):
     return name, gds, gds.with_suffix(".spice")
 
 
-def _row(name, gds, spice_path, dev, wf, l, plan, dummies, bulk_name, text):
+def _row(name, gds, spice_path, dev, sizes, plan, dummies, bulk_name, text):
+    """sizes holds the (finger width, length) of each block of the plan, left to right."""
     spec = rows.device(dev)
     if dummies < 1:
         raise NamlayError("at least one dummy is needed at each row end (it also ties the bulk to the ring)")
-    params = {"cell": name, "pcell": spec["pcell"], "kind": spec["kind"], "wf": wf, "l": l,
+    blocks = [{"fingers": fingers, "wf": wf, "l": l} for fingers, (wf, l) in zip(plan["blocks"], sizes)]
+    params = {"cell": name, "pcell": spec["pcell"], "kind": spec["kind"], "blocks": blocks,
               "plan": plan, "dummies": dummies, "bulk_name": bulk_name}
     report = run_script("row.py", params, {"gds": gds, "report": gds.with_suffix(".report.json")})
     write_text_atomic(spice_path, text)
     return Primitive(name, gds, spice_path, report)
 
 
-def cross_pair(w="2.0u", l="0.13u", dummies=1, fingers=2, style="cross", dev="sg13_lv_nmos", out=None, cell=None):
+def cross_pair(w="2.0u", l="0.13u", dummies=1, fingers=2, style="cross", dev="sg13_lv_nmos", out=None, cell=None,
+               open_gate=False):
     """Cross-coupled pair: M1 from D1 (gate D2), M2 from D2 (gate D1), common source S.
 
-    w is the width of one finger. fingers is a count for both devices, or
-    "N1:N2" (or a tuple) for M1 and M2; the interdig style takes any counts.
+    w is the width of one finger. w, l and fingers each take one value for
+    both devices, or "X1:X2" (or a tuple) for M1 and M2. Unequal widths or
+    lengths need the apart style, where each device has its own diffusion.
+    With open_gate the gate of M1 is the port G1.
     """
     rows.device(dev)
-    wf, l = length_um(w, "width"), length_um(l, "length")
-    rows.check_size(dev, wf, l)
+    widths = rows.size_pair(w, "--w", "W")
+    lengths = rows.size_pair(l, "--l", "L")
+    sizes = tuple(zip(widths, lengths))
+    for wf, length in sizes:
+        rows.check_size(dev, wf, length)
+    if sizes[0] != sizes[1] and style != "apart":
+        raise NamlayError(f"M1 and M2 differ in W or L ({sizes[0][0]}/{sizes[0][1]} against "
+                          f"{sizes[1][0]}/{sizes[1][1]} um), which the {style} style cannot draw "
+                          f"because it shares one diffusion; use --style apart")
     counts = tuple(fingers) if isinstance(fingers, (tuple, list)) else rows.finger_counts(fingers)
-    plan = rows.pair_plan(counts, style)
+    plan = rows.pair_plan(counts, style, open_gate=open_gate)
     name, gds, spice_path = _outputs(out, "xpair", cell)
-    text = spice.pair(name, dev, wf, l, counts)
-    return _row(name, gds, spice_path, dev, wf, l, plan, int(dummies), "B", text)
+    text = spice.pair(name, dev, sizes, counts, open_gate=open_gate)
+    return _row(name, gds, spice_path, dev, sizes[:len(plan["blocks"])], plan, int(dummies), "B", text)
+
+
+def mos(w="2.0u", l="0.13u", fingers=1, dummies=1, dev="sg13_lv_nmos", out=None, cell=None):
+    """One transistor (drain D, gate G, source S, bulk B) with dummies at both row ends."""
+    rows.device(dev)
+    wf, l = length_um(w, "width"), length_um(l, "length")
+    plan = rows.mos_plan(rows.finger_count(fingers))
+    rows.check_size(dev, wf, l, tracks=len(plan["tracks"]))
+    name, gds, spice_path = _outputs(out, "mos", cell)
+    text = spice.transistor(name, dev, wf, l, plan["blocks"][0])
+    return _row(name, gds, spice_path, dev, [(wf, l)], plan, int(dummies), "B", text)
 
 
 def mirror(ratio_text="1:4", w="2.0u", l="0.5u", dummies=1, style="centroid", dev="sg13_lv_pmos", out=None, cell=None):
@@ -64,7 +87,7 @@ def mirror(ratio_text="1:4", w="2.0u", l="0.5u", dummies=1, style="centroid", de
     name, gds, spice_path = _outputs(out, f"mirror_{ref_units}to{out_units}", cell)
     bulk = "VDD" if spec["kind"] == "p" else "VSS"
     text = spice.mirror(name, dev, wf, l, ref_units, out_units, bulk)
-    return _row(name, gds, spice_path, dev, wf, l, plan, int(dummies), bulk, text)
+    return _row(name, gds, spice_path, dev, [(wf, l)], plan, int(dummies), bulk, text)
 
 
 def ring(kind="ptap", around=None, out=None, cell=None, width="1.0"):
@@ -91,11 +114,20 @@ def ring(kind="ptap", around=None, out=None, cell=None, width="1.0"):
     return Primitive(name, gds, spice_path, report)
 
 
-def cap(kind="cap_cmim", value="50f", out=None, cell=None):
-    """Array of equal MIM units with a ring of dummies, PLUS on TopMetal1, MINUS on Metal5."""
+CAP_EXITS = ("none", "top", "bottom", "left", "right")
+
+
+def cap(kind="cap_cmim", value="50f", out=None, cell=None, exit_side="none"):
+    """Array of equal MIM units with a ring of dummies, PLUS on TopMetal1, MINUS on Metal5.
+
+    exit_side opens the ring on one side and brings both plates down to
+    Metal3 pads, PLUS beyond the Metal5 plate and MINUS in its far corner.
+    """
     from namlay.prims import mim
     from namlay.units import cap_ff
 
+    if exit_side not in CAP_EXITS:
+        raise NamlayError(f"unknown exit '{exit_side}' for the cap (one of {', '.join(CAP_EXITS)})")
     value_ff = cap_ff(value)
     sizing = mim.plan(kind, value_ff)
     default_name = "cap_" + f"{value_ff:g}f".replace(".", "p")
@@ -103,7 +135,7 @@ def cap(kind="cap_cmim", value="50f", out=None, cell=None):
     units = sizing["core"] ** 2
     params = {"cell": name, "side": sizing["side"], "core": sizing["core"], "unit_space": mim.UNIT_SPACE,
               "tm1_min_width": mim.TM1_MIN_WIDTH, "m5_over_mim": mim.M5_OVER_MIM,
-              "plate_width": mim.plate_width(sizing["side"])}
+              "plate_width": mim.plate_width(sizing["side"]), "exit": exit_side}
     report = run_script("cap.py", params, {"gds": gds, "report": gds.with_suffix(".report.json")})
     report.update(sizing)
     write_text_atomic(spice_path, spice.cap(name, kind, sizing["side"], units))

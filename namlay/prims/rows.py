@@ -1,15 +1,25 @@
 """Finger plans for the transistor rows of the pair and mirror primitives."""
 
 from namlay.errors import NamlayError
+from namlay.units import length_um
 
 DEVICES = {
     "sg13_lv_nmos": {"pcell": "nmos", "kind": "n", "min_l": 0.13},
     "sg13_lv_pmos": {"pcell": "pmos", "kind": "p", "min_l": 0.13},
 }
 
-# three via slots of 0.19 um at a 0.41 um pitch, with 0.05 um of Metal1 beyond the outer two
+# Metal2 tracks over a row take via slots of 0.19 um at a 0.41 um pitch, with 0.05 um of Metal1
+# beyond the outer two, so three tracks need a finger of 1.11 um and two of 0.70 um
+TRACK_PITCH = 0.41
+VIA = 0.19
+VIA_COVER = 0.05
 MIN_FINGER_W = 1.11
 MAX_FINGER_W = 10.0
+TRACK_WORDS = {2: "two", 3: "three"}
+
+
+def min_finger_width(tracks):
+    return round((tracks - 1) * TRACK_PITCH + VIA + 2 * VIA_COVER, 3)
 
 
 def device(name):
@@ -19,11 +29,13 @@ def device(name):
     return DEVICES[name]
 
 
-def check_size(dev, w, l):
+def check_size(dev, w, l, tracks=3):
     spec = device(dev)
-    if w < MIN_FINGER_W - 1e-9:
+    least = min_finger_width(tracks)
+    if w < least - 1e-9:
         raise NamlayError(
-            f"finger width {w} um is below {MIN_FINGER_W} um, which the three Metal2 tracks over the row need")
+            f"finger width {round(w, 3)} um is below {least:.2f} um, "
+            f"which the {TRACK_WORDS[tracks]} Metal2 tracks over the row need")
     if w > MAX_FINGER_W + 1e-9:
         raise NamlayError(f"finger width {w} um is above the kit's {MAX_FINGER_W} um")
     if l < spec["min_l"] - 1e-9:
@@ -105,6 +117,32 @@ def finger_counts(value):
     return counts
 
 
+def finger_count(value):
+    """Parse the fingers of a single device: a whole number of at least 1."""
+    text = str(value).strip()
+    if not text.isdigit() or int(text) < 1:
+        raise NamlayError(f"fingers '{value}' is not a whole number of at least 1")
+    return int(text)
+
+
+EXAMPLES = {"W": "2.0, 5.29:1.11", "L": "0.13, 0.13:0.295"}
+
+
+def size_pair(value, option, letter):
+    """Parse a width or length for both devices of a pair: 'X', or 'X1:X2' for M1 and M2."""
+    if isinstance(value, (tuple, list)):
+        parts = list(value)
+    else:
+        parts = str(value).split(":")
+        if len(parts) not in (1, 2) or not all(part.strip() for part in parts):
+            raise NamlayError(f"{option} '{value}' is not {letter} or {letter}1:{letter}2 "
+                              f"(examples: {EXAMPLES[letter]})")
+    if len(parts) not in (1, 2):
+        raise NamlayError(f"{option} takes one or two values, got {len(parts)}")
+    sizes = tuple(length_um(part, option) for part in parts)
+    return sizes * 2 if len(sizes) == 1 else sizes
+
+
 def interleave(counts):
     """Spread groups of several names as evenly as their counts allow."""
     total = sum(counts.values())
@@ -140,14 +178,22 @@ def interdig_pair_columns(first, second):
     return columns, owners
 
 
-def pair_plan(fingers, style):
+def single_columns(fingers, drain, source="S"):
+    """Columns of one device on its own diffusion, alternating source and drain from the left."""
+    return [source] + [drain if i % 2 == 0 else source for i in range(fingers)]
+
+
+def pair_plan(fingers, style, open_gate=False):
     """Cross-coupled pair: M1 (drain D1, gate D2) and M2 (drain D2, gate D1).
 
-    fingers is a count for both devices or a (D1, D2) tuple.
+    fingers is a count for both devices or a (D1, D2) tuple. With open_gate
+    the gate of M1 is the port G1 instead of D2. The apart style draws each
+    device on its own diffusion, which devices of unequal W or L need.
     """
     first, second = (fingers, fingers) if isinstance(fingers, int) else fingers
     if min(first, second) < 1:
         raise NamlayError("a device needs at least one finger")
+    blocks = [first + second]
     if style == "cross":
         if first != second or first % 2:
             raise NamlayError(
@@ -163,15 +209,35 @@ def pair_plan(fingers, style):
                 owners += [name, drains[i + 1]]
     elif style == "interdig":
         columns, owners = interdig_pair_columns(first, second)
+    elif style == "apart":
+        columns = single_columns(first, "D1") + single_columns(second, "D2")
+        owners = ["D1"] * first + ["D2"] * second
+        blocks = [first, second]
     else:
-        raise NamlayError(f"unknown pair style '{style}' (cross or interdig)")
-    gate_of = {"D1": "D2", "D2": "D1"}
+        raise NamlayError(f"unknown pair style '{style}' (cross, interdig or apart)")
+    gate_of = {"D1": "G1" if open_gate else "D2", "D2": "D1"}
     side_of = {"D1": "top", "D2": "bottom"}
     return {
         "columns": columns,
         "gates": [{"device": o, "net": gate_of[o], "side": side_of[o]} for o in owners],
         "tracks": ["D2", "S", "D1"],
-        "straps": {"top": "D2", "bottom": "D1"},
+        "straps": {"top": gate_of["D1"], "bottom": "D1"},
+        "blocks": blocks,
+        "bulk": "B",
+        "source_is_bulk": False,
+    }
+
+
+def mos_plan(fingers):
+    """One transistor: drain D, gate G, source S, with every gate contacted on top."""
+    if fingers < 1:
+        raise NamlayError("a device needs at least one finger")
+    return {
+        "columns": single_columns(fingers, "D"),
+        "gates": [{"device": "D", "net": "G", "side": "top"} for _ in range(fingers)],
+        "tracks": ["D", "S"],
+        "straps": {"top": "G"},
+        "blocks": [fingers],
         "bulk": "B",
         "source_is_bulk": False,
     }
@@ -192,6 +258,7 @@ def mirror_plan(ref_units, out_units, style):
         "gates": [{"device": o, "net": "REF", "side": "top"} for o in owners],
         "tracks": ["REF", "OUT", "S"],
         "straps": {"top": "REF"},
+        "blocks": [len(owners)],
         "bulk": "S",
         "source_is_bulk": True,
         "groups": groups,

@@ -14,13 +14,24 @@ def mos(instance, drain, gate, source, bulk, dev, w_um, l_um, fingers):
             f"w={spice_um(w_um)} l={spice_um(l_um)} ng={fingers}")
 
 
-def pair(name, dev, wf, l, fingers):
+def pair(name, dev, sizes, fingers, open_gate=False):
+    """sizes holds (finger width, length) of M1 and of M2."""
+    (wf1, l1), (wf2, l2) = sizes
     first, second = fingers
+    gate = "G1" if open_gate else "D2"
     lines = [
-        mos("M1", "D1", "D2", "S", "B", dev, wf * first, l, first),
-        mos("M2", "D2", "D1", "S", "B", dev, wf * second, l, second),
+        mos("M1", "D1", gate, "S", "B", dev, wf1 * first, l1, first),
+        mos("M2", "D2", "D1", "S", "B", dev, wf2 * second, l2, second),
     ]
+    if open_gate:
+        return subckt(name, ["D1", "D2", "G1", "S", "B"], lines,
+                      "pair with M1's gate on G1 and M2's gate on D1, written by namlay prim pair")
     return subckt(name, ["D1", "D2", "S", "B"], lines, "cross-coupled pair, written by namlay prim pair")
+
+
+def transistor(name, dev, wf, l, fingers):
+    lines = [mos("M1", "D", "G", "S", "B", dev, wf * fingers, l, fingers)]
+    return subckt(name, ["D", "G", "S", "B"], lines, f"single {dev}, written by namlay prim mos")
 
 
 def mirror(name, dev, wf, l, ref_units, out_units, bulk):

@@ -74,11 +74,15 @@ def load(path=SIZING):
         raise NamlayError(f"cannot read the filter sizing {path}: {error}") from None
 
 
-def rppd(name, a, b, ohms, bulk="VSS"):
-    """An rppd of the kit's width whose body gives `ohms` at res_typ (heads left out)."""
+def rppd_length(ohms, name="resistor"):
+    """Body length in um of an rppd of the kit's width that gives `ohms` at res_typ (heads left out)."""
     if ohms <= 0:
-        raise NamlayError(f"resistor {name} must be positive, got {ohms}")
-    length = max(0.5, round(ohms / RPPD_SHEET * RPPD_WIDTH / 0.005) * 0.005)
+        raise NamlayError(f"{name} must be positive, got {ohms}")
+    return max(0.5, round(ohms / RPPD_SHEET * RPPD_WIDTH / 0.005) * 0.005)
+
+
+def rppd(name, a, b, ohms, bulk="VSS"):
+    length = rppd_length(ohms, f"resistor {name}")
     return f"X{name} {a} {b} {bulk} rppd w={spice_um(RPPD_WIDTH)} l={spice_um(length)}"
 
 

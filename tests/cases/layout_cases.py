@@ -280,6 +280,52 @@ def mirror(sketch, x=0.0, ring="ptap"):
     return sketch
 
 
+def device_row(sketch, x=0.0):
+    """One NMOS device of two fingers in the order S D S, returning the width of its Activ.
+
+    The gates are strapped below the row and the sources above it, so gate, source and drain
+    are three nets of their own.
+    """
+    sketch.x = x
+    width = 2 * END + 2 * GATE_L + COLUMN
+    gates = [END, END + GATE_L + COLUMN]
+    columns = [END / 2, width / 2, width - END / 2]
+    sketch.box("Activ", 0, 0, width, FINGER_W)
+    for gate in gates:
+        sketch.box("GatPoly", gate, BOTTOM, gate + GATE_L, 2.18)
+        sketch.gate_contact(gate + GATE_L / 2, -0.38)
+    sketch.box("Metal1", gates[0] + GATE_L / 2 - 0.15, -0.53, gates[1] + GATE_L / 2 + 0.15, -0.23)
+    for number, column in enumerate(columns):
+        sketch.box("Metal1", column - 0.1, 0.2, column + 0.1, 1.8 if number == 1 else TOP)
+        sketch.contact(column, 1.0)
+    sketch.box("Metal1", columns[0] - 0.1, 2.2, columns[2] + 0.1, TOP)
+    sketch.x = 0.0
+    return width
+
+
+def device(sketch, x=0.0, ring="ptap", left="tied", right="tied"):
+    """A device that is in no pair or mirror, with dummies at its row ends and a ring around them."""
+    width = device_row(sketch, x)
+    sketch.x = x
+    ends_and_ring(sketch, width, left, right, DUMMY_GAP, ring, {})
+    sketch.x = 0.0
+    return sketch
+
+
+def shared_row(sketch, device_first, ring="ptap", left="tied", right="tied"):
+    """A pair and a device side by side in one row, between the same dummies and in one ring."""
+    _, pair_width, _ = row_geometry()
+    device_width = 2 * END + 2 * GATE_L + COLUMN
+    if device_first:
+        device_row(sketch, 0.0)
+        pair(sketch, x=device_width + DUMMY_GAP, ring=None, left=None, right=None)
+    else:
+        pair(sketch, x=0.0, ring=None, left=None, right=None)
+        device_row(sketch, pair_width + DUMMY_GAP)
+    ends_and_ring(sketch, pair_width + DUMMY_GAP + device_width, left, right, DUMMY_GAP, ring, {})
+    return sketch
+
+
 def lone(sketch):
     """One transistor with its own nets inside a ptap ring."""
     sketch.box("Activ", 0, 0, 0.81, FINGER_W)
@@ -333,6 +379,30 @@ def write_mirror(path, **options):
 
 def write_lone(path):
     return lone(Sketch()).write(path)
+
+
+def write_device(path, **options):
+    return device(Sketch(), **options).write(path)
+
+
+def write_shared_row(path, device_first, **options):
+    return shared_row(Sketch(), device_first, **options).write(path)
+
+
+def write_pair_and_device(path, device_first, **device_options):
+    """A good pair and a device, each in its own ring, 10 um apart in the given order."""
+    sketch = Sketch()
+    pair_x, device_x = (10.0, 0.0) if device_first else (0.0, 10.0)
+    pair(sketch, x=pair_x)
+    device(sketch, x=device_x, **device_options)
+    return sketch.write(path)
+
+
+def write_dummies_only(path):
+    """Two tied dummies in a ptap ring and no device between them."""
+    sketch = Sketch()
+    ends_and_ring(sketch, 2 * END + GATE_L, "tied", "tied", DUMMY_GAP, "ptap", {})
+    return sketch.write(path)
 
 
 def write_ring_only(path):

@@ -61,7 +61,7 @@ spec:f0_band must fail.
 MARGINS = {
     "m4_upsized": "1.934, 1.748 and 2.156 GHz",
     "cc_open": "-240 dB at each corner, the floor, because no signal\nreaches OUT",
-    "mirror_shrunk": "S21 has no -3 dB edges at any corner, and its largest\nvalue lies at 0.58, 0.51 and 0.66 GHz (-25.8, -25.1 and -27.2 dB)",
+    "mirror_shrunk": "S21 has no -3 dB edges at any corner, and its largest\nvalue lies at 0.57, 0.51 and 0.66 GHz (-26.2, -25.5 and -27.6 dB)",
 }
 
 

@@ -23,6 +23,7 @@ LAND_W = 0.21
 LAND_H = 0.29
 JOG_W = 0.29
 DUMMY_GAP = 0.30
+BLOCK_GAP = 0.30
 NWELL_OVER = 0.31
 
 
@@ -49,10 +50,10 @@ def label(name, text, x, y):
     top.shapes(layer[name]).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
 
 
-def place(fingers, x):
+def place(fingers, wf, l, x):
     """Place a kit transistor of `fingers` fingers with its Activ starting at x."""
     cell = layout.create_cell(params["pcell"], "SG13_dev", {
-        "w": f"{params['wf'] * fingers:.3f}u", "l": f"{params['l']:.3f}u", "ng": str(fingers)})
+        "w": f"{wf * fingers:.3f}u", "l": f"{l:.3f}u", "ng": str(fingers)})
     if cell is None:
         raise RuntimeError(f"the kit has no PCell {params['pcell']}")
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, 0))))
@@ -72,12 +73,12 @@ def place(fingers, x):
     return activ, columns, gates
 
 
-def gate_contact(gate, side, wf):
+def gate_contact(gate, side, height):
     # A gate of an odd multiple of 5 nm has its centre on 2.5 nm, and snapping
     # each edge of a centred contact there would widen it to 0.165 um.
     xc = grid_floor(gate.center().x)
     if side == "top":
-        c0 = wf + GATE_CONT_Y
+        c0 = height + GATE_CONT_Y
     else:
         c0 = -GATE_CONT_Y - CONT
     box("Cont", xc - CONT / 2, c0, xc + CONT / 2, c0 + CONT)
@@ -94,26 +95,43 @@ def landing(x, y):
     via1(x, y)
 
 
-wf = params["wf"]
 plan = params["plan"]
 columns_net = plan["columns"]
 gates_plan = plan["gates"]
 dummies = params["dummies"]
 
-activ, columns, gates = place(len(gates_plan), 0.0)
+# one kit device a block, left to right, Activ bottom-aligned at y = 0
+blocks = params["blocks"]
+activs, columns, gates, heights = [], [], [], []
+x = 0.0
+for block in blocks:
+    activ, block_columns, block_gates = place(block["fingers"], block["wf"], block["l"], x)
+    activs.append(activ)
+    columns += block_columns
+    gates += block_gates
+    heights += [block["wf"]] * block["fingers"]
+    x = snap(activ.right + BLOCK_GAP)
+if len(columns) != len(columns_net) or len(gates) != len(gates_plan):
+    raise RuntimeError(f"the plan has {len(columns_net)} columns and {len(gates_plan)} gates, "
+                       f"the blocks {len(columns)} and {len(gates)}")
 
-# track slots, top to bottom, centred in the finger
+# track slots, top to bottom, centred in the narrowest finger
 tracks = plan["tracks"]
 middle = (len(tracks) - 1) / 2
+narrowest = min(block["wf"] for block in blocks)
 # the pitch is added to one snapped centre, so rounding cannot close the space between tracks
-track_y = {net: round(grid_floor(wf / 2) + (middle - i) * TRACK_PITCH, 3) for i, net in enumerate(tracks)}
+track_y = {net: round(grid_floor(narrowest / 2) + (middle - i) * TRACK_PITCH, 3) for i, net in enumerate(tracks)}
 
 # gate contacts and straps
 strap_x = {"top": [], "bottom": []}
-for gate, want in zip(gates, gates_plan):
-    strap_x[want["side"]].append(gate_contact(gate, want["side"], wf))
+for gate, want, height in zip(gates, gates_plan, heights):
+    strap_x[want["side"]].append(gate_contact(gate, want["side"], height))
+top_heights = {height for want, height in zip(gates_plan, heights) if want["side"] == "top"}
+if len(top_heights) > 1:
+    raise RuntimeError(f"gates of fingers {sorted(top_heights)} um wide cannot share the top strap")
+strap_top = top_heights.pop() if top_heights else 0.0
 track_span = {net: [] for net in tracks}
-strap_y = {"top": (wf + STRAP_Y, wf + STRAP_Y + STRAP_H), "bottom": (-STRAP_Y - STRAP_H, -STRAP_Y)}
+strap_y = {"top": (strap_top + STRAP_Y, strap_top + STRAP_Y + STRAP_H), "bottom": (-STRAP_Y - STRAP_H, -STRAP_Y)}
 for side, xs in strap_x.items():
     if not xs:
         continue
@@ -125,6 +143,10 @@ for side, xs in strap_x.items():
         x0, x1 = x0 - grow, x1 + grow
     box("Metal1", x0, y0, x1, y1)
     label("Metal1.text", net, (x0 + x1) / 2, (y0 + y1) / 2)
+
+    # a strap net without a track is a port of its own and is only labelled
+    if net not in track_y:
+        continue
 
     # Metal2 jog from the outermost track on this side up or down to the strap
     jog_x = snap((x0 + x1) / 2)
@@ -147,14 +169,15 @@ for column, net in zip(columns, columns_net):
 bulk = plan["bulk"]
 dummy_blocks = []
 if dummies:
-    width = activ.width()
+    first, last = blocks[0], blocks[-1]
     probe = layout.create_cell(params["pcell"], "SG13_dev", {
-        "w": f"{wf * dummies:.3f}u", "l": f"{params['l']:.3f}u", "ng": str(dummies)})
+        "w": f"{first['wf'] * dummies:.3f}u", "l": f"{first['l']:.3f}u", "ng": str(dummies)})
     dummy_w = pya.Region(probe.begin_shapes_rec(layer["Activ"])).bbox().to_dtype(layout.dbu).width()
-    for x in (activ.left - DUMMY_GAP - dummy_w, activ.right + DUMMY_GAP):
-        d_activ, d_columns, d_gates = place(dummies, snap(x))
+    ends = ((activs[0].left - DUMMY_GAP - dummy_w, first), (activs[-1].right + DUMMY_GAP, last))
+    for x, neighbour in ends:
+        d_activ, d_columns, d_gates = place(dummies, neighbour["wf"], neighbour["l"], snap(x))
         for gate in d_gates:
-            gate_contact(gate, "bottom", wf)
+            gate_contact(gate, "bottom", neighbour["wf"])
         y0 = strap_y["bottom"][0]
         block = pya.DBox(d_columns[0].left, y0, d_columns[-1].right, 0.0)
         box("Metal1", block.left, block.bottom, block.right, block.top)
@@ -185,7 +208,7 @@ if params["kind"] == "p":
 outline = top.dbbox()
 for block in dummy_blocks:
     y0, y1 = block.bottom, block.bottom + STRAP_H
-    if block.left < activ.left:
+    if block.left < activs[0].left:
         x0, x1 = outline.left, block.right
         label("Metal1.text", params["bulk_name"], (x0 + x1) / 2, (y0 + y1) / 2)
     else:

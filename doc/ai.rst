@@ -1,0 +1,105 @@
+The active inductor cell
+========================
+
+``ai`` is one active inductor of the filter with the mirror output that feeds it. Its schematic (``cells/ai.spice``) is generated from the filter's sizing, so it matches inductor 1 of ``cells/bpf.spice`` device for device. The layout is drawn by ``namlay cell ai`` from the primitives, and ``make layout`` builds it into ``build/gds/ai.gds`` with its parts in ``build/gds/ai_parts``.
+
+.. image:: figures/ai_layout.png
+   :alt: the ai layout, parts from left to right RP, MP, RG, the M1 and M4 pair, M3 and CP
+
+The picture is written by ``namlay cell ai --picture doc/figures/ai_layout.png``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - function
+   * - X
+     - Metal2, under the parts
+     - the inductor's port, drains of M3, M4 and MP, one end of RG
+   * - P
+     - Metal2, under the parts
+     - drain of M1, source of M3, gate of M4, top plate of CP
+   * - VD
+     - Metal2, over the parts
+     - gate of M3
+   * - G
+     - Metal2, over the parts
+     - gate of MP, from the mirror reference outside the cell
+   * - VDD
+     - Metal4, over the parts
+     - ntap ring of MP, RP
+   * - VSS
+     - Metal4, over the parts
+     - ptap rings, sources of M1 and M4, bottom plate of CP
+
+Parts
+-----
+
+The parts stand in one row, 2 um apart, in this order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - primitive
+     - devices
+   * - RP
+     - rppd PCell, standing
+     - 1.4 kOhm degeneration of MP, S at the bottom head and VDD at the top
+   * - mp
+     - ``prim mos`` in an ntap ring
+     - MP, four fingers of 1.03/0.3 um
+   * - RG
+     - rppd PCell, standing
+     - 6.3 kOhm from X (bottom head) to the gate of M1 (top head)
+   * - pair
+     - ``prim pair --style apart --open-gate`` in a ptap ring
+     - M1 (5.29/0.13 um) and M4 (1.11/0.295 um), each on its own diffusion, with M1's gate on G1
+   * - m3
+     - ``prim mos`` in a ptap ring
+     - M3 (8.61/0.365 um)
+   * - cp
+     - ``prim cap --exit bottom``
+     - the 1.9 um cmim at P, one unit in a ring of eight dummies
+
+The gate resistor breaks the cross-coupling of M1 and M4, so the pair is drawn with M1's gate on a port of its own and RG closes the loop in the top cell. M4 is drawn at 1.11 um, the least finger under the pair's three Metal2 tracks, and the sizing was moved to it (design review G9).
+
+Routing
+-------
+
+Every labelled port of a part is taken straight up or down on Metal3 to a bus. X, P and S run in a channel under the parts, where most of their pins sit, and the other nets in a channel over them. Buses are packed by the left-edge rule, with 1 um between buses on one level and 1.5 um between levels. Signals run on Metal2 and the supplies on Metal4, above every signal bus. The riser of a pin takes the free x nearest the pin's label, and the pins with the fewest free places are served first. A strap that its part already takes up to Metal2 is met on that Metal2, and every other Metal1 pin gets a Via1 and a 0.39 um Metal2 pad under its Via2.
+
+The first floorplan put every bus over the parts, 0.8 um apart, with the resistors lying down. Magic then found 15.8 fF of wiring at X and 13 fF at P, and Zin at X turned capacitive below 2 GHz at 10 uA (design review G10). With X, P and S under the parts and the resistors standing, the wiring is 8.0 fF at X and 9.3 fF at P, of which about 2 fF at P is the cap's exit route over its own Metal5 plate.
+
+Sign-off
+--------
+
+signoff runs the kit's DRC and LVS on ``ai``, and ``make check-layout`` finds its four transistor devices each in a closed guard ring with dummies at both row ends. The zin bench (``benches/zin.sp``) runs on the extracted netlist at the three corners. signoff keeps ``rfmode=1`` on the extracted M1, M3 and M4, so the figures use the same NQS model as the schematic.
+
+Zin at X on the extracted netlist, V_D at 0.60 V (``signoff sim signoff/bpf.toml zin --corner C --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - highest inductive frequency (GHz) at 10, 25, 45 uA
+     - L at 2.44 GHz (nH) at 25 uA
+     - Q at 2.44 GHz at 25 uA
+   * - tt
+     - 2.27, 3.26, 2.96
+     - 119
+     - 0.65
+   * - ss_hot
+     - 2.05, 2.68, 1.83
+     - 73
+     - 0.23
+   * - ff_cold
+     - 2.52, 3.75, 3.93
+     - 96
+     - 0.80
+
+At the middle current the inductive range reaches 2.44 GHz at every corner. At 10 uA the wiring capacitance brings the self-resonance below 2.44 GHz at tt and ss_hot, and at 45 uA and ss_hot M1 has left saturation (``study:headroom:ai_floor``), so the ai_inductive_low and ai_inductive_high rows stay on ``signoff/pending``.

@@ -25,9 +25,12 @@ Every primitive writes one GDS cell and a SPICE subcircuit of the same name besi
 
 ```sh
 namlay prim pair --dev sg13_lv_nmos --w 2.0 --l 0.13 --style cross --dummies 1 -o build/xpair.gds
+namlay prim pair --w 5.29:1.11 --l 0.13:0.295 --fingers 1 --style apart --open-gate -o build/xpair_ai.gds
+namlay prim mos --dev sg13_lv_pmos --w 1.03 --l 0.3 --fingers 4
 namlay prim mirror --dev sg13_lv_pmos --ratio 1:2 --style centroid
 namlay prim ring --kind ptap --around build/xpair.gds
 namlay prim cap --kind cap_cmim --value 50f
+namlay prim cap --kind cap_cmim --value 5.72f --exit top
 ```
 
 and from Python:
@@ -35,11 +38,13 @@ and from Python:
 ```python
 from namlay import prims
 prims.cross_pair(w="2.0u", l="0.13u", dummies=1)
+prims.mos(w="1.03u", l="0.3u", fingers=4, dev="sg13_lv_pmos")
 ```
 
 | primitive | contents | subcircuit ports |
 |---|---|---|
-| pair | two transistors in one row of shared diffusion, cross-coupled in metal, with a dummy at each end | D1 D2 S B |
+| pair | two transistors in one row of shared diffusion (or on two diffusions with `--style apart`), cross-coupled in metal, with a dummy at each end | D1 D2 S B, or D1 D2 G1 S B with `--open-gate` |
+| mos | one transistor of any finger count with a dummy at each end, every gate contacted on top | D G S B |
 | mirror | reference and output units of two fingers each, in a centroid or interleaved row with dummies | REF OUT VDD (VSS for NMOS) |
 | ring | a closed ptap ring, or an ntap ring in NWell, around the top cell of a GDS, tied to its bulk tabs | those of the enclosed cell |
 | cap | equal cap_cmim units with a ring of dummies and a shared top-plate route | PLUS MINUS |
@@ -50,9 +55,20 @@ prims.cross_pair(w="2.0u", l="0.13u", dummies=1)
 |---|---|---|
 | pair | cross | the same even count on both devices (`--fingers 2`, `--fingers 4`), in a common-centroid row |
 | pair | interdig | any count on each device, given as `--fingers N` or `--fingers N1:N2` (M1 : M2), interleaved in groups of two with a lone finger at a row end for an odd count |
+| pair | apart | any count on each device, M1's block, then M2's, each on its own diffusion |
+| mos | | `--fingers N` |
 | mirror | centroid, interdig | `--ratio M:N` units of two fingers each |
 
-The three Metal2 tracks that run over the row need a finger of at least 1.11 um. Dummies have gate, source and drain on the bulk, and their Metal1 runs out to the cell edge as a tab, which the ring generator joins to the ring. The row and the ring are drawn with the kit's `nmos`, `pmos`, `ptap1` and `ntap1` PCells, and the routing is our own.
+The pair also takes `--w W1:W2` and `--l L1:L2`, and devices of unequal size must use the apart style, where each dummy takes the size of its neighbour. With `--open-gate` the gate of M1 is the port G1 instead of D2, with no Metal2 of its own. The three Metal2 tracks that run over a pair or mirror need a finger of at least 1.11 um, and the two of the mos row (D and S) need 0.70 um. Dummies have gate, source and drain on the bulk, and their Metal1 runs out to the cell edge as a tab, which the ring generator joins to the ring. The row and the ring are drawn with the kit's `nmos`, `pmos`, `ptap1` and `ntap1` PCells, and the routing is our own.
+
+The cap joins its active top plates on TopMetal1, and the dummy plates merge into a closed TopMetal1 ring that is tied to the shared Metal5 bottom plate. In the closed array PLUS can only be reached from TopMetal2. With `--exit top` (or bottom, left, right) the middle dummy of that side is left out, or the middle two for an even core, and the PLUS route runs out through the gap on TopMetal1. It ends over a Metal5 island 0.24 um beyond the plate, where a TopVia1, Via4 and Via3 stack brings it down to a 0.62 um Metal3 pad. MINUS gets the same stack down from the plate's corner on the far side. Both pads are labelled on Metal3 (30/25), and the report JSON beside the GDS gives each under `pins` with its layer and box in um. For `ccap6f_top` (bounding box (-0.6, -0.6) to (9.58, 10.76)) they are:
+
+| pin | layer | box (um) |
+|---|---|---|
+| PLUS | Metal3 | (4.18, 9.82) to (4.80, 10.44), centred on the top edge |
+| MINUS | Metal3 | (-0.60, -0.60) to (0.02, 0.02), in the bottom-left corner |
+
+The dummy beside the gap would have its TopVia1 in the route's clearance, so it moves into the gap on its other side and shares it with its neighbour's via, 0.42 um apart. Every dummy still has its own via. The landing adds 1.18 um to the cell on the exit side, outside the 20 um outline that the array is sized to. The route beside the ring and over the plate also adds wiring capacitance, and Magic's extraction of `ccap6f_top` gives 2.14 fF between PLUS and MINUS beside the 5.72 fF unit (0.93 fF for the same array closed). The SPICE twin is the same as for the closed array, because LVS drops the shorted dummies either way. Without `--exit` the cell is drawn exactly as before, with PLUS labelled on TopMetal1 and MINUS on Metal5.
 
 ## Signed-off cells
 
@@ -63,27 +79,31 @@ The three Metal2 tracks that run over the row need a finger of at least 1.11 um.
 | xpair | NMOS pair, 2 x 2.0/0.13 um fingers a device, cross style, in a ptap ring |
 | pmirror14 | PMOS mirror 1:4, 2.0/0.5 um fingers, centroid, in an ntap ring |
 | ccap50f | 50 fF MIM array, four 2.835 um cap_cmim units in a 2 x 2 core with twelve shorted dummies around it, 17.46 x 17.46 um |
+| ccap6f_top | 5.72 fF cmim for the P node, one 1.9 um cap_cmim unit with seven shorted dummies, opened at the top with PLUS and MINUS on Metal3, 10.18 x 11.36 um |
 | xpair_l135 | NMOS pair, 2 x 2.0/0.135 um, cross, in a ptap ring |
 | pmirror62_l545 | PMOS mirror 6:2, 3.31/0.545 um, centroid, two dummies a side, in an ntap ring |
 | pmirror44_w3965 | PMOS mirror 4:4, 3.965/0.43 um, interdig, two dummies a side, in an ntap ring |
 | xpair31_l675 | NMOS pair of 3 and 1 fingers, 1.5/0.675 um, interdig, in a ptap ring |
 | nmirror14_l515 | NMOS mirror 1:4, 2.5/0.515 um, centroid, in a ptap ring |
 | pxpair11_l295 | PMOS pair of single fingers, 1.11/0.295 um, interdig, two dummies a side, in an ntap ring |
+| xpair_ai | M1 (5.29/0.13 um) and M4 (1.11/0.295 um) of the active inductor, apart, M1's gate on G1, in a ptap ring |
+| nmos_m3 | M3 of the active inductor, one finger of 8.61/0.365 um, in a ptap ring |
+| pmos_mp | MP of the active inductor, four fingers of 1.03/0.3 um, in an ntap ring |
 
 signoff runs the kit's DRC without the antenna rules, and runs the density rules only on a cell marked as a finished tile (`density = true`), which none of these is. Neither set of rules has been run on these cells.
 
 ## Checks of our own
 
-`namlay check layout FILE.gds ...` finds each pair and mirror by its devices and fails any that lacks a closed guard ring or a dummy at either row end. `make check-layout` runs it on the signed-off cells, and `signoff` runs it as the command of the `ring_deleted` fault. A ring counts only where its tap diffusion and the Metal1 over it are both closed around the row and its dummies, and every point of the tap lies within 1.0 um of a contact between the two. A gate partly in NWell, a PMOS gate not wholly under pSD and an NMOS gate touching pSD fail the cell. Where two rings enclose a row, the one its dummies are tied to is judged.
+`namlay check layout FILE.gds ...` groups the transistor fingers into devices by their nets and finds each cross-coupled pair and mirror among them. Every other device that is not a dummy is judged on its own (as `device at (x, y)` in the report), by the same rules. Any of them that lacks a closed guard ring or a dummy at either row end fails the cell. Where a device shares a row with a pair, a missing end dummy is reported once under each of the two. `make check-layout` runs it on the signed-off cells and `ai`. `make layout` runs it on the cells before it draws `ai` from the same generators, and the `ring_deleted` fault runs `make layout` as its command. A ring counts only where its tap diffusion and the Metal1 over it are both closed around the row and its dummies, and every point of the tap lies within 1.0 um of a contact between the two. A gate partly in NWell, a PMOS gate not wholly under pSD and an NMOS gate touching pSD fail the cell. Where two rings enclose a row, the one its dummies are tied to is judged.
 
 ## Faults
 
 | fault | patch | caught by |
 |---|---|---|
-| ring_deleted | the ring generator draws no tap segments | `make check-layout` (no closed ptap guard ring) |
+| ring_deleted | the ring generator draws no tap segments | the layout check inside `make layout` (no closed ptap guard ring) |
 | cap_pitch | the space between MIM units falls from 1.64 um to 0.50 um | the kit's DRC on ccap50f (Mim.b) |
 | ring_metal_cut | the ring generator leaves out its own Metal1 over the right-hand tap segment | `make check-layout` (the Metal1 of the ring is not closed) |
-| m4_upsized | M4 of both inductors widened from 0.94 to 40 um | the s21 bench (f0_band): the centre leaves the band at every corner |
+| m4_upsized | M4 of both inductors widened from 1.11 to 40 um | the s21 bench (f0_band): the centre leaves the band at every corner |
 | cc_open | the coupling capacitor removed from the schematic | the s21 bench (gain); signoff cannot judge it while the healthy gain row fails at ss_hot, so it is on `signoff/pending` |
 | mirror_shrunk | the mirrors into X1 and X2 shrunk from 1:4 to 1:1 | the s21 bench (f0_band): no passband is left in range |
 
@@ -114,7 +134,7 @@ The findings, the tables per corner and the record of the gain row are in [doc/g
 
 ## Benches
 
-`cells/ai.spice` is one active inductor with the mirror output that feeds X (ports X P VD G VDD VSS), generated from the same sizing as the filter. `tests/test_ai.py` holds the tuning-law test (slope of f0 against the control current) and the headroom test of M1 and M3 at five corners; both fail on the committed sizing and are strict xfails (see `signoff/pending`).
+`cells/ai.spice` is one active inductor with the mirror output that feeds X (ports X P VD G VDD VSS), generated from the same sizing as the filter. `namlay cell ai` draws its layout from the primitives (`make layout` runs it), and [doc/ai.rst](doc/ai.rst) describes the floorplan, the routing and the figures on the extracted netlist. `tests/test_ai.py` holds the tuning-law test (slope of f0 against the control current) and the headroom test of M1 and M3 at five corners; both fail on the committed sizing and are strict xfails (see `signoff/pending`).
 
 `signoff/bpf.toml` runs six benches on the filter at tt, ss_hot and ff_cold, and s21 and kick on 10 mismatch samples. [doc/filter.rst](doc/filter.rst) describes each bench, the calibration and the typical point.
 
