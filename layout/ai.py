@@ -1,4 +1,4 @@
-# Active inductor cell from its primitives, placed in a row and routed over a channel, under klayout -zz -r
+# Active inductor cell from its primitives, placed in a row and routed in channels above and below it, under klayout -zz -r
 import json
 
 import pya
@@ -53,6 +53,8 @@ def label(name, text, x, y):
 def read_part(path):
     source = pya.Layout()
     source.read(path)
+    if abs(source.dbu - layout.dbu) > 1e-12:
+        raise RuntimeError(f"{path} has a database unit of {source.dbu} um, the cell {layout.dbu} um")
     tops = source.top_cells()
     if len(tops) != 1:
         raise RuntimeError(f"{path} has {len(tops)} top cells, expected one")
@@ -174,18 +176,19 @@ def pack(nets):
 
 routed = [net for net in params["signals"] + supplies if any(pin["net"] == net for pin in pins)]
 bus_y = {}
+bus_x = {}
 under = pack([net for net in routed if net in below])
 for index, level in enumerate(under):
-    for net in level:
-        bus_y[net] = snap(floor - SIGNAL_W / 2 - index * SIGNAL_PITCH)
+    for net, extent in level.items():
+        bus_y[net], bus_x[net] = snap(floor - SIGNAL_W / 2 - index * SIGNAL_PITCH), extent
 over = pack([net for net in routed if net not in below and net not in supplies])
 for index, level in enumerate(over):
-    for net in level:
-        bus_y[net] = snap(ceiling + SIGNAL_W / 2 + index * SIGNAL_PITCH)
+    for net, extent in level.items():
+        bus_y[net], bus_x[net] = snap(ceiling + SIGNAL_W / 2 + index * SIGNAL_PITCH), extent
 top_signal = ceiling + len(over) * SIGNAL_PITCH
 for index, level in enumerate(pack([net for net in routed if net in supplies])):
-    for net in level:
-        bus_y[net] = snap(top_signal + SUPPLY_W / 2 + index * SUPPLY_PITCH)
+    for net, extent in level.items():
+        bus_y[net], bus_x[net] = snap(top_signal + SUPPLY_W / 2 + index * SUPPLY_PITCH), extent
 
 
 def riser_box(pin, xc):
@@ -264,14 +267,9 @@ for pin in pins:
     else:
         square("Via2", xc, bus_y[net], VIA)
 
-# buses
+# buses, each over the span it was packed with, which holds every riser of its net
 for net, y in bus_y.items():
-    xs = [pin["x"] for pin in pins if pin["net"] == net]
-    if not xs:
-        continue
-    x0, x1 = min(xs) - BUS_OVERHANG, max(xs) + BUS_OVERHANG
-    if x1 - x0 < STUB_L:
-        x1 = x0 + STUB_L
+    x0, x1 = bus_x[net]
     metal, width = ("Metal4", SUPPLY_W) if net in supplies else ("Metal2", SIGNAL_W)
     box(metal, x0, y - width / 2, x1, y + width / 2)
     if net in params["ports"]:

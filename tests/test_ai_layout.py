@@ -119,3 +119,15 @@ def test_garbled_part_fails(tmp_path):
     part = {"kind": "gds", "name": "g", "gds": str(garbled), "nets": {"A": "X"}}
     with pytest.raises(NamlayError):
         route(tmp_path, [part])
+
+
+def test_part_of_another_database_unit_fails(tmp_path):
+    layout = kdb.Layout()
+    layout.dbu = 0.0005
+    top = layout.create_cell("strip")
+    top.shapes(layout.layer(10, 0)).insert(kdb.DBox(0, 0, 1.0, 2.0))
+    top.shapes(layout.layer(10, 25)).insert(kdb.DText("A", kdb.DTrans(kdb.DVector(0.5, 1.0))))
+    layout.write(str(tmp_path / "fine.gds"))
+    part = {"kind": "gds", "name": "s", "gds": str(tmp_path / "fine.gds"), "nets": {"A": "X"}}
+    with pytest.raises(NamlayError, match="database unit of 0.0005 um"):
+        route(tmp_path, [part])
