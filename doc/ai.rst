@@ -73,7 +73,7 @@ Routing
 
 Every labelled port of a part is taken straight up or down on Metal3 to a bus. X, P and S run in a channel under the parts, where most of their pins sit, and the other nets in a channel over them. Buses are packed by the left-edge rule, with 1 um between buses on one level and 1.5 um between levels. Signals run on Metal2 and the supplies on Metal4, above every signal bus. The riser of a pin takes the free x nearest the pin's label, and the pins with the fewest free places are served first. A strap that its part already takes up to Metal2 is met on that Metal2, and every other Metal1 pin gets a Via1 and a 0.39 um Metal2 pad under its Via2.
 
-The first floorplan put every bus over the parts, 0.8 um apart, with the resistors lying down. Magic then found 15.8 fF of wiring at X and 13 fF at P, and Zin at X turned capacitive below 2 GHz at 10 uA (design review G10). With X, P and S under the parts and the resistors standing, the wiring is 8.0 fF at X and 9.3 fF at P, of which about 2 fF at P is the cap's exit route over its own Metal5 plate.
+The first floorplan put every bus over the parts, 0.8 um apart, with the resistors lying down. Magic then found 15.8 fF of wiring at X and 13 fF at P, and Zin at X turned capacitive below 2 GHz at 10 uA (design review G10). With X, P and S under the parts and the resistors standing, the wiring is 8.1 fF at X and 9.4 fF at P, of which about 2 fF at P is the cap's exit route over its own Metal5 plate.
 
 Sign-off
 --------
@@ -90,16 +90,16 @@ Zin at X on the extracted netlist, V_D at 0.60 V (``signoff sim signoff/bpf.toml
      - L at 2.44 GHz (nH) at 25 uA
      - Q at 2.44 GHz at 25 uA
    * - tt
-     - 2.27, 3.26, 2.96
+     - 2.26, 3.25, 2.95
      - 119
      - 0.65
    * - ss_hot
-     - 2.05, 2.68, 1.83
-     - 73
+     - 2.04, 2.67, 1.82
+     - 72
      - 0.23
    * - ff_cold
-     - 2.52, 3.75, 3.93
-     - 96
-     - 0.80
+     - 2.51, 3.74, 3.92
+     - 97
+     - 0.79
 
 At the middle current the inductive range reaches 2.44 GHz at every corner. At 10 uA the wiring capacitance brings the self-resonance below 2.44 GHz at tt and ss_hot, and at 45 uA and ss_hot M1 has left saturation (``study:headroom:ai_floor``), so the ai_inductive_low and ai_inductive_high rows stay on ``signoff/pending``.

@@ -151,7 +151,7 @@ Findings on the plan
    * - G10
      - The first ``ai`` floorplan ran every bus over the parts, 0.8 um apart, with the resistors lying down. Magic found 15.8 fF of wiring at X and 13 fF at P, and Zin at X of the extracted cell turned capacitive at 1.6 to 2.0 GHz at 10 uA and at 2.1 GHz at 25 uA and ss_hot.
      - serious
-     - X, P and S run under the parts, where their pins sit, the resistors stand so that each head is met from its own side, and buses are packed 1 um apart on a level and 1.5 um between levels. The wiring fell to 8.0 fF at X and 9.3 fF at P, and Zin stays inductive up to 2.68 GHz or more at 25 uA at every corner. At 10 uA it is still capacitive at 2.27 GHz (tt) and 2.05 GHz (ss_hot).
+     - X, P and S run under the parts, where their pins sit, the resistors stand so that each head is met from its own side, and buses are packed 1 um apart on a level and 1.5 um between levels. The wiring fell to 8.1 fF at X and 9.4 fF at P, and Zin stays inductive up to 2.67 GHz or more at 25 uA at every corner. At 10 uA it is still capacitive at 2.26 GHz (tt) and 2.04 GHz (ss_hot).
      - The zin bench on the extracted ``ai`` in every signoff run (:doc:`ai`). Pending ``bpf:spec:ai_inductive_low``.
    * - G11
      - The cap primitive closes its ring of dummy top plates around the PLUS route, so PLUS can only be reached on TopMetal2.
@@ -235,7 +235,7 @@ Findings on the primitives
      - The layout check judged a ring on its tap diffusion. A ring whose Metal1 is cut while the tap stays closed passed, and so did a missing Metal1 ring as long as the dummies still reached the tap. A test held the Metal1 cut as a passing case.
      - serious
      - A ring now counts only where its tap and the Metal1 over the tap are both closed around the row, and every point of the tap lies within 1.0 um of a contact between the two. The generated rings need 0.26 to 0.33 um (worst at the corners of ``pmirror44_w3965``, where the side PCells stop short). A gate only partly in NWell fails too. Where two closed rings enclose a row, the one its dummies are tied to is judged and an untied one is left alone.
-     - ``tests/test_layout_check.py``: Metal1 halves that overlap by 5 nm pass and a 5 nm cut fails, a worst contact distance of 0.995 um passes and 1.005 um fails, unequal contact gaps in both orders, no Metal1 and no contacts, NWell and pSD 5 nm clear of, over and short of NMOS and PMOS gates, nested rings tied inside or outside in both shape orders. ``make check-layout`` on all eight ringed cells in CI.
+     - ``tests/test_layout_check.py``: Metal1 halves that overlap by 5 nm pass and a 5 nm cut fails, a worst contact distance of 0.995 um passes and 1.005 um fails, unequal contact gaps in both orders, no Metal1 and no contacts, NWell and pSD 5 nm clear of, over and short of NMOS and PMOS gates, nested rings tied inside or outside in both shape orders. ``make check-layout`` on the eleven ringed cells and ``ai`` in CI.
    * - P7
      - Neighbouring TopMetal1 plates must be 1.64 um apart (TM1.b), so the 50 fF array with a ring of dummies takes 17.46 x 17.46 um, not the 12 x 12 um of the area budget.
      - minor

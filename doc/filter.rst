@@ -83,7 +83,7 @@ Every bench of ``signoff/bpf.toml`` uses the testbench in ``benches/bpf_testbenc
 
 The figures come from ``namlay.sim.measure``, the code that the gain study uses. signoff runs s21 and kick on 10 mismatch samples and mc on 40, each with its own seed in signoff's header. A mismatch sample is calibrated on its own, and a calibration runs many ngspice processes, each of which reads the same header and so draws the same sample.
 
-The zin bench has own rows: Zin at X must stay inductive up to 2.44 GHz at each of its three currents. signoff runs it on the extracted ``ai``, where it holds at 25 uA at every corner, but not at 10 uA at tt and ss_hot, where the wiring capacitance at X brings the self-resonance down to 2.27 and 2.05 GHz, nor at 45 uA and ss_hot, where the tuning has reversed (M1 leaves saturation above about 30 uA with V_D at 0.60 V). :doc:`ai` gives the figures. The inductor's Q at 2.44 GHz is 0.2 to 0.8, which fits a broadband stage rather than a resonator.
+The zin bench has own rows: Zin at X must stay inductive up to 2.44 GHz at each of its three currents. signoff runs it on the extracted ``ai``, where it holds at 25 uA at every corner, but not at 10 uA at tt and ss_hot, where the wiring capacitance at X brings the self-resonance down to 2.26 and 2.04 GHz, nor at 45 uA and ss_hot, where the tuning has reversed (M1 leaves saturation above about 30 uA with V_D at 0.60 V). :doc:`ai` gives the figures. The inductor's Q at 2.44 GHz is 0.2 to 0.8, which fits a broadband stage rather than a resonator.
 
 The startup and kick benches are tied by an own row of ``signoff/bpf.toml``: the kick comes 240 ns after the control currents reach their value, so the filter must settle within 200 ns of them.
 

@@ -94,7 +94,7 @@ signoff runs the kit's DRC without the antenna rules, and runs the density rules
 
 ## Checks of our own
 
-`namlay check layout FILE.gds ...` groups the transistor fingers into devices by their nets and finds each cross-coupled pair and mirror among them. Every other device that is not a dummy is judged on its own (as `device at (x, y)` in the report), by the same rules. Any of them that lacks a closed guard ring or a dummy at either row end fails the cell. Where a device shares a row with a pair, a missing end dummy is reported once under each of the two. `make check-layout` runs it on the signed-off cells and `ai`. `make layout` runs it on the cells before it draws `ai` from the same generators, and the `ring_deleted` fault runs `make layout` as its command. A ring counts only where its tap diffusion and the Metal1 over it are both closed around the row and its dummies, and every point of the tap lies within 1.0 um of a contact between the two. A gate partly in NWell, a PMOS gate not wholly under pSD and an NMOS gate touching pSD fail the cell. Where two rings enclose a row, the one its dummies are tied to is judged.
+`namlay check layout FILE.gds ...` groups the transistor fingers into devices by their nets and finds each cross-coupled pair and mirror among them. Every other device that is not a dummy is judged on its own (as `device at (x, y)` in the report), by the same rules. Any of them that lacks a closed guard ring or a dummy at either row end fails the cell. Where a device shares a row with a pair, a missing end dummy is reported once under each of the two. `make check-layout` runs it on the signed-off cells and `ai`. `make layout` runs it on the cells before it draws `ai` from the same generators, and the `ring_deleted` and `ring_metal_cut` faults run `make layout` as their command. A ring counts only where its tap diffusion and the Metal1 over it are both closed around the row and its dummies, and every point of the tap lies within 1.0 um of a contact between the two. A gate partly in NWell, a PMOS gate not wholly under pSD and an NMOS gate touching pSD fail the cell. Where two rings enclose a row, the one its dummies are tied to is judged.
 
 ## Faults
 
@@ -102,7 +102,7 @@ signoff runs the kit's DRC without the antenna rules, and runs the density rules
 |---|---|---|
 | ring_deleted | the ring generator draws no tap segments | the layout check inside `make layout` (no closed ptap guard ring) |
 | cap_pitch | the space between MIM units falls from 1.64 um to 0.50 um | the kit's DRC on ccap50f (Mim.b) |
-| ring_metal_cut | the ring generator leaves out its own Metal1 over the right-hand tap segment | `make check-layout` (the Metal1 of the ring is not closed) |
+| ring_metal_cut | the ring generator leaves out its own Metal1 over the right-hand tap segment | the layout check inside `make layout` (the Metal1 of the ring is not closed) |
 | m4_upsized | M4 of both inductors widened from 1.11 to 40 um | the s21 bench (f0_band): the centre leaves the band at every corner |
 | cc_open | the coupling capacitor removed from the schematic | the s21 bench (gain); signoff cannot judge it while the healthy gain row fails at ss_hot, so it is on `signoff/pending` |
 | mirror_shrunk | the mirrors into X1 and X2 shrunk from 1:4 to 1:1 | the s21 bench (f0_band): no passband is left in range |
