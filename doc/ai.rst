@@ -102,4 +102,6 @@ Zin at X on the extracted netlist, V_D at 0.60 V (``signoff sim signoff/bpf.toml
      - 97
      - 0.79
 
+Which wiring sets these figures was found by deleting the wiring capacitors of one net at a time from the extracted netlist of the tt run and rerunning its deck in ngspice. At 10 uA the inductive range then reaches 2.90 GHz without the wiring of X, 2.48 GHz without that of P and 2.45 GHz without that of XG, against 2.26 GHz with all of it and 3.44 GHz with none. The 8.1 fF at X is therefore the first thing to cut. Of it, 3.3 fF is to VSS, 2.4 fF to P and 1.7 fF to S, the source net of MP.
+
 At the middle current the inductive range reaches 2.44 GHz at every corner. At 10 uA the wiring capacitance brings the self-resonance below 2.44 GHz at tt and ss_hot, and at 45 uA and ss_hot M1 has left saturation (``study:headroom:ai_floor``), so the ai_inductive_low and ai_inductive_high rows stay on ``signoff/pending``.

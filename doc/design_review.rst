@@ -151,7 +151,7 @@ Findings on the plan
    * - G10
      - The first ``ai`` floorplan ran every bus over the parts, 0.8 um apart, with the resistors lying down. Magic found 15.8 fF of wiring at X and 13 fF at P, and Zin at X of the extracted cell turned capacitive at 1.6 to 2.0 GHz at 10 uA and at 2.1 GHz at 25 uA and ss_hot.
      - serious
-     - X, P and S run under the parts, where their pins sit, the resistors stand so that each head is met from its own side, and buses are packed 1 um apart on a level and 1.5 um between levels. The wiring fell to 8.1 fF at X and 9.4 fF at P, and Zin stays inductive up to 2.67 GHz or more at 25 uA at every corner. At 10 uA it is still capacitive at 2.26 GHz (tt) and 2.04 GHz (ss_hot).
+     - X, P and S run under the parts, where their pins sit, the resistors stand so that each head is met from its own side, and buses are packed 1 um apart on a level and 1.5 um between levels. The wiring fell to 8.1 fF at X and 9.4 fF at P, and Zin stays inductive up to 2.67 GHz or more at 25 uA at every corner. At 10 uA it is still capacitive at 2.26 GHz (tt) and 2.04 GHz (ss_hot). Deleting the wiring of X alone from the extracted tt netlist moves this to 2.90 GHz, of P alone to 2.48 GHz, so a shorter X is the next step.
      - The zin bench on the extracted ``ai`` in every signoff run (:doc:`ai`). Pending ``bpf:spec:ai_inductive_low``.
    * - G11
      - The cap primitive closes its ring of dummy top plates around the PLUS route, so PLUS can only be reached on TopMetal2.

@@ -245,12 +245,8 @@ def bench_compress(corner):
 def bench_point(corner, out):
     """Calibrate the committed schematic and write the typical point that mc and startup read."""
     from namlay.bench import bpf as benches
-    from namlay.sim import ngspice
 
-    def log(text):
-        click.echo(f"  {text}", err=True)
-
-    calibrated = benches.FilterBench(corner=ngspice.corner(corner), log=log).calibrate()
+    calibrated = _filter_bench(corner).calibrate()
     path = Path(out) if out else benches.POINT
     path.write_text(benches.point_text(calibrated, corner))
     click.echo(f"wrote {path}" + (f" ({calibrated.outcome.problem})" if calibrated.outcome.problem else ""))
