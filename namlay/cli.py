@@ -4,6 +4,7 @@ from pathlib import Path
 import click
 
 from namlay.errors import NamlayError
+from namlay.prims import CAP_EXITS
 
 
 def _report(result):
@@ -86,7 +87,7 @@ def prim_ring(kind, around, out, name, width):
 @prim.command("cap")
 @click.option("--kind", type=click.Choice(["cap_cmim"]), default="cap_cmim", show_default=True)
 @click.option("--value", default="50f", show_default=True, help="capacitance, e.g. 50f")
-@click.option("--exit", "exit_side", type=click.Choice(["none", "top", "bottom", "left", "right"]), default="none",
+@click.option("--exit", "exit_side", type=click.Choice(CAP_EXITS), default="none",
               show_default=True, help="open the dummy ring on this side and land PLUS and MINUS on Metal3")
 @click.option("-o", "--out", default=None, help="output GDS (default: build/cap_VALUE.gds)")
 @click.option("--name", default=None, help="cell name (default: the file's stem)")
