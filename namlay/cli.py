@@ -241,16 +241,33 @@ def bench_compress(corner):
 
 
 @bench.command("point")
-@click.option("--corner", default="tt", show_default=True)
-@click.option("-o", "--out", default=None, help="point file (default: specs/bpf_point.spi)")
-def bench_point(corner, out):
-    """Calibrate the committed schematic and write the typical point that mc and startup read."""
-    from namlay.bench import bpf as benches
+@click.option("--corners", default="tt,ss_hot,ff_cold", show_default=True,
+              help="corners to calibrate; the first is the typical point of mc and startup")
+def bench_point(corners):
+    """Calibrate the committed schematic at each corner and write specs/bpf_point.spi and
+    specs/bpf_corners.toml."""
+    from concurrent.futures import ThreadPoolExecutor
 
-    calibrated = _filter_bench(corner).calibrate()
-    path = Path(out) if out else benches.POINT
-    path.write_text(benches.point_text(calibrated, corner))
-    click.echo(f"wrote {path}" + (f" ({calibrated.outcome.problem})" if calibrated.outcome.problem else ""))
+    from namlay.bench import bpf as benches
+    from namlay.sim import ngspice
+
+    names = [name.strip() for name in corners.split(",") if name.strip()]
+    if not names:
+        raise NamlayError("give at least one corner")
+    found_corners = [ngspice.corner(name) for name in names]
+
+    def one(corner):
+        bench = benches.FilterBench(corner=corner, log=lambda text: click.echo(f"  {corner.name}: {text}", err=True))
+        return bench.calibrate()
+
+    with ThreadPoolExecutor(len(found_corners)) as pool:
+        calibrated = dict(zip(names, pool.map(one, found_corners)))
+    benches.POINT.write_text(benches.point_text(calibrated[names[0]], names[0]))
+    benches.CORNER_POINTS.write_text(benches.corners_text(calibrated))
+    for name, found in calibrated.items():
+        click.echo(f"{name}: V_D {found.outcome.vd:.4f} V, IB1 {found.outcome.ib * 1e6:.3f} uA"
+                   + (f" ({found.outcome.problem})" if found.outcome.problem else ""))
+    click.echo(f"wrote {benches.POINT} and {benches.CORNER_POINTS}")
 
 
 @bench.command("post")

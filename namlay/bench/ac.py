@@ -42,6 +42,7 @@ class Point:
     first_delay_s: float = float("nan")
     problem: str = ""
     band_problem: str = ""
+    headroom: tuple | None = None   # least V_DS - V_DSsat of M1 and of M3, V
 
     @property
     def f0_hz(self):
@@ -81,6 +82,7 @@ class AcBench:
     folder: Path | None = None
     sweep: tuple = SWEEP
     check_op: object = None
+    headroom: object = None     # headroom(op) gives the (M1, M3) margins of a point
     runs: int = 0
 
     def job(self, label, netlist, control):
@@ -139,6 +141,8 @@ class AcBench:
                 op[name] = result.figures[key]
             point = Point(vd, ib, op)
             point.problem = self.check_op(op) if self.check_op else ""
+            if self.headroom and not point.problem:
+                point.headroom = self.headroom(op)
             if point.problem:
                 found.append(point)
                 continue

@@ -1,8 +1,10 @@
 """The filter's testbench, its calibration and the figures measured at the calibrated point."""
 
+import json
 import math
-import re
 import os
+import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -27,6 +29,19 @@ OP = {
     "vin": "v(in)", "vout": "v(out)",
     "vx1": "v(xdut.x1)", "vp1": "v(xdut.p1)", "vx2": "v(xdut.x2)", "vp2": "v(xdut.p2)",
 }
+
+# V_DSsat of M1 and M3 in both inductors, from the devices of the schematic
+HEADROOM_OP = {
+    f"vdsat{device}_{k}": f"@n.xdut.xm{device}_{k}.nsg13_lv_nmos[vdss]" for device in (1, 3) for k in (1, 2)
+}
+
+
+def headroom(op):
+    """Least V_DS - V_DSsat of M1 and of M3 over the two inductors."""
+    m1 = min(op["vp1"] - op["vdsat1_1"], op["vp2"] - op["vdsat1_2"])
+    m3 = min(op["vx1"] - op["vp1"] - op["vdsat3_1"], op["vx2"] - op["vp2"] - op["vdsat3_2"])
+    return m1, m3
+
 
 KICK_AT_S = 300e-9
 KICK_SPAN_S = 100e-9
@@ -76,9 +91,9 @@ class FilterBench:
             "bpf", self.netlist(low_vd, low_ib),
             knobs=lambda vd, ib: [f"alter vvd dc={vd:.7g}", f"alter iib1 dc={ib:.7g}",
                                   f"alter iib2 dc={ratio * ib:.7g}"],
-            first="v(xdut.x1)/v(in)", s21="2*v(ol)", op=op or OP,
+            first="v(xdut.x1)/v(in)", s21="2*v(ol)", op={**(op or OP), **HEADROOM_OP},
             corner=corner, header=header, includes=tuple(cells if cells is not None else CELLS),
-            folder=folder, check_op=_supply_problem)
+            folder=folder, check_op=_supply_problem, headroom=headroom)
 
     @classmethod
     def from_signoff(cls, log=None):
@@ -207,6 +222,10 @@ def s21_figures(calibrated):
     figures = {"vd_v": outcome.vd, "ib1_ua": outcome.ib * 1e6, "ib2_ua": calibrated.ib2 * 1e6,
                "x1_peak_db": point.first_peak_db, "calibration_met": 1.0 if outcome.met else 0.0,
                "runs": float(outcome.runs)}
+    if outcome.window:
+        figures.update(vd_low_v=outcome.window[0], vd_high_v=outcome.window[1])
+    if point.headroom:
+        figures.update(headroom_m1_mv=point.headroom[0] * 1e3, headroom_m3_mv=point.headroom[1] * 1e3)
     if "idd" in point.op:
         figures["idd_ua"] = point.op["idd"] * 1e6
     for name in ("vin", "vout", "vx1", "vp1", "vx2", "vp2"):
@@ -263,6 +282,44 @@ def read_point(path=POINT):
         return tuple(float(value) for value in match.groups())
     except ValueError:
         raise NamlayError(f"{path} has a garbled value in {match.group(0)!r}") from None
+
+
+# the calibrated point of every corner, read by the zin bench and the DC-state test
+
+CORNER_POINTS = ROOT / "specs" / "bpf_corners.toml"
+
+
+def corners_text(calibrated):
+    """calibrated maps each corner's name to its Calibrated point."""
+    lines = ["# calibrated point of the filter at each corner of the specification, on the schematic",
+             "# written by namlay bench point; do not edit by hand"]
+    for corner, found in calibrated.items():
+        outcome, band = found.outcome, found.point.passband
+        window = outcome.window
+        lines += ["", f"[{corner}]", f"vd = {outcome.vd:.7g}", f"ib1 = {outcome.ib:.7g}", f"ib2 = {found.ib2:.7g}",
+                  f"vd_window = [{window[0]:.7g}, {window[1]:.7g}]" if window else "vd_window = []"]
+        if band is not None and not band.dead:
+            lines += [f"f0_ghz = {band.f0_hz / 1e9:.4f}", f"gain_db = {band.gain_db:.2f}"]
+        lines.append(f"problem = {json.dumps(outcome.problem)}")
+    return "\n".join(lines) + "\n"
+
+
+def read_corner_point(corner, path=CORNER_POINTS):
+    """(vd, ib1, ib2) of a corner from the committed file."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise NamlayError(f"cannot read the corner points {path}: {error}") from None
+    if corner not in data:
+        raise NamlayError(f"{path} has no point for corner '{corner}' (it has: {', '.join(data) or 'none'})")
+    entry = data[corner]
+    try:
+        values = tuple(float(entry[name]) for name in ("vd", "ib1", "ib2"))
+    except (KeyError, TypeError, ValueError) as error:
+        raise NamlayError(f"the point of corner '{corner}' in {path} is incomplete or garbled ({error})") from None
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise NamlayError(f"the point of corner '{corner}' in {path} is out of range: {values}")
+    return values
 
 
 def _table(folder, name, columns):

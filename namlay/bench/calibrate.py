@@ -1,9 +1,9 @@
 """The calibration that every filter bench runs before it measures.
 
-V_D is stepped up from its lower bound until the peak of the first resonator reaches the target,
-then refined by halving the last step. With V_D held, the control current is swept over its range
-and the step that brackets the centre frequency is halved down. The two alternate a fixed number
-of rounds. Every count is fixed, so a calibration never takes more than a known number of runs.
+V_D is set from the headroom of M1 and M3: the middle of the span of a fixed V_D grid in which both
+keep their margin of V_DS - V_DSsat at the control current of the last round. With V_D held, the
+control current is swept over its range and the step that brackets the centre frequency is halved
+down. Every round ends on that placement, and every count is fixed.
 """
 
 import math
@@ -21,10 +21,10 @@ SETTINGS = ROOT / "specs" / "bpf_calibration.toml"
 class Settings:
     vd_range: tuple            # V, the datasheet range of VD
     ib_range: tuple            # A, the datasheet range of IB1
-    target_db: float           # peak of |V(X1) / V(IN)| that V_D is set for
+    headroom_v: float = 0.05   # least V_DS - V_DSsat of M1 and M3 inside the V_D window
     centre_hz: float = 2.44e9
-    vd_steps: int = 11
-    vd_halvings: int = 5
+    centre_tolerance_hz: float = 10e6
+    vd_steps: int = 23
     ib_steps: int = 12
     ib_halvings: int = 5
     rounds: int = 3
@@ -37,7 +37,10 @@ class Settings:
         for name in ("vd_steps", "ib_steps"):
             if getattr(self, name) < 2:
                 raise NamlayError(f"calibration {name} must be at least 2, got {getattr(self, name)}")
-        for name in ("vd_halvings", "ib_halvings", "rounds"):
+        for name in ("headroom_v", "centre_tolerance_hz"):
+            if not (math.isfinite(getattr(self, name)) and getattr(self, name) >= 0):
+                raise NamlayError(f"calibration {name} must be a number of at least 0, got {getattr(self, name)}")
+        for name in ("ib_halvings", "rounds"):
             if getattr(self, name) < 0 or (name == "rounds" and self.rounds < 1):
                 raise NamlayError(f"calibration {name} is out of range: {getattr(self, name)}")
 
@@ -82,6 +85,7 @@ class Outcome:
     steps: list = field(default_factory=list)
     runs: int = 0
     problem: str = ""
+    window: tuple | None = None    # V_D window of the last round, (low, high) in V
 
     @property
     def met(self):
@@ -104,6 +108,7 @@ class Calibration:
         self.log = log
         self.steps = []
         self.runs = 0
+        self.window = None
 
     def _run(self, stage, points, note=""):
         readings = self.evaluate(points)
@@ -114,47 +119,50 @@ class Calibration:
             self.steps.append(Step(stage, vd, ib, reading, note))
         return readings
 
-    # V_D on the first resonator
+    # V_D from the headroom of M1 and M3
+
+    def margins(self, reading):
+        """Least V_DS - V_DSsat of M1 and of M3 at a reading; a missing or garbled one fails."""
+        found = getattr(reading, "headroom", None)
+        try:
+            m1, m3 = (float(value) for value in found)
+        except (TypeError, ValueError):
+            raise NamlayError(f"a calibration step has no headroom reading of M1 and M3 ({found!r})") from None
+        if not (math.isfinite(m1) and math.isfinite(m3)):
+            raise NamlayError(f"a calibration step has a garbled headroom reading ({m1}, {m3})")
+        return m1, m3
 
     def tune_vd(self, ib):
+        """The middle of the V_D window at this control current, walking up the grid.
+
+        The walk ends at the first step whose first resonator shows a negative node conductance,
+        so no window reaches past it. The window is the first run of steps in which M1 and M3 both
+        keep the margin."""
         settings = self.settings
-        target = settings.target_db
         steps = _grid(*settings.vd_range, settings.vd_steps)
         readings = self._run("vd steps", [(vd, ib) for vd in steps])
 
-        # walk up from the stable side and stop at the first step that reaches the target or is unstable
-        below = None
+        window, walked, ended = [], [], ""
         for vd, reading in zip(steps, readings):
             if not reading.first_stable:
-                if below is None:
-                    return steps[0], "is unstable at its lower bound"
-                return self._refine_vd(below, vd, ib, "unstable")
-            if reading.first_peak_db >= target:
-                return self._refine_vd(below, vd, ib, "reached") if below is not None else (vd, "")
-            below = vd
+                ended = f", the walk ended at {vd:.3f} V on a negative node conductance"
+                break
+            margins = self.margins(reading)
+            walked.append((vd, margins))
+            if min(margins) >= settings.headroom_v:
+                window.append(vd)
+            elif window:
+                break
+        self.window = (window[0], window[-1]) if window else None
+        if window:
+            return (window[0] + window[-1]) / 2, ""
+        if not walked:
+            return steps[0], "is unstable at its lower bound"
 
-        # the target is out of reach: the stable step with the highest peak, and the reason
-        best = max((item for item in zip(steps, readings) if item[1].first_stable),
-                   key=lambda item: item[1].first_peak_db)
-        return best[0], f"never reaches the target (highest peak {best[1].first_peak_db:.2f} dB)"
-
-    def _refine_vd(self, low, high, ib, why):
-        """Halve between a step below the target and the next one; keep a stable point that reaches it,
-        or else the stable point below."""
-        target = self.settings.target_db
-        reached = high if why == "reached" else None
-        for _ in range(self.settings.vd_halvings):
-            middle = (low + high) / 2
-            reading = self._run("vd halving", [(middle, ib)])[0]
-            if reading.first_stable and reading.first_peak_db < target:
-                low = middle
-            else:
-                high = middle
-                if reading.first_stable:
-                    reached = middle
-        if reached is not None:
-            return reached, ""
-        return low, "stops below the target, because the next step is unstable"
+        # no step keeps both margins: the step nearest to it, with the reason
+        vd, (m1, m3) = max(walked, key=lambda item: min(item[1]))
+        return vd, (f"has no window with {settings.headroom_v * 1e3:.0f} mV on M1 and M3"
+                    f" (best {m1 * 1e3:.0f} and {m3 * 1e3:.0f} mV at {vd:.3f} V{ended})")
 
     # the control current on the centre
 
@@ -202,9 +210,22 @@ class Calibration:
             if self.log:
                 self.log(f"round {round_index + 1}: V_D {vd:.4f} V, IB1 {ib * 1e6:.3f} uA{' (' + problem + ')' if problem else ''}")
 
-        # every figure is measured last, at the final point
+        # every figure is measured last, at the final point, and the aims are checked there
         final = self._run("final", [(vd, ib)])[0]
-        return Outcome(vd, ib, final, self.steps, self.runs, problem)
+        misses = [problem] if problem else []
+        if getattr(final, "problem", ""):
+            misses.append(f"the final point failed ({final.problem})")
+            return Outcome(vd, ib, final, self.steps, self.runs, "; ".join(misses), self.window)
+        m1, m3 = self.margins(final)
+        if min(m1, m3) < settings.headroom_v:
+            misses.append(f"headroom at the final point is {m1 * 1e3:.0f} mV on M1 and {m3 * 1e3:.0f} mV on M3")
+        if not ib_problem:
+            if final.f0_hz is None:
+                misses.append("the final point has no stable centre")
+            elif abs(final.f0_hz - settings.centre_hz) > settings.centre_tolerance_hz:
+                misses.append(f"the final centre {final.f0_hz / 1e9:.4f} GHz is more than "
+                              f"{settings.centre_tolerance_hz / 1e6:g} MHz from {settings.centre_hz / 1e9:g} GHz")
+        return Outcome(vd, ib, final, self.steps, self.runs, "; ".join(misses), self.window)
 
 
 def calibrate(evaluate, settings, ib_start=None, log=None):

@@ -50,7 +50,14 @@ class Sizing:
     c_p_side: float = 0.0       # side of the cmim from each P node to VSS, um (0 for none)
     r_gate: float = 0.0         # rppd from X to the gate of M1, ohm (0 for none)
     ib_ratio: float = 0.5       # IB2 over IB1, held by the calibration
-    rfmode: int = 0             # 1 runs the signal-path NMOS in the kit's RF model, which has NQS charge
+    rfmode: int = 0             # 1 runs every device at a signal node in the kit's RF model, which has NQS charge
+    # feed into P: mirror units of MQ (0 for none), its degeneration is r_mirror / q_units
+    q_units: int = 0
+    r_q_gate: float = 20000.0   # rppd from the mirror gate to the gate of MQ, ohm
+    c_q_side: float = 0.0       # side of the cmim from the other inductor's P node to the gate of MQ, um
+    # series cmim from each P node to the tap of the coupling array (0 couples P1 and P2 directly)
+    c_tap_side: float = 0.0
+    r_tap: float = 50000.0      # rppd from each tap to VSS, ohm
 
     @classmethod
     def from_dict(cls, data):
@@ -101,11 +108,37 @@ def _core(s, suffix, x, p, gate):
     return lines
 
 
+def _units(s, count):
+    return Mos(s.mirror.w * count, s.mirror.l, s.mirror.ng * count)
+
+
 def _source(s, suffix, x, g, src):
     """The mirror output that sources the control current into X, and its degeneration."""
-    out_unit = Mos(s.mirror.w * s.ratio, s.mirror.l, s.mirror.ng * s.ratio)
-    return [out_unit.line(f"MP{suffix}", x, g, src, "VDD", "sg13_lv_pmos"),
+    return [_units(s, s.ratio).line(f"MP{suffix}", x, g, src, "VDD", "sg13_lv_pmos", s.rfmode),
             rppd(f"RP{suffix}", "VDD", src, s.r_mirror / s.ratio)]
+
+
+def _feed_p(s, k, other):
+    """The mirror output MQ into P, biased from the mirror gate and driven from the other P node."""
+    if not s.q_units:
+        return []
+    p, gate, src = f"P{k}", f"QG{k}", f"SQ{k}"
+    # The drive from the other P node is the odd mode's negative conductance at this one.
+    return [
+        _units(s, s.q_units).line(f"MQ_{k}", p, gate, src, "VDD", "sg13_lv_pmos", s.rfmode),
+        rppd(f"RQ_{k}", "VDD", src, s.r_mirror / s.q_units),
+        rppd(f"RQG_{k}", f"G{k}", gate, s.r_q_gate),
+        f"XCQ_{k} {other} {gate} cap_cmim w={spice_um(s.c_q_side)} l={spice_um(s.c_q_side)}",
+    ]
+
+
+def _coupling(s):
+    if not s.c_tap_side:
+        return ["* coupling between the P nodes", "XCC P1 P2 ccap50f"]
+    side = spice_um(s.c_tap_side)
+    return ["* coupling between the P nodes, ccap50f on a series cmim tap from each",
+            f"XCT1 P1 T1 cap_cmim w={side} l={side}", f"XCT2 P2 T2 cap_cmim w={side} l={side}",
+            "XCC T1 T2 ccap50f", rppd("RT1", "T1", "VSS", s.r_tap), rppd("RT2", "T2", "VSS", s.r_tap)]
 
 
 def _load_p(s, suffix, p):
@@ -145,10 +178,8 @@ def netlist(sizing, name="bpf"):
             rppd(f"RR_{k}", "VDD", srcr, s.r_mirror),
             rppd(f"RF_{k}", ref, g, s.r_filter),
             f"XCF_{k} {g} VDD cap_cmim w={side} l={side}",
-        ] + _source(s, f"_{k}", x, g, src) + _load_p(s, f"_{k}", p)
-    lines += [
-        "* coupling between the P nodes",
-        "XCC P1 P2 ccap50f",
+        ] + _source(s, f"_{k}", x, g, src) + _feed_p(s, k, f"P{3 - int(k)}") + _load_p(s, f"_{k}", p)
+    lines += _coupling(s) + [
         "* input transconductor and its bias",
         s.mi.line("MI", "X1", "IN", "VSS", "VSS", "sg13_lv_nmos", s.rfmode),
         s.bias.line("MB", "BI", "BI", "VSS", "VSS", "sg13_lv_nmos"),
