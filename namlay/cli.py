@@ -149,7 +149,11 @@ def sim():
 @click.option("--no-figures", is_flag=True, help="calibrate only, without the noise and kick runs")
 @click.option("--plot", "plot_path", default=None, help="write the calibrated S21 of every corner to this PNG")
 @click.option("--quasi-static", is_flag=True, help="run every device in the kit's default quasi-static model")
-def sim_bpf(corners, sizing, workers, no_figures, plot_path, quasi_static):
+@click.option("--wiring", "wiring_path", default=None,
+              help="add the wiring capacitors of this file (specs/bpf_wiring.toml) to the schematic")
+@click.option("--wiring-scale", default=1.0, show_default=True, type=float,
+              help="scale the wiring capacitors by this factor")
+def sim_bpf(corners, sizing, workers, no_figures, plot_path, quasi_static, wiring_path, wiring_scale):
     """Calibrate the filter schematic at each corner and print its figures."""
     from namlay.sim import ngspice
     from namlay.size import filter as bpf
@@ -162,9 +166,11 @@ def sim_bpf(corners, sizing, workers, no_figures, plot_path, quasi_static):
     chosen = bpf.load(sizing) if sizing else bpf.load()
     if quasi_static:
         chosen = chosen.but(rfmode=0)
-    click.echo(f"calibrating {len(names)} corner(s) on the schematic, "
-               f"{study.COARSE_VD * study.COARSE_IB + study.FINE_VD * study.FINE_IB} points each", err=True)
-    results = study.run(chosen, names, workers=workers, figures=not no_figures)
+    from namlay.size import wiring
+    extra = wiring.lines(wiring.load(wiring_path), wiring_scale) if wiring_path else []
+    click.echo(f"calibrating {len(names)} corner(s) on the schematic"
+               + (f" with {wiring_scale:g} times the wiring of {wiring_path}" if extra else ""), err=True)
+    results = study.run(chosen, names, workers=workers, figures=not no_figures, wiring=extra)
     click.echo(study.table(results))
     click.echo("\nbranch currents in uA, with the growth over tt")
     click.echo(study.currents_table(results))

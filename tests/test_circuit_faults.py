@@ -32,9 +32,8 @@ def test_patched_copy_holds_the_fault(tmp_path):
     assert "XCC " in (ROOT / "cells" / "bpf.spice").read_text()
 
 
-@pytest.mark.xfail(strict=True, reason="M4 stays in weak inversion with V_P near 0.2 V, so even 40 um "
-                   "gives g_m4 / g_m3 of at most 0.01 at the calibrated point (design review G6)")
 def test_upsized_m4_reaches_g_m3_at_the_calibrated_point(tmp_path):
+    # with the feed into P the wide M4 latches the inductor at tt, where g_m4 / g_m3 is about 12
     copy = circuit_faults.patched_copy("m4_upsized", tmp_path)
     found = circuit_faults.calibrated(copy, "tt")
     assert circuit_faults.gm_ratio(found.point.op) >= 1.0

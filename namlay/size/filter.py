@@ -162,7 +162,8 @@ def ai_text(sizing):
     return header + ai_netlist(sizing)
 
 
-def netlist(sizing, name="bpf"):
+def netlist(sizing, name="bpf", wiring=()):
+    """The filter's subcircuit; wiring holds capacitor lines (namlay.size.wiring) for a sizing run."""
     s = sizing
     bias_unit = Mos(s.mirror.w * s.bias_units, s.mirror.l, s.mirror.ng * s.bias_units)
     side = spice_um(s.c_filter_side)
@@ -189,6 +190,7 @@ def netlist(sizing, name="bpf"):
         "* output stage",
         s.mo.line("MO", "OUT", "X2", "VSS", "VSS", "sg13_lv_nmos", s.rfmode),
         rppd("RO", "VDD", "OUT", s.r_out),
+        *wiring,
         f".ends {name}",
     ]
     return "\n".join(lines) + "\n"

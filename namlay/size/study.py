@@ -52,6 +52,22 @@ DEVICE_OP = {
     "vdsat1_2": "@n.xdut.xm1_2.nsg13_lv_nmos[vdss]", "vdsat3_2": "@n.xdut.xm3_2.nsg13_lv_nmos[vdss]",
 }
 
+# V_DS and V_DSsat of the devices around the inductors, for their headroom (PSP gives both as
+# magnitudes for the PMOS)
+OTHER_DEVICES = {"mp_1": "pmos", "mp_2": "pmos", "mi": "nmos", "mo": "nmos"}
+FEED_DEVICES = {"mq_1": "pmos", "mq_2": "pmos"}
+
+
+def device_op(sizing):
+    devices = dict(OTHER_DEVICES, **(FEED_DEVICES if sizing.q_units else {}))
+    found = dict(DEVICE_OP)
+    for name, kind in devices.items():
+        for figure in ("vds", "vdss"):
+            found[f"{figure}_{name}"] = f"@n.xdut.x{name}.nsg13_lv_{kind}[{figure}]"
+        if name.startswith("mq"):
+            found[f"i{name}"] = f"abs(@n.xdut.x{name}.nsg13_lv_pmos[ids])"
+    return found
+
 
 @dataclass
 class Point:
@@ -97,9 +113,9 @@ class Point:
                 and (not headroom or min(self.headroom) >= HEADROOM_V) and self.op["idd"] <= supply_cap)
 
 
-def filter_bench(sizing, corner):
+def filter_bench(sizing, corner, wiring=()):
     return benches.FilterBench(corner=ngspice.corner(corner), sizing=sizing, cells=INCLUDES,
-                               cells_text=bpf.netlist(sizing), op={**benches.OP, **DEVICE_OP})
+                               cells_text=bpf.netlist(sizing, wiring=wiring), op={**benches.OP, **device_op(sizing)})
 
 
 def sweep(sizing, corner, points, label="sweep"):
@@ -182,63 +198,92 @@ def ring_ratio(sizing, point):
     return filter_bench(sizing, point.corner).ring_ratio(point)
 
 
-# a whole corner
+# a whole corner, calibrated as the benches calibrate
 
 @dataclass
 class CornerResult:
     corner: str
-    point: Point
+    calibrated: object
     nf_db: float = float("nan")
     ring: float = float("nan")
 
+    @property
+    def point(self):
+        return self.calibrated.point
+
+    @property
+    def problem(self):
+        return self.calibrated.outcome.problem
+
+    def headroom(self):
+        """V_DS - V_DSsat of every device that has a margin to keep, the least of each pair, in V."""
+        op, point = self.point.op, self.point
+        found = {"m1": point.headroom[0], "m3": point.headroom[1]}
+        for name in sorted({key.split("_", 1)[1] for key in op if key.startswith("vdss_")}):
+            margin = op[f"vds_{name}"] - op[f"vdss_{name}"]
+            device = name.split("_")[0]
+            found[device] = min(found.get(device, margin), margin)
+        return found
+
     def row(self):
-        point, band, op = self.point, self.point.passband, self.point.op
-        m1, m3 = point.headroom
-        return {
-            "corner": self.corner, "vd_v": point.vd, "ib1_ua": point.ib1 * 1e6, "ib2_ua": point.ib2 * 1e6,
-            "f0_ghz": band.f0_hz / 1e9 if band and not band.dead else float("nan"),
+        outcome, point, op = self.calibrated.outcome, self.point, self.point.op
+        band = point.passband
+        measured = band is not None and not band.dead
+        window = outcome.window or (float("nan"), float("nan"))
+        row = {
+            "corner": self.corner, "vd_v": outcome.vd, "vd_low_v": window[0], "vd_high_v": window[1],
+            "ib1_ua": outcome.ib * 1e6, "ib2_ua": self.calibrated.ib2 * 1e6,
+            "f0_ghz": band.f0_hz / 1e9 if measured else float("nan"),
             "gain_db": band.gain_db if band else float("nan"),
-            "bw_mhz": band.bw_hz / 1e6 if band and not band.dead else float("nan"),
+            "bw_mhz": band.bw_hz / 1e6 if measured else float("nan"),
             "ripple_db": band.ripple_db if band else float("nan"),
             "nf_db": self.nf_db, "idd_ua": op["idd"] * 1e6, "ring_ratio": self.ring,
-            "gm4_gm3": point.gm_ratio, "vp1_v": op["vp1"], "vp2_v": op["vp2"],
+            "gm4_gm3": max(op["gm4_1"] / op["gm3_1"], op["gm4_2"] / op["gm3_2"]),
+            "vp1_v": op["vp1"], "vp2_v": op["vp2"],
             "im1_1_ua": op["im1_1"] * 1e6, "im1_2_ua": op["im1_2"] * 1e6,
             "imi_ua": op["imi"] * 1e6, "imo_ua": op["imo"] * 1e6,
             "imp_1_ua": op["imp_1"] * 1e6, "imp_2_ua": op["imp_2"] * 1e6, "imb_ua": op["imb"] * 1e6,
-            "headroom_m1_mv": m1 * 1e3, "headroom_m3_mv": m3 * 1e3,
-            "problem": point.problem,
+            "imq_1_ua": op.get("imq_1", 0.0) * 1e6, "imq_2_ua": op.get("imq_2", 0.0) * 1e6,
+            "problem": self.problem,
         }
+        row.update({f"headroom_{name}_mv": margin * 1e3 for name, margin in self.headroom().items()})
+        return row
 
 
-def run_corner(sizing, corner, progress=None, figures=True):
-    point = calibrate(sizing, corner, progress=progress)
-    result = CornerResult(corner, point)
-    measurable = point.passband and not point.passband.dead and point.delay_s > 0
-    if figures and measurable and (not point.problem or point.problem.startswith("no point in band keeps")):
-        result.nf_db = noise_figure(sizing, point)
+def run_corner(sizing, corner, progress=None, figures=True, wiring=()):
+    bench = filter_bench(sizing, corner, wiring)
+    if progress:
+        bench.log = lambda text: progress(f"{corner}: {text}")
+    calibrated = bench.calibrate()
+    result = CornerResult(corner, calibrated)
+    point = calibrated.point
+    measurable = point.passband is not None and not point.passband.dead and point.delay_s > 0
+    if figures and measurable:
+        result.nf_db = bench.noise_figure(point)
         if progress:
             progress(f"{corner}: noise done")
-        result.ring = ring_ratio(sizing, point)
+        result.ring = bench.ring_ratio(point)
         if progress:
             progress(f"{corner}: kick done")
     return result
 
 
-def run(sizing, corners, workers=None, figures=True, stream=sys.stderr):
+def run(sizing, corners, workers=None, figures=True, stream=sys.stderr, wiring=()):
     """Every corner on its own worker, each ngspice run on one thread."""
     def progress(text):
         print(f"  {text}", file=stream, flush=True)
 
     workers = workers or min(len(corners), os.cpu_count() or 1)
     with ThreadPoolExecutor(workers) as pool:
-        return list(pool.map(lambda corner: run_corner(sizing, corner, progress, figures), corners))
+        return list(pool.map(lambda corner: run_corner(sizing, corner, progress, figures, wiring), corners))
 
 
 COLUMNS = [
-    ("corner", "{}"), ("vd_v", "{:.3f}"), ("ib1_ua", "{:.1f}"), ("ib2_ua", "{:.1f}"), ("f0_ghz", "{:.3f}"),
-    ("gain_db", "{:.1f}"), ("bw_mhz", "{:.0f}"), ("nf_db", "{:.1f}"), ("idd_ua", "{:.0f}"), ("ring_ratio", "{:.3g}"),
-    ("gm4_gm3", "{:.3f}"), ("vp1_v", "{:.3f}"), ("im1_1_ua", "{:.1f}"), ("im1_2_ua", "{:.1f}"),
-    ("headroom_m1_mv", "{:.0f}"), ("headroom_m3_mv", "{:.0f}"),
+    ("corner", "{}"), ("vd_v", "{:.3f}"), ("vd_low_v", "{:.3f}"), ("vd_high_v", "{:.3f}"), ("ib1_ua", "{:.1f}"),
+    ("ib2_ua", "{:.1f}"), ("f0_ghz", "{:.3f}"), ("gain_db", "{:.1f}"), ("bw_mhz", "{:.0f}"), ("nf_db", "{:.1f}"),
+    ("idd_ua", "{:.0f}"), ("ring_ratio", "{:.2g}"), ("gm4_gm3", "{:.3f}"),
+    ("headroom_m1_mv", "{:.0f}"), ("headroom_m3_mv", "{:.0f}"), ("headroom_mp_mv", "{:.0f}"),
+    ("headroom_mq_mv", "{:.0f}"), ("headroom_mi_mv", "{:.0f}"), ("headroom_mo_mv", "{:.0f}"),
 ]
 
 
@@ -247,18 +292,19 @@ def table(results):
     rows = []
     for result in results:
         row = result.row()
-        rows.append([template.format(row[name]) if not (isinstance(row[name], float) and math.isnan(row[name]))
-                     else "-" for name, template in COLUMNS])
+        rows.append(["-" if name not in row or (isinstance(row[name], float) and math.isnan(row[name]))
+                     else template.format(row[name]) for name, template in COLUMNS])
     widths = [max(len(header[i]), *(len(row[i]) for row in rows)) for i in range(len(header))]
     lines = ["  ".join(text.rjust(width) for text, width in zip(header, widths))]
     lines += ["  ".join(text.rjust(width) for text, width in zip(row, widths)) for row in rows]
     for result in results:
-        if result.point.problem:
-            lines.append(f"{result.corner}: {result.point.problem}")
+        if result.problem:
+            lines.append(f"{result.corner}: {result.problem}")
     return "\n".join(lines)
 
 
-CURRENTS = [("X1", "imp_1_ua"), ("X2", "imp_2_ua"), ("MO", "imo_ua"), ("MI bias", "imb_ua"), ("total", "idd_ua")]
+CURRENTS = [("X1", "imp_1_ua"), ("X2", "imp_2_ua"), ("P1", "imq_1_ua"), ("P2", "imq_2_ua"), ("MO", "imo_ua"),
+            ("MI bias", "imb_ua"), ("total", "idd_ua")]
 
 
 def currents_table(results, reference="tt"):
@@ -266,7 +312,7 @@ def currents_table(results, reference="tt"):
     rows = {result.corner: result.row() for result in results}
     for row in rows.values():
         row["refs_ua"] = row["ib1_ua"] + row["ib2_ua"]
-    names = CURRENTS[:4] + [("references", "refs_ua"), CURRENTS[4]]
+    names = CURRENTS[:-1] + [("references", "refs_ua"), CURRENTS[-1]]
     base = rows.get(reference)
     header = ["corner"] + [name for name, _ in names]
     lines = ["  ".join(f"{text:>10}" for text in header)]
@@ -288,7 +334,7 @@ def plot(results, path):
         if point.freq is None:
             continue
         magnitude = 20 * np.log10(np.maximum(np.abs(point.s21), measure.FLOOR))
-        axis.plot(point.freq / 1e9, magnitude, label=f"{result.corner} (V_D {point.vd:.3f} V, IB1 {point.ib1 * 1e6:.1f} uA)")
+        axis.plot(point.freq / 1e9, magnitude, label=f"{result.corner} (V_D {point.vd:.3f} V, IB1 {point.ib * 1e6:.1f} uA)")
     axis.axvspan(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, color="0.9")
     axis.axhline(10, color="0.5", linestyle=":")
     axis.set_xlabel("frequency (GHz)")

@@ -32,25 +32,25 @@ M4_FAULT = bpf.Mos(w=40.0, l=0.13, ng=8)
 HEADERS = {
     "m4_upsized": """\
 Deliberate test bug for the filter schematic. Apply it to a scratch copy only.
-It widens M4 of both inductors from {m4_w} um to {fault_w} um (L {fault_l} um, {fault_ng} fingers). Its
-gate capacitance loads P and its drain loads X, and the control currents cannot pull the
-centre back into the band. With the calibration free to run, the centre ends at {margins}
-(tt, ss_hot, ff_cold, from 'python tests/faults/circuit_faults.py check'). spec:f0_band must fail.
-Note that g_m4 does not reach g_m3: V_P sits near 0.2 V, so M4 stays in weak inversion, and at
-the calibrated point g_m4 / g_m3 is at most 0.01 (tests/test_circuit_faults.py holds this miss).
+It widens M4 of both inductors from {m4_w} um to {fault_w} um (L {fault_l} um, {fault_ng} fingers).
+With the feed into P, so wide an M4 holds the inductor in its second DC state (P high, M4 on,
+M1 off) at tt and ss_hot, where g_m4 / g_m3 reaches {gm_ratio} and no control current gives a
+stable centre. At ff_cold the calibration's operating point stays in the normal state, but no
+V_D keeps the headroom of M1 and M3. With the calibration free to run, the centre or largest
+S21 ends at {margins} (tt, ss_hot, ff_cold, from
+'python tests/faults/circuit_faults.py check'). spec:f0_band must fail.
 """,
     "cc_open": """\
 Deliberate test bug for the filter schematic. Apply it to a scratch copy only.
-It removes the 50 fF coupling capacitor between P1 and P2, so nothing but device
-capacitance joins the two inductors. V_D is calibrated on the first resonator, which does not
-see the capacitor, so no setting of V_D or the control currents brings the signal across. The
+It removes the 50 fF coupling array between the taps T1 and T2, so only the cross drive of the
+MQ feeds and device capacitance join the two inductors. With the calibration free to run, the
 gain at the calibrated point is {margins} (tt, ss_hot, ff_cold, from
 'python tests/faults/circuit_faults.py check'). spec:gain must fail.
 """,
     "mirror_shrunk": """\
 Deliberate test bug for the filter schematic. Apply it to a scratch copy only.
 It shrinks the mirrors that feed X1 and X2 from 1:{ratio} to 1:1, so the top of the control-current
-range ({ib_top} uA into IB1) gives X1 a quarter of the current that the healthy filter can reach.
+range ({ib_top} uA into IB1) gives X1 a fifth of the current that the healthy filter can reach.
 With the calibration free to run, {margins} (tt, ss_hot, ff_cold, from
 'python tests/faults/circuit_faults.py check'), against the band of 2.40 to 2.48 GHz.
 spec:f0_band must fail.
@@ -59,10 +59,11 @@ spec:f0_band must fail.
 
 # measured by check on the committed sizing; written into the headers
 MARGINS = {
-    "m4_upsized": "1.934, 1.748 and 2.156 GHz",
-    "cc_open": "-240 dB at each corner, the floor, because no signal\nreaches OUT",
-    "mirror_shrunk": "S21 has no -3 dB edges at any corner, and its largest\nvalue lies at 0.57, 0.51 and 0.66 GHz (-26.2, -25.5 and -27.6 dB)",
+    "m4_upsized": "0.56 GHz (no -3 dB edges), 0.50 GHz (no -3 dB edges) and\n2.483 GHz",
+    "cc_open": "6.5, 8.5 and 4.6 dB, against 12.8, 14.9 and 10.3 dB\nhealthy",
+    "mirror_shrunk": "S21 has a centre only at ss_hot, at 2.066 GHz with IB1 at\nthe top of its range, and its largest value lies at 0.77 and 0.64 GHz at tt and ff_cold",
 }
+GM_RATIO = "12.1 and 8.1"
 
 
 def sizing_text(text, sizing):
@@ -104,7 +105,7 @@ def patches():
         raise SystemExit(f"{CELL} has no XCC line")
 
     values = dict(m4_w=sizing.m4.w, fault_w=M4_FAULT.w, fault_l=M4_FAULT.l, fault_ng=M4_FAULT.ng,
-                  ratio=sizing.ratio, ib_top=52)
+                  ratio=sizing.ratio, ib_top=52, gm_ratio=GM_RATIO)
     bodies = {
         "m4_upsized": diff(SIZING, sizing_before, sizing_text(sizing_before, upsized))
         + diff(CELL, cell_before, bpf.cell_text(upsized)),
