@@ -13,9 +13,55 @@ CASES = ROOT / "tests" / "cases"
 
 # the committed typical point
 
-def test_committed_point_is_what_the_calibration_gives_now():
-    calibrated = bpf.FilterBench(corner=ngspice.corner("tt")).calibrate()
-    assert bpf.POINT.read_text() == bpf.point_text(calibrated, "tt")
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+
+@pytest.fixture(scope="module")
+def calibrated():
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(len(CORNERS)) as pool:
+        found = pool.map(lambda corner: bpf.FilterBench(corner=ngspice.corner(corner)).calibrate(), CORNERS)
+    return dict(zip(CORNERS, found))
+
+
+def test_committed_points_are_what_the_calibration_gives_now(calibrated):
+    assert bpf.POINT.read_text() == bpf.point_text(calibrated["tt"], "tt")
+    assert bpf.CORNER_POINTS.read_text() == bpf.corners_text(calibrated)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_calibrated_v_d_keeps_the_headroom(calibrated, corner):
+    outcome = calibrated[corner].outcome
+    low, high = outcome.window
+    print(f"{corner}: V_D {outcome.vd:.4f} V in {low:.3f} to {high:.3f} V, margins "
+          f"{outcome.point.headroom[0] * 1e3:.0f} and {outcome.point.headroom[1] * 1e3:.0f} mV")
+    assert outcome.met, outcome.problem
+    assert low <= outcome.vd <= high
+    assert min(outcome.point.headroom) >= 0.05
+
+
+def test_old_floor_of_v_d_puts_m1_in_triode_at_ss_hot():
+    """The first calibration stepped V_D up from 0.60 V; at ss_hot M1 has no V_DS - V_DSsat there."""
+    vd, ib1, _ = bpf.read_corner_point("ss_hot")
+    bench = bpf.FilterBench(corner=ngspice.corner("ss_hot"))
+    floor, chosen = bench.evaluate([(0.60, ib1), (vd, ib1)])
+    print(f"M1 margin {floor.headroom[0] * 1e3:.0f} mV at 0.60 V, {chosen.headroom[0] * 1e3:.0f} mV at {vd:.4f} V")
+    assert floor.headroom[0] < 0
+    assert chosen.headroom[0] >= 0.05
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[tt]\nvd = 0.7\nib1 = 2e-5\n", "incomplete or garbled"),
+    ("[tt]\nvd = 0.7\nib1 = 'x'\nib2 = 1e-5\n", "incomplete or garbled"),
+    ("[tt]\nvd = -0.7\nib1 = 2e-5\nib2 = 1e-5\n", "out of range"),
+    ("[ss_hot]\nvd = 0.7\nib1 = 2e-5\nib2 = 1e-5\n", "no point for corner 'tt'"),
+    ("[tt\n", "cannot read the corner points"),
+])
+def test_corner_points_refuse_bad_files(tmp_path, text, message):
+    path = tmp_path / "corners.toml"
+    path.write_text(text)
+    with pytest.raises(NamlayError, match=message):
+        bpf.read_corner_point("tt", path)
 
 
 @pytest.mark.parametrize("text, message", [

@@ -15,7 +15,7 @@ CENTRE = 2.44e9
 
 
 def settings(**changes):
-    values = dict(vd_range=(0.6, 1.1), ib_range=(8e-6, 52e-6), target_db=6.0)
+    values = dict(vd_range=(0.55, 1.1), ib_range=(8e-6, 52e-6))
     values.update(changes)
     return calibrate.Settings(**values)
 
@@ -26,6 +26,7 @@ class Reading:
     f0_hz: float | None = None
     first_stable: bool = True
     stable: bool = True
+    headroom: tuple | None = (0.2, 0.2)
 
 
 def table(function):
@@ -33,46 +34,85 @@ def table(function):
     return lambda points: [function(vd, ib) for vd, ib in points]
 
 
-# V_D on the first resonator, with made-up readings
+def margins(m1, m3):
+    """Readings whose margins are functions of V_D."""
+    return table(lambda vd, ib: Reading(headroom=(m1(vd), m3(vd))))
 
-def test_vd_stops_at_the_first_step_that_reaches_the_target():
-    # the peak rises to 8 dB at 0.8 V and falls again; the rising side is taken
-    rule = calibrate.Calibration(table(lambda vd, ib: Reading(first_peak_db=8 - 100 * (vd - 0.8) ** 2)),
-                                 settings(vd_halvings=8))
+
+# V_D from the headroom of M1 and M3, with made-up readings (grid of 25 mV from 0.55 V)
+
+def test_vd_is_the_middle_of_the_window():
+    # M1 gains what M3 loses as V_D rises; both keep 50 mV from 0.70 to 0.80 V
+    rule = calibrate.Calibration(margins(lambda vd: vd - 0.649, lambda vd: 0.851 - vd), settings())
+    vd, problem = rule.tune_vd(30e-6)
+    assert (vd, problem) == (pytest.approx(0.75), "")
+    assert rule.window == (pytest.approx(0.70), pytest.approx(0.80))
+
+
+def test_vd_leaves_the_old_floor_where_m1_is_in_triode():
+    # at 0.60 V M1 has -30 mV, as at ss_hot; the window starts at 0.70 V
+    rule = calibrate.Calibration(margins(lambda vd: vd - 0.63, lambda vd: 0.951 - vd), settings())
     vd, problem = rule.tune_vd(30e-6)
     assert problem == ""
-    assert vd == pytest.approx(0.8 - math.sqrt(0.02), abs=0.5 / 2 ** 8 * 0.05 + 1e-9)
+    assert vd == pytest.approx(0.80)
+    assert rule.window == (pytest.approx(0.70), pytest.approx(0.90))
 
 
-@pytest.mark.parametrize("order", ["rising", "falling"])
-def test_vd_out_of_reach_takes_the_highest_stable_peak(order):
-    # two unequal bumps in either order; the taller one is kept, on whichever side it lies
-    def peak(vd, ib):
-        low, high = (4.0, 5.0) if order == "rising" else (5.0, 4.0)
-        return Reading(first_peak_db=low if abs(vd - 0.7) < 1e-9 else high if abs(vd - 1.0) < 1e-9 else 0.0)
+@pytest.mark.parametrize("device", ["m1", "m3"])
+@pytest.mark.parametrize("edge_mv, low_edge", [(49.0, 0.725), (51.0, 0.70)])
+def test_vd_edge_step_just_below_and_above_50_mv(device, edge_mv, low_edge):
+    # the step at 0.70 V holds edge_mv on one device and 200 mV on the other
+    def reading(vd, ib):
+        edge = edge_mv / 1e3 if vd < 0.7125 else 0.2
+        value = 0.0 if vd < 0.6875 else edge
+        found = (value, 0.2) if device == "m1" else (0.2, value)
+        return Reading(headroom=found if vd < 0.8875 else (0.0, 0.0))
 
-    vd, problem = calibrate.Calibration(table(peak), settings()).tune_vd(30e-6)
-    assert vd == pytest.approx(1.0 if order == "rising" else 0.7)
-    assert "never reaches the target (highest peak 5.00 dB)" in problem
+    rule = calibrate.Calibration(table(reading), settings())
+    rule.tune_vd(30e-6)
+    assert rule.window == (pytest.approx(low_edge), pytest.approx(0.875))
+
+
+@pytest.mark.parametrize("order", ["m1 below, m3 above", "m3 below, m1 above"])
+def test_vd_window_bounded_by_each_device_in_either_order(order):
+    rising, falling = (lambda vd: vd - 0.599), (lambda vd: 0.901 - vd)
+    m1, m3 = (rising, falling) if order.startswith("m1") else (falling, rising)
+    rule = calibrate.Calibration(margins(m1, m3), settings())
+    vd, problem = rule.tune_vd(30e-6)
+    assert (vd, problem) == (pytest.approx(0.75), "")
+    assert rule.window == (pytest.approx(0.65), pytest.approx(0.85))
+
+
+@pytest.mark.parametrize("order", ["m1 first", "m3 first"])
+def test_vd_empty_window_takes_the_nearest_step_and_says_so(order):
+    # the two margins never reach 50 mV at the same step; the best least margin is 30 mV at 0.80 V
+    rising, falling = (lambda vd: vd - 0.77), (lambda vd: 0.83 - vd)
+    m1, m3 = (rising, falling) if order == "m1 first" else (falling, rising)
+    rule = calibrate.Calibration(margins(m1, m3), settings())
+    vd, problem = rule.tune_vd(30e-6)
+    assert vd == pytest.approx(0.80)
+    assert "has no window with 50 mV on M1 and M3" in problem
+    assert rule.window is None
+
+
+def test_vd_walk_ends_at_a_negative_node_conductance():
+    # headroom all the way up, but the first resonator turns unstable at 0.80 V
+    rule = calibrate.Calibration(table(lambda vd, ib: Reading(first_stable=vd < 0.7875)), settings())
+    vd, problem = rule.tune_vd(30e-6)
+    assert problem == ""
+    assert rule.window == (pytest.approx(0.55), pytest.approx(0.775))
 
 
 def test_vd_unstable_at_its_lower_bound_stays_there():
-    rule = calibrate.Calibration(table(lambda vd, ib: Reading(first_peak_db=10, first_stable=False)), settings())
-    assert rule.tune_vd(30e-6) == (0.6, "is unstable at its lower bound")
+    rule = calibrate.Calibration(table(lambda vd, ib: Reading(first_stable=False)), settings())
+    assert rule.tune_vd(30e-6) == (0.55, "is unstable at its lower bound")
 
 
-@pytest.mark.parametrize("target, reached", [(5.99, True), (6.01, False)])
-def test_vd_target_just_below_and_above_the_last_stable_peak(target, reached):
-    # stable up to 0.75 V with 6 dB there, unstable from 0.8 V on
-    def peak(vd, ib):
-        return Reading(first_peak_db=6.0 if vd <= 0.75 + 1e-9 else 12.0, first_stable=vd <= 0.75 + 1e-9)
-
-    vd, problem = calibrate.Calibration(table(peak), settings(target_db=target)).tune_vd(30e-6)
-    if reached:
-        assert (vd, problem) == (pytest.approx(0.6), "")
-    else:
-        assert vd == pytest.approx(0.75)
-        assert "next step is unstable" in problem
+@pytest.mark.parametrize("headroom", [None, (0.1,), (float("nan"), 0.1), ("x", 0.1)])
+def test_vd_refuses_a_missing_or_garbled_headroom(headroom):
+    rule = calibrate.Calibration(table(lambda vd, ib: Reading(headroom=headroom)), settings())
+    with pytest.raises(NamlayError, match="headroom"):
+        rule.tune_vd(30e-6)
 
 
 # the control current on the centre, with made-up readings
@@ -123,20 +163,42 @@ def test_no_usable_step_of_the_current():
     assert rule.tune_ib(0.7) == (None, "no step of the control current gives a stable centre")
 
 
-def test_run_count_where_both_searches_halve():
+def test_run_count_where_the_current_halves():
     count = settings()
-    rule = calibrate.Calibration(table(lambda vd, ib: Reading(first_peak_db=40 * (vd - 0.6) + 0.5,
-                                                              f0_hz=CENTRE + (ib - 30e-6) * 1e13)),
-                                 count)
+    rule = calibrate.Calibration(table(lambda vd, ib: Reading(f0_hz=CENTRE + (ib - 30e-6) * 1e13)), count)
     outcome = rule.run()
-    per_round = 1 + count.vd_halvings + 1 + count.ib_halvings
-    assert outcome.runs == count.rounds * per_round + 1
+    assert outcome.runs == count.rounds * (2 + count.ib_halvings) + 1
     assert outcome.problem == ""
+
+
+@pytest.mark.parametrize("offset_hz, met", [(9.9e6, True), (10.1e6, False), (-10.1e6, False)])
+def test_final_centre_just_inside_and_outside_its_tolerance(offset_hz, met):
+    # a centre that no current moves: tune_ib finds a bracket only when the centre is exact
+    rule = calibrate.Calibration(table(lambda vd, ib: Reading(f0_hz=CENTRE + offset_hz)),
+                                 settings(centre_tolerance_hz=10e6))
+    outcome = rule.run()
+    assert outcome.met is met or "no step brackets" in outcome.problem
+    if not met:
+        assert not outcome.met
+
+
+@pytest.mark.parametrize("device", [0, 1])
+def test_final_point_without_headroom_is_unmet(device):
+    # the window is found at 30 uA, but at the placed current one device has 40 mV
+    def reading(vd, ib):
+        margin = [0.2, 0.2]
+        if ib < 25e-6:
+            margin[device] = 0.04
+        return Reading(f0_hz=CENTRE + (ib - 20e-6) * 1e13, headroom=tuple(margin))
+
+    outcome = calibrate.Calibration(table(reading), settings(rounds=1)).run()
+    assert "headroom at the final point" in outcome.problem
+    assert not outcome.met
 
 
 def test_a_short_evaluate_fails():
     rule = calibrate.Calibration(lambda points: [Reading()], settings())
-    with pytest.raises(NamlayError, match="11 points were run but 1 came back"):
+    with pytest.raises(NamlayError, match="23 points were run but 1 came back"):
         rule.tune_vd(30e-6)
 
 
@@ -144,17 +206,19 @@ def test_a_short_evaluate_fails():
 
 def test_committed_settings_load():
     loaded = calibrate.load()
-    assert loaded.vd_range == (0.6, 1.1)
+    assert loaded.vd_range == (0.55, 1.1)
+    assert loaded.headroom_v == 0.05
     assert loaded.ib_range == pytest.approx((8e-6, 52e-6))
 
 
 @pytest.mark.parametrize("text, message", [
-    ("vd_range = [0.6, 1.1]\ntarget_db = 9\n", "lacks 'ib_range_ua'"),
-    ("vd_range = [0.6, 1.1]\nib_range_ua = [8, 52]\n", "incomplete or garbled"),
-    ("vd_range = [0.6, 1.1]\nib_range_ua = [8, 'x']\ntarget_db = 9\n", "garbled range"),
-    ("vd_range = [1.1, 0.6]\nib_range_ua = [8, 52]\ntarget_db = 9\n", "rising pair"),
-    ("vd_range = [0.6, 1.1]\nib_range_ua = [8, 52]\ntarget_db = 9\nsteps = 3\n", "unknown keys: steps"),
-    ("vd_range = [0.6, 1.1]\nib_range_ua = [8, 52]\ntarget_db = 9\nvd_steps = 1\n", "at least 2"),
+    ("vd_range = [0.6, 1.1]\n", "lacks 'ib_range_ua'"),
+    ("vd_range = [0.6, 1.1]\nib_range_ua = [8, 52]\nheadroom_v = 'x'\n", "incomplete or garbled"),
+    ("vd_range = [0.6, 1.1]\nib_range_ua = [8, 52]\nheadroom_v = -0.01\n", "at least 0"),
+    ("vd_range = [0.6, 1.1]\nib_range_ua = [8, 'x']\n", "garbled range"),
+    ("vd_range = [1.1, 0.6]\nib_range_ua = [8, 52]\n", "rising pair"),
+    ("vd_range = [0.6, 1.1]\nib_range_ua = [8, 52]\ntarget_db = 9\n", "unknown keys: target_db"),
+    ("vd_range = [0.6, 1.1]\nib_range_ua = [8, 52]\nvd_steps = 1\n", "at least 2"),
     ("vd_range = [0.6, 1.1\n", "cannot read"),
 ])
 def test_settings_refuse_bad_files(tmp_path, text, message):
@@ -167,31 +231,29 @@ def test_settings_refuse_bad_files(tmp_path, text, message):
 # ngspice cases
 
 def resonator(slope_s_per_v):
-    """The node conductance is 0.6 mS (R1 and RIN) less slope x (V_D - 0.6)."""
+    """The node conductance is 0.6 mS (R1 and RIN) less slope x (V_D - 0.6). The circuit has no M1 or
+    M3, so every step is given 200 mV of headroom and only the phase slope limits the walk."""
     def knobs(vd, ib):
         return [f"alter @gneg[gain] = {-slope_s_per_v * (vd - 0.6):.9g}"]
 
     netlist = (CASES / "negative_conductance.spi").read_text()
-    return AcBench("resonator", netlist, knobs, first="v(n)/v(in)", s21="2*v(n)", sweep=(2.0e9, 2.9e9, 901))
+    return AcBench("resonator", netlist, knobs, first="v(n)/v(in)", s21="2*v(n)", sweep=(2.0e9, 2.9e9, 901),
+                   headroom=lambda op: (0.2, 0.2))
 
 
 @pytest.mark.parametrize("slope", [1.9e-3, 2.5e-3])
-def test_vd_keeps_the_stable_root(slope):
-    """R4: the same peak is seen with the node conductance at +G and -G. With 1.9 mS/V the step
-    after the last one below the target is stable, with 2.5 mS/V it is already unstable."""
+def test_vd_walk_stops_below_the_unstable_root(slope):
+    """R4: the same peak is seen with the node conductance at +G and -G. The walk ends at the first
+    step whose phase slope shows -G, so the window and the chosen V_D stay on the stable side."""
     bench = resonator(slope)
-    target = 6.0
-    rule = calibrate.Calibration(bench.evaluate, settings(target_db=target))
+    rule = calibrate.Calibration(bench.evaluate, settings())
     vd, problem = rule.tune_vd(30e-6)
     assert problem == ""
+    zero = 0.6 + 0.6e-3 / slope
+    assert rule.window[1] < zero < rule.window[1] + 0.025
+    assert 0.6e-3 - slope * (vd - 0.6) > 0
 
-    conductance = 0.6e-3 - slope * (vd - 0.6)
-    assert conductance > 0
-    # 0.1 mS through RIN over the node conductance gives the peak; one last halving of V_D
-    # (50 mV / 32) moves it by up to 0.9 dB at 2.5 mS/V
-    assert target <= 20 * math.log10(0.1e-3 / conductance) < target + 1.0
-
-    stable, mirror = bench.evaluate([(vd, 30e-6), (0.6 + (0.6e-3 + conductance) / slope, 30e-6)])
+    stable, mirror = bench.evaluate([(rule.window[1], 30e-6), (2 * zero - rule.window[1], 30e-6)])
     assert stable.first_stable
     assert mirror.first_peak_db == pytest.approx(stable.first_peak_db, abs=0.05)
     assert not mirror.first_stable
