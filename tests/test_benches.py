@@ -85,7 +85,7 @@ def test_point_missing_file(tmp_path):
 def test_a_latched_circuit_rings_near_1_and_the_filter_does_not():
     """The latch case's operating point is its symmetric one, but power-up tips it to a side, so
     OUT sits far from the s21 operating point in both windows."""
-    latch = bpf.FilterBench(corner=ngspice.corner("tt"), cells=(CASES / "latch_bpf.spice",))
+    latch = bpf.FilterBench(corner=ngspice.corner("tt"), cells=(CASES / "latch_bpf.spice",), devices=False)
     point = latch.evaluate([(0.7, 20e-6)])[0]
     latched = latch.ring_ratio(point)
 

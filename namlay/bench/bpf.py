@@ -74,10 +74,10 @@ class Calibrated:
 
 class FilterBench:
     """The filter in its testbench, from the committed cells at a corner, or from signoff's header
-    and netlist."""
+    and netlist. devices=False leaves out the headroom figures, which read the filter's own devices."""
 
     def __init__(self, corner=None, header=None, cells=None, cells_text="", folder=None, sizing=None,
-                 settings=None, vdd=1.2, log=None, op=None):
+                 settings=None, vdd=1.2, log=None, op=None, devices=True):
         self.sizing = sizing or sizing_file.load()
         self.settings = settings or calibration.load()
         self.vdd = vdd
@@ -91,9 +91,9 @@ class FilterBench:
             "bpf", self.netlist(low_vd, low_ib),
             knobs=lambda vd, ib: [f"alter vvd dc={vd:.7g}", f"alter iib1 dc={ib:.7g}",
                                   f"alter iib2 dc={ratio * ib:.7g}"],
-            first="v(xdut.x1)/v(in)", s21="2*v(ol)", op={**(op or OP), **HEADROOM_OP},
+            first="v(xdut.x1)/v(in)", s21="2*v(ol)", op={**(op or OP), **(HEADROOM_OP if devices else {})},
             corner=corner, header=header, includes=tuple(cells if cells is not None else CELLS),
-            folder=folder, check_op=_supply_problem, headroom=headroom)
+            folder=folder, check_op=_supply_problem, headroom=headroom if devices else None)
 
     @classmethod
     def from_signoff(cls, log=None):
