@@ -4,10 +4,7 @@ XDUT X P VD G VDD 0 ai
 VDD VDD 0 dc {vdd}
 VVD VD 0 dc {vd_typ}
 * mirror reference as in the filter, the output units are inside the cell
-XMR IB IB SR VDD sg13_lv_pmos w=1.03u l=0.3u ng=1
-XRR VDD SR 0 rppd w=0.5u l=10.77u
-XRF IB G 0 rppd w=0.5u l=76.925u
-XCF G VDD cap_cmim w=5u l=5u
+.include $ROOT/benches/zin_reference.spi
 IIB IB 0 dc 25u
 * test current into X, AC only so that the bias stays the cell's own
 IX 0 X dc 0 ac 1

@@ -17,6 +17,10 @@ def test_committed_inductor_is_the_generated_one():
     assert bpf.AI_CELL.read_text() == bpf.ai_text(bpf.load())
 
 
+def test_committed_zin_reference_is_the_generated_one():
+    assert bpf.REFERENCE.read_text() == bpf.reference_text(bpf.load())
+
+
 def test_inductor_cell_holds_the_devices_of_inductor_1():
     def devices(text, suffix):
         found = {}
