@@ -103,6 +103,56 @@ Findings on the plan
      - minor
      - Nothing further. The study measures the currents.
      - The supply row, pending.
+   * - R18
+     - The taps candidate drew 460 uA at ss_hot with MP in the default model, and MP's RF model and the wiring of the extracted ``ai`` (8.1 fF at X, 9.4 fF at P) push it past the 475 uA cap of the control-current range.
+     - serious
+     - Every transistor at a signal node runs in the RF model, MP and MQ included (``namlay/size/filter.py``). The wiring stands in the schematic while it is sized, from ``specs/bpf_wiring.toml``. The sizing step targets 475 uA at ss_hot with the wiring in. Not met yet: 470 uA at ss_hot without wiring, 641 uA with the whole ``ai`` wiring and 511 uA with a quarter of it.
+     - The attempt-3 tables of :doc:`gain_study` (``namlay sim bpf`` with and without ``--wiring``), and the supply_current row on the schematic in signoff. Pending ``study:wiring:supply`` and ``bpf:spec:supply_current``.
+   * - R19
+     - ff_cold had 0.7 dB of gain margin at a fixed V_D of 0.75 V, with M3 at 48 mV of headroom, and the headroom rule would move V_D where nothing was measured.
+     - serious
+     - V_D is set per corner at the middle of its headroom window on a fixed 25 mV grid, never to buy gain (``namlay/bench/calibrate.py``), and the calibrated points of the three corners are committed in ``specs/bpf_corners.toml``. The gain at ff_cold is 10.3 dB there, so the 2 dB of margin is still missing and belongs to the sizing step.
+     - ``tests/test_calibration.py`` (the window's middle, 49 and 51 mV on each device, each device bounding the window in both orders, an empty window, a missing or garbled reading), ``tests/test_benches.py`` (each corner's V_D inside its window with 50 mV on M1 and M3, and M1 at -67 mV on the old 0.60 V floor at ss_hot). Pending ``study:margin:gain``.
+   * - R20
+     - The cross drive of MQ couples the resonators as well as the 50 fF does, so an open capacitor could still pass the gain row.
+     - serious
+     - cc_open was run on the schematic at the three corners with the calibration free: 6.5, 8.5 and 4.6 dB against 12.8, 14.9 and 10.3 dB healthy. The row fails by 3.5 dB at tt and 5.4 dB at ff_cold, which meets the 2 dB asked, but by only 1.5 dB at ss_hot. The drive is kept, and the margin is checked again once the loss knob exists (R24).
+     - The ``cc_open`` fault of ``signoff/bpf.toml`` on the schematic, and the fault table of :doc:`gain_study`.
+   * - R21
+     - With the P feed, a large M4 holds the inductor in a second DC state (P high, M4 on, M1 off), and the kick bench powered up in one order only.
+     - serious
+     - M4 is 0.15/1.0 um (W/L of 0.15). In probes on the schematic 1.11/0.295 um still ended normal and 5/0.295 um latched. The m4_upsized patch (40/0.13 um) latches at tt and ss_hot. The startup bench runs with VD applied before and after the control currents.
+     - ``tests/test_dc_state.py``: .op from a nodeset at P = 1.1 V and X = 0.25 V must end within 5 mV of the run from the normal state at each corner's calibrated point and at the top of the IB range, the check's own cases on each side of its limits, and the m4_upsized copy, which it catches. The startup rows of both orders in signoff.
+   * - R22
+     - At 85 C ss needs V_D of at least 0.725 V for M1 while ff needs at most 0.65 V for M3, so no V_D that tracks temperature alone serves both.
+     - minor
+     - None in the filter. VD stays a pin and the calibration sets it per corner. The windows of the three corners are in ``specs/bpf_corners.toml`` (0.675 to 0.775, 0.750 to 0.850 and 0.625 to 0.750 V). In ``ai`` alone at ff and 85 C no V_D keeps 50 mV on both M1 and M3 (best 28 to 34 mV at 10, 25 and 45 uA).
+     - ``tests/test_ai.py`` (a V_D window at five corners, a strict xfail for ff and 85 C). Pending ``study:headroom:ff_hot``.
+   * - R23
+     - IB2 on the MQ feeds moves f0 by about 51 MHz per 10 %, and a trim that lowers IB1 takes MI's bias and the NF with it.
+     - serious
+     - Not built. The loss knob is settled by its own study, and until then IB1 and IB2 keep their roles at a fixed ratio (0.58). MI's bias comes from mirror 1, which only the frequency control moves.
+     - Pending ``study:knob:loss``.
+   * - R24
+     - A trim on the X1 peak buys back an opened coupling capacitor through the cross drive.
+     - serious
+     - Not built, since no trim exists yet. cc_open is judged untrimmed (R20).
+     - Pending ``study:knob:loss``.
+   * - R25
+     - MI copies MB at unequal length and a small area, so resonator 1 detunes against resonator 2 under mismatch.
+     - serious
+     - Tried on the schematic and not adopted. Equal lengths and larger areas of MI and MB each cost gain or NF (table in :doc:`gain_study`), so MI and MB keep their sizes here and the matching goes to the sizing step, with the per-sample X1 and X2 resonances of the loss-knob study.
+     - The gain_mismatch row on 10 samples of the schematic in signoff. Pending ``study:mismatch:mi_mb``.
+   * - R26
+     - The wiring budget had no floorplan behind it, and X to P coupling loads X about 1.6 times its value.
+     - serious
+     - ``specs/bpf_wiring.toml`` holds per-net capacitances to VSS and between nets (X to P, X to S) for X1, X2, P1, P2, T1 and T2, taken from the extracted ``ai`` and estimated for the taps, and ``namlay sim bpf --wiring`` writes them into the sizing netlist. ``cells/bpf.spice`` carries none. The file is rewritten from the extracted ``bpf`` once it exists.
+     - ``tests/test_wiring.py``, and the wired tables of :doc:`gain_study`.
+   * - R27
+     - 12 dB at ss_hot costs about 499 uA under the sizing's own conditions, so the supply and gain rows may conflict inside that corner.
+     - serious
+     - Not settled. The branch currents at ss_hot are in :doc:`gain_study`. The budget table with each saving quantified belongs to the loss-knob study.
+     - Pending ``study:budget:ss_hot``.
    * - G1
      - The sizing that meets the gain, f0, NF, supply and kick rows in the kit's default model gets its Q from the quasi-static transcapacitance of a long M3 (C_dg - C_gd of 26 fF). That M3 has an f_T of 1.08 GHz and works at 2.44 GHz. With the kit's RF model, which adds NQS channel charge, the gain falls to 4.1 dB at tt and the centre cannot reach the band at ss_hot.
      - serious
