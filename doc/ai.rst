@@ -49,16 +49,16 @@ The parts stand in one row, 2 um apart, in this order:
      - devices
    * - RP
      - rppd PCell, standing
-     - 1.4 kOhm degeneration of MP, S at the bottom head and VDD at the top
+     - 560 Ohm (1.075 um) degeneration of MP, S at the bottom head and VDD at the top
    * - mp
      - ``prim mos`` in an ntap ring
-     - MP, four fingers of 1.03/0.3 um
+     - MP, five fingers of 2.06/0.3 um
    * - RG
      - rppd PCell, standing
      - 6.3 kOhm from X (bottom head) to the gate of M1 (top head)
    * - pair
      - ``prim pair --style apart --open-gate`` in a ptap ring
-     - M1 (5.29/0.13 um) and M4 (1.11/0.295 um), each on its own diffusion, with M1's gate on G1
+     - M1 (5.29/0.13 um) and M4 (0.15/1.0 um), each on its own diffusion, with M1's gate on G1
    * - m3
      - ``prim mos`` in a ptap ring
      - M3 (8.61/0.365 um)
@@ -66,21 +66,64 @@ The parts stand in one row, 2 um apart, in this order:
      - ``prim cap --exit bottom``
      - the 1.9 um cmim at P, one unit in a ring of eight dummies
 
-The gate resistor breaks the cross-coupling of M1 and M4, so the pair is drawn with M1's gate on a port of its own and RG closes the loop in the top cell. M4 is drawn at 1.11 um, the least finger under the pair's three Metal2 tracks, and the sizing was moved to it (design review G9).
+The gate resistor breaks the cross-coupling of M1 and M4, so the pair is drawn with M1's gate on a port of its own and RG closes the loop in the top cell.
+
+M4 is far narrower than the 1.11 um finger that the pair's three Metal2 tracks need. The apart style therefore draws it as a narrow device. At 0.15 um the kit's ``nmos`` PCell draws a dogbone: a 0.15 um channel between two 0.3 x 0.3 um heads of diffusion, each with a single contact under a 0.16 x 0.26 um piece of Metal1, and the poly ends 0.18 um beyond the channel. The source and drain of M4 leave the heads on Metal1 and climb straight up to their tracks. The tracks lie over M1 as low as they would in a 1.11 um finger (D1, S and D2 at 0.145, 0.555 and 0.965 um over the bottom of the diffusion), so the climb is 0.3 um for S and 0.7 um for X. The gate of M4 is contacted below the row, where the strap to D1 sits, and the poly is carried down over the 0.055 um between its end and the contact pad. The dummy at the right end of the row is a dogbone of the same size with its gate, source and drain on the bulk.
 
 Routing
 -------
 
 Every labelled port of a part is taken straight up or down on Metal3 to a bus. X, P and S run in a channel under the parts, where most of their pins sit, and the other nets in a channel over them. Buses are packed by the left-edge rule, with 1 um between buses on one level and 1.5 um between levels. Signals run on Metal2 and the supplies on Metal4, above every signal bus. The riser of a pin takes the free x nearest the pin's label, and the pins with the fewest free places are served first. A strap that its part already takes up to Metal2 is met on that Metal2, and every other Metal1 pin gets a Via1 and a 0.39 um Metal2 pad under its Via2.
 
-The first floorplan put every bus over the parts, 0.8 um apart, with the resistors lying down. Magic then found 15.8 fF of wiring at X and 13 fF at P, and Zin at X turned capacitive below 2 GHz at 10 uA (design review G10). With X, P and S under the parts and the resistors standing, the wiring is 8.1 fF at X and 9.4 fF at P, of which about 2 fF at P is the cap's exit route over its own Metal5 plate.
+The first floorplan put every bus over the parts, 0.8 um apart, with the resistors lying down. Magic then found 15.8 fF of wiring at X and 13 fF at P, and Zin at X turned capacitive below 2 GHz at 10 uA (design review G10). With X, P and S under the parts and the resistors standing, the wiring of the attempt-2 sizing was 8.1 fF at X and 9.4 fF at P, of which about 2 fF at P is the cap's exit route over its own Metal5 plate.
+
+The attempt-3 sizing makes the cell 48.62 x 20.48 um (995.6 um2). It is 2.2 um wider than before, of which 1.5 um is in the pair, where M4 and its dummy now have 1 um gates, and 0.7 um in MP. Magic's extraction of the present layout (``build/signoff/bpf/netlists/ai.spice`` from ``signoff run signoff/bpf.toml --only drc,lvs,pex``) gives the wiring below, in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - VSS
+     - X
+     - P
+     - S
+     - VDD
+     - G
+     - VD
+     - XG
+     - floating
+     - total
+   * - X
+     - 3.40
+     -
+     - 1.98
+     - 1.94
+     - 0.52
+     - 0.29
+     - 0.16
+     -
+     - 0.04
+     - 8.32
+   * - P
+     - 6.99
+     - 1.98
+     -
+     -
+     -
+     -
+     - 0.15
+     - 0.04
+     - < 0.01
+     - 9.17
+
+The coupling of X to P fell from 2.4 to 2.0 fF, and that to S rose from 1.7 to 1.9 fF because MP's D and S tracks are longer. The floating net is a piece that Magic finds at the bottom head of RG.
 
 Sign-off
 --------
 
 signoff runs the kit's DRC and LVS on ``ai``, and ``make check-layout`` finds its four transistor devices each in a closed guard ring with dummies at both row ends. The zin bench (``benches/zin.sp``) runs on the extracted netlist at the three corners. signoff keeps ``rfmode=1`` on the extracted M1, M3 and M4, so the figures use the same NQS model as the schematic.
 
-Zin at X on the extracted netlist, V_D at 0.60 V (``signoff sim signoff/bpf.toml zin --corner C --samples 0``):
+Zin at X on the extracted netlist of the attempt-2 sizing and layout, V_D at 0.60 V (``signoff sim signoff/bpf.toml zin --corner C --samples 0``). The zin bench has not been run on the attempt-3 layout yet, so these figures and the analysis after them are of the earlier cell:
 
 .. list-table::
    :header-rows: 1

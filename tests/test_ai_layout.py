@@ -49,6 +49,31 @@ def test_ai_parts_stand_apart(ai_gds):
         assert right[0] - left[2] >= 2.0 - 1e-6
 
 
+def gate_sizes(path):
+    """(width, length) in um of every gate, dummies included."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    poly = kdb.Region(top.begin_shapes_rec(layout.layer(5, 0)))
+    activ = kdb.Region(top.begin_shapes_rec(layout.layer(1, 0)))
+    found = []
+    for polygon in (poly & activ).merged().each():
+        box = polygon.bbox().to_dtype(layout.dbu)
+        found.append((round(box.height(), 3), round(box.width(), 3)))
+    return sorted(found)
+
+
+def test_ai_draws_every_transistor_at_its_size(ai_gds):
+    s = bpf.load()
+    m1, m3, m4 = ((mos.w, mos.l) for mos in (s.m1, s.m3, s.m4))
+    units = s.mirror.ng * s.ratio
+    mp = (s.mirror.w, s.mirror.l)
+
+    # each row has a dummy of its neighbour's size at either end
+    expected = [m1, m1, m4, m4] + [m3] * 3 + [mp] * (units + 2)
+    assert gate_sizes(ai_gds) == sorted(expected)
+
+
 def test_sizing_without_gate_resistor_is_refused(tmp_path):
     with pytest.raises(NamlayError, match="gate resistor"):
         cells.build_ai(tmp_path / "ai.gds", bpf.ROOT / "specs" / "bpf_sizing_attempt1.toml", log=lambda text: None)

@@ -2,6 +2,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from namlay.checks.layout import CONTACT_REACH_UM, check_file
@@ -26,14 +27,17 @@ def check_layout(*paths):
 @pytest.fixture(scope="session")
 def real(tmp_path_factory):
     folder = tmp_path_factory.mktemp("real")
+    narrow = ["--w", "5.29:0.15", "--l", "0.13:1.0", "--fingers", "1", "--style", "apart", "--open-gate"]
     steps = [
         [["prim", "pair", "-o", folder / "xpair_core.gds"],
-         ["prim", "mirror", "--ratio", "1:4", "-o", folder / "pm14_core.gds"]],
+         ["prim", "mirror", "--ratio", "1:4", "-o", folder / "pm14_core.gds"],
+         ["prim", "pair", *narrow, "-o", folder / "narrow_core.gds"]],
         [["prim", "ring", "--kind", "ptap", "--around", folder / "xpair_core.gds", "-o", folder / "xpair.gds"],
-         ["prim", "ring", "--kind", "ntap", "--around", folder / "pm14_core.gds", "-o", folder / "pm14.gds"]],
+         ["prim", "ring", "--kind", "ntap", "--around", folder / "pm14_core.gds", "-o", folder / "pm14.gds"],
+         ["prim", "ring", "--kind", "ptap", "--around", folder / "narrow_core.gds", "-o", folder / "narrow.gds"]],
     ]
 
-    # the pair and the mirror are built side by side, two processes at a time
+    # the cells of one step are built side by side
     for step in steps:
         running = [subprocess.Popen([sys.executable, "-m", "namlay", *map(str, arguments)], cwd=ROOT,
                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -45,10 +49,33 @@ def real(tmp_path_factory):
     return folder
 
 
-@pytest.mark.parametrize("name", ["xpair", "pm14"])
+@pytest.mark.parametrize("name", ["xpair", "pm14", "narrow"])
 def test_real_ringed_cell_passes(real, name):
     report = check_file(real / f"{name}.gds")
     assert report.passed, report.text()
+
+
+def test_narrow_device_shares_the_row_of_its_wide_neighbour(real):
+    report = check_file(real / "narrow.gds")
+    assert "device at (1.98, 0.15): 1 NMOS device, 1 finger" in report.text()
+    assert "device at (0.41, 2.65): 1 NMOS device, 1 finger" in report.text()
+
+
+def test_narrow_device_without_its_dummy_fails(real, tmp_path):
+    # the gate of the right-hand dummy is taken away, which leaves its dogbone as bare diffusion
+    layout = kdb.Layout()
+    layout.read(str(real / "narrow.gds"))
+    top = layout.top_cell()
+    top.flatten(-1, True)
+    poly = top.shapes(layout.layer(5, 0))
+    activ = kdb.Region(top.begin_shapes_rec(layout.layer(1, 0)))
+    gates = sorted((shape for shape in poly.each() if not activ.interacting(kdb.Region(shape.polygon)).is_empty()),
+                   key=lambda shape: shape.bbox().left)
+    poly.erase(gates[-1])
+    layout.write(str(tmp_path / "narrow_no_dummy.gds"))
+    report = check_file(tmp_path / "narrow_no_dummy.gds")
+    assert not report.passed
+    assert "no dummy at the right end of device at (1.98, 0.15)" in report.text()
 
 
 @pytest.mark.parametrize("name, phrase", [

@@ -136,10 +136,27 @@ def test_shared_diffusion_styles_refuse_unequal_sizes(style, w, l):
         prims.cross_pair(w=w, l=l, fingers=2, style=style, out="build/unused.gds")
 
 
-@pytest.mark.parametrize("w", ["1.105:1.11", "1.11:1.105"])
-def test_apart_refuses_a_finger_below_three_tracks(w):
+def test_apart_refuses_m1_below_three_tracks():
+    with pytest.raises(NamlayError, match="below 1.11 um.*only M2 can be narrower"):
+        prims.cross_pair(w="1.105:1.11", l="0.13:0.295", fingers=1, style="apart", out="build/unused.gds")
+
+
+def test_apart_refuses_m2_below_the_kit():
+    with pytest.raises(NamlayError, match="below the kit's 0.15 um"):
+        prims.cross_pair(w="5.29:0.145", l="0.13:1.0", fingers=1, style="apart", out="build/unused.gds")
+
+
+@pytest.mark.parametrize("w", ["0.155", "0.295"])
+def test_apart_refuses_a_dogbone_off_the_10nm_steps(w):
+    # the kit's PCell would draw it without contacts
+    with pytest.raises(NamlayError, match="not on the 10 nm steps"):
+        prims.cross_pair(w=f"5.29:{w}", l="0.13:1.0", fingers=1, style="apart", out="build/unused.gds")
+
+
+@pytest.mark.parametrize("style", ["cross", "interdig"])
+def test_shared_diffusion_styles_refuse_narrow_fingers(style):
     with pytest.raises(NamlayError, match="below 1.11 um"):
-        prims.cross_pair(w=w, l="0.13:0.295", fingers=1, style="apart", out="build/unused.gds")
+        prims.cross_pair(w="0.5", l="0.13", fingers=2, style=style, out="build/unused.gds")
 
 
 @pytest.mark.parametrize("fingers", ["0", "x", "1.5", "2:2", ""])
@@ -279,6 +296,80 @@ def test_apart_row_draws_each_device_at_its_own_size(tmp_path):
                                                                    (1.11, 0.295)]
     assert {bottom for _, bottom, _, _ in drawn} == {0.0}
     assert labels(made.gds) == {"D1", "D2", "G1", "S", "B"}
+
+
+def narrow_pair(tmp_path, fingers=1):
+    return prims.cross_pair(w="5.29:0.15", l="0.13:1.0", fingers=f"1:{fingers}", style="apart", open_gate=True,
+                            out=tmp_path / "narrow.gds")
+
+
+@pytest.mark.parametrize("fingers", [1, 2])
+def test_narrow_m2_is_drawn_at_its_size(tmp_path, fingers):
+    made = narrow_pair(tmp_path, fingers)
+    drawn = gates(made.gds)
+    assert [(width, length) for _, _, width, length in drawn] == [(5.29, 0.13)] * 2 + [(0.15, 1.0)] * (fingers + 1)
+    assert labels(made.gds) == {"D1", "D2", "G1", "S", "B"}
+    assert devices(made.spice.read_text()) == [
+        (("D1", "G1", "S", "B"), "sg13_lv_nmos", "5.29u", "0.13u", "1"),
+        (("D2", "D1", "S", "B"), "sg13_lv_nmos", f"{0.15 * fingers:g}u", "1u", str(fingers))]
+
+
+def nets_of(gds):
+    """Shapes of the row joined into nets from poly to Metal2, as klayout's netlist extractor sees them."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.top_cells()[0]
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    names = {"poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0)}
+    layers = {name: l2n.make_layer(layout.layer(*number), name) for name, number in names.items()}
+    activ = l2n.make_layer(layout.layer(1, 0), "activ")
+    layers["diffusion"] = activ - layers["poly"]
+    l2n.register(layers["diffusion"], "diffusion")
+    for region in layers.values():
+        l2n.connect(region)
+    for upper, lower in (("cont", "poly"), ("cont", "diffusion"), ("cont", "metal1"), ("via1", "metal1"),
+                         ("via1", "metal2")):
+        l2n.connect(layers[upper], layers[lower])
+    for text_layer, drawn in (((8, 25), "metal1"), ((10, 25), "metal2")):
+        l2n.connect(layers[drawn], l2n.make_text_layer(layout.layer(*text_layer), f"{drawn}_text"))
+    l2n.extract_netlist()
+    return l2n, layers, layout.dbu
+
+
+def test_narrow_m2_terminals_reach_their_tracks(tmp_path):
+    made = narrow_pair(tmp_path)
+    l2n, layers, dbu = nets_of(made.gds)
+    _, poly = shapes(made.gds, (5, 0))
+    _, activ = shapes(made.gds, (1, 0))
+    narrow = [polygon.bbox() for polygon in (poly & activ).each() if polygon.bbox().height() * dbu < 0.2]
+    m2_gate = min(narrow, key=lambda box: box.left)
+
+    def net_at(layer, x, y):
+        net = l2n.probe_net(layers[layer], kdb.Point(round(x), round(y)))
+        return net.expanded_name() if net is not None else None
+
+    # the gate of M2 on D1, and its source and drain on S and D2, each one net with its label
+    centre = m2_gate.center()
+    assert net_at("poly", centre.x, centre.y) == "D1"
+    source_y = drain_y = centre.y
+    source_x = m2_gate.left - round(0.2 / dbu)
+    drain_x = m2_gate.right + round(0.2 / dbu)
+    assert net_at("diffusion", source_x, source_y) == "S"
+    assert net_at("diffusion", drain_x, drain_y) == "D2"
+
+
+def test_narrow_m2_climbs_only_to_tracks_of_the_least_finger(tmp_path):
+    made = narrow_pair(tmp_path)
+    assert made.report["track_y"] == pytest.approx({"D2": 0.965, "S": 0.555, "D1": 0.145})
+
+    # Metal1 over M2's dogbone ends at the landing on the D2 track
+    dbu, metal1 = shapes(made.gds, (8, 0))
+    _, activ = shapes(made.gds, (1, 0))
+    dogbones = sorted((polygon.bbox() for polygon in activ.merged().each() if polygon.bbox().height() * dbu < 0.35),
+                      key=lambda box: box.left)
+    m2 = dogbones[0]
+    column = kdb.Region(kdb.Box(m2.left, -10 ** 6, m2.right, 10 ** 6))
+    assert max(polygon.bbox().top for polygon in (metal1 & column).each()) * dbu == pytest.approx(0.965 + 0.145)
 
 
 def test_mos_at_the_narrowest_finger_takes_a_ring(tmp_path, run_namlay):

@@ -32,9 +32,12 @@ def _row(name, gds, spice_path, dev, sizes, plan, dummies, bulk_name, text):
     spec = rows.device(dev)
     if dummies < 1:
         raise NamlayError("at least one dummy is needed at each row end (it also ties the bulk to the ring)")
-    blocks = [{"fingers": fingers, "wf": wf, "l": l} for fingers, (wf, l) in zip(plan["blocks"], sizes)]
+    tracks = len(plan["tracks"])
+    blocks = [{"fingers": fingers, "wf": wf, "l": l, "narrow": rows.is_narrow(wf, tracks)}
+              for fingers, (wf, l) in zip(plan["blocks"], sizes)]
     params = {"cell": name, "pcell": spec["pcell"], "kind": spec["kind"], "blocks": blocks,
-              "plan": plan, "dummies": dummies, "bulk_name": bulk_name}
+              "plan": plan, "dummies": dummies, "bulk_name": bulk_name,
+              "least_tracked": rows.min_finger_width(tracks)}
     report = run_script("row.py", params, {"gds": gds, "report": gds.with_suffix(".report.json")})
     write_text_atomic(spice_path, text)
     return Primitive(name, gds, spice_path, report)
@@ -47,14 +50,18 @@ def cross_pair(w="2.0u", l="0.13u", dummies=1, fingers=2, style="cross", dev="sg
     w is the width of one finger. w, l and fingers each take one value for
     both devices, or "X1:X2" (or a tuple) for M1 and M2. Unequal widths or
     lengths need the apart style, where each device has its own diffusion.
-    With open_gate the gate of M1 is the port G1.
+    With open_gate the gate of M1 is the port G1. In the apart style M2
+    may be narrower than the tracks need, and its drain and source then
+    leave the diffusion on Metal1 and climb to the tracks over M1.
     """
     rows.device(dev)
     widths = rows.size_pair(w, "--w", "W")
     lengths = rows.size_pair(l, "--l", "L")
     sizes = tuple(zip(widths, lengths))
-    for wf, length in sizes:
-        rows.check_size(dev, wf, length)
+    apart = style == "apart"
+    for index, (wf, length) in enumerate(sizes):
+        hint = "; in the apart style only M2 can be narrower" if apart and index == 0 else ""
+        rows.check_size(dev, wf, length, narrow=apart and index == 1, hint=hint)
     if sizes[0] != sizes[1] and style != "apart":
         raise NamlayError(f"M1 and M2 differ in W or L ({sizes[0][0]}/{sizes[0][1]} against "
                           f"{sizes[1][0]}/{sizes[1][1]} um), which the {style} style cannot draw "

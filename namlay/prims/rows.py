@@ -4,8 +4,8 @@ from namlay.errors import NamlayError
 from namlay.units import length_um
 
 DEVICES = {
-    "sg13_lv_nmos": {"pcell": "nmos", "kind": "n", "min_l": 0.13},
-    "sg13_lv_pmos": {"pcell": "pmos", "kind": "p", "min_l": 0.13},
+    "sg13_lv_nmos": {"pcell": "nmos", "kind": "n", "min_l": 0.13, "min_w": 0.15},
+    "sg13_lv_pmos": {"pcell": "pmos", "kind": "p", "min_l": 0.13, "min_w": 0.15},
 }
 
 # Metal2 tracks over a row take via slots of 0.19 um at a 0.41 um pitch, with 0.05 um of Metal1
@@ -15,6 +15,7 @@ VIA = 0.19
 VIA_COVER = 0.05
 MIN_FINGER_W = 1.11
 MAX_FINGER_W = 10.0
+DOGBONE_W = 0.3
 TRACK_WORDS = {2: "two", 3: "three"}
 
 
@@ -29,13 +30,24 @@ def device(name):
     return DEVICES[name]
 
 
-def check_size(dev, w, l, tracks=3):
+def is_narrow(w, tracks=3):
+    return w < min_finger_width(tracks) - 1e-9
+
+
+def check_size(dev, w, l, tracks=3, narrow=False, hint=""):
+    """narrow allows a finger below the tracks, down to the kit's least width."""
     spec = device(dev)
     least = min_finger_width(tracks)
-    if w < least - 1e-9:
+    if narrow and w < spec["min_w"] - 1e-9:
+        raise NamlayError(f"finger width {round(w, 3)} um is below the kit's {spec['min_w']} um for {dev}")
+    # the kit's PCell draws no contacts in such a finger and reports nothing
+    if narrow and w < DOGBONE_W - 1e-9 and abs(w * 100 - round(w * 100)) > 1e-6:
+        raise NamlayError(f"finger width {round(w, 3)} um is under {DOGBONE_W} um and not on the 10 nm steps "
+                          f"that the kit's {spec['pcell']} PCell needs to contact it")
+    if not narrow and w < least - 1e-9:
         raise NamlayError(
             f"finger width {round(w, 3)} um is below {least:.2f} um, "
-            f"which the {TRACK_WORDS[tracks]} Metal2 tracks over the row need")
+            f"which the {TRACK_WORDS[tracks]} Metal2 tracks over the row need{hint}")
     if w > MAX_FINGER_W + 1e-9:
         raise NamlayError(f"finger width {w} um is above the kit's {MAX_FINGER_W} um")
     if l < spec["min_l"] - 1e-9:

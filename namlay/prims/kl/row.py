@@ -70,6 +70,11 @@ def place(fingers, wf, l, x):
     gates = boxes("GatPoly")
     if len(columns) != fingers + 1 or len(gates) != fingers:
         raise RuntimeError(f"unexpected PCell shape: {len(columns)} columns, {len(gates)} gates")
+    contacted = pya.Region(cell.begin_shapes_rec(layer["Metal1"])).interacting(
+        pya.Region(cell.begin_shapes_rec(layer["Cont"])))
+    if contacted.count() != fingers + 1:
+        raise RuntimeError(f"the kit's {params['pcell']} PCell drew {contacted.count()} of {fingers + 1} columns "
+                           f"with contacts at w = {wf:.3f} um")
     return activ, columns, gates
 
 
@@ -83,6 +88,11 @@ def gate_contact(gate, side, height):
         c0 = -GATE_CONT_Y - CONT
     box("Cont", xc - CONT / 2, c0, xc + CONT / 2, c0 + CONT)
     box("GatPoly", xc - CONT / 2 - CONT_ON_POLY, c0 - CONT_ON_POLY, xc + CONT / 2 + CONT_ON_POLY, c0 + CONT + CONT_ON_POLY)
+
+    # The dogbone of a narrow finger ends its poly 0.055 um short of the pad, so the
+    # gate is carried on down to it.
+    if side == "bottom" and gate.bottom > c0 - CONT_ON_POLY:
+        box("GatPoly", gate.left, c0 + CONT, gate.right, gate.bottom)
     return xc
 
 
@@ -103,6 +113,7 @@ dummies = params["dummies"]
 # one kit device a block, left to right, Activ bottom-aligned at y = 0
 blocks = params["blocks"]
 activs, columns, gates, heights = [], [], [], []
+narrow_column, narrow_gate = [], []
 x = 0.0
 for block in blocks:
     activ, block_columns, block_gates = place(block["fingers"], block["wf"], block["l"], x)
@@ -110,6 +121,8 @@ for block in blocks:
     columns += block_columns
     gates += block_gates
     heights += [block["wf"]] * block["fingers"]
+    narrow_column += [block["narrow"]] * len(block_columns)
+    narrow_gate += [block["narrow"]] * block["fingers"]
     x = snap(activ.right + BLOCK_GAP)
 if len(columns) != len(columns_net) or len(gates) != len(gates_plan):
     raise RuntimeError(f"the plan has {len(columns_net)} columns and {len(gates_plan)} gates, "
@@ -119,11 +132,21 @@ if len(columns) != len(columns_net) or len(gates) != len(gates_plan):
 tracks = plan["tracks"]
 middle = (len(tracks) - 1) / 2
 narrowest = min(block["wf"] for block in blocks)
+
+# A row with narrow fingers puts its tracks as low over the wide fingers as they would
+# sit in the least finger that holds them, so the Metal1 that climbs to them stays short.
+narrow = [block for block in blocks if block["narrow"]]
+if narrow:
+    if len(narrow) == len(blocks):
+        raise RuntimeError("a row of narrow fingers only has no finger to carry its Metal2 tracks")
+    narrowest = params["least_tracked"]
 # the pitch is added to one snapped centre, so rounding cannot close the space between tracks
 track_y = {net: round(grid_floor(narrowest / 2) + (middle - i) * TRACK_PITCH, 3) for i, net in enumerate(tracks)}
 
 # gate contacts and straps
 strap_x = {"top": [], "bottom": []}
+if any(want["side"] != "bottom" for want, thin in zip(gates_plan, narrow_gate) if thin):
+    raise RuntimeError("a narrow finger needs its gate contacted below the row, where its dogbone leaves room")
 for gate, want, height in zip(gates, gates_plan, heights):
     strap_x[want["side"]].append(gate_contact(gate, want["side"], height))
 top_heights = {height for want, height in zip(gates_plan, heights) if want["side"] == "top"}
@@ -159,9 +182,11 @@ for side, xs in strap_x.items():
     track_span[track].append(jog_x)
     box("Metal2", jog_x - JOG_W / 2, ty, jog_x + JOG_W / 2, vy + (VIA / 2 + 0.05) * (1 if side == "top" else -1))
 
-# vias from columns to tracks
-for column, net in zip(columns, columns_net):
+# vias from columns to tracks, up from the dogbone of a narrow finger on its own column width
+for column, net, thin in zip(columns, columns_net, narrow_column):
     xc = grid_floor(column.center().x)
+    if thin:
+        box("Metal1", column.left, column.bottom, column.right, track_y[net])
     landing(xc, track_y[net])
     track_span[net].append(xc)
 
@@ -179,7 +204,7 @@ if dummies:
         for gate in d_gates:
             gate_contact(gate, "bottom", neighbour["wf"])
         y0 = strap_y["bottom"][0]
-        block = pya.DBox(d_columns[0].left, y0, d_columns[-1].right, 0.0)
+        block = pya.DBox(d_columns[0].left, y0, d_columns[-1].right, min(column.bottom for column in d_columns))
         box("Metal1", block.left, block.bottom, block.right, block.top)
         dummy_blocks.append(block)
         if plan["source_is_bulk"]:

@@ -55,11 +55,19 @@ prims.mos(w="1.03u", l="0.3u", fingers=4, dev="sg13_lv_pmos")
 |---|---|---|
 | pair | cross | the same even count on both devices (`--fingers 2`, `--fingers 4`), in a common-centroid row |
 | pair | interdig | any count on each device, given as `--fingers N` or `--fingers N1:N2` (M1 : M2), interleaved in groups of two with a lone finger at a row end for an odd count |
-| pair | apart | any count on each device, M1's block, then M2's, each on its own diffusion |
+| pair | apart | any count on each device, M1's block, then M2's, each on its own diffusion, M2 narrow if its finger is below 1.11 um |
 | mos | | `--fingers N` |
 | mirror | centroid, interdig | `--ratio M:N` units of two fingers each |
 
 The pair also takes `--w W1:W2` and `--l L1:L2`, and devices of unequal size must use the apart style, where each dummy takes the size of its neighbour. With `--open-gate` the gate of M1 is the port G1 instead of D2, with no Metal2 of its own. The three Metal2 tracks that run over a pair or mirror need a finger of at least 1.11 um, and the two of the mos row (D and S) need 0.70 um. Dummies have gate, source and drain on the bulk, and their Metal1 runs out to the cell edge as a tab, which the ring generator joins to the ring. The row and the ring are drawn with the kit's `nmos`, `pmos`, `ptap1` and `ntap1` PCells, and the routing is our own.
+
+In the apart style M2 can be narrower, down to the kit's 0.15 um, as M4 of the active inductor is:
+
+```sh
+namlay prim pair --w 5.29:0.15 --l 0.13:1.0 --fingers 1 --style apart --open-gate -o build/xpair_narrow.gds
+```
+
+Drain and source leave the narrow finger on Metal1 and climb to the tracks over M1, which then lie as low as in a 1.11 um finger, so the climb is at most 0.7 um. Below 0.3 um the kit's PCell draws the finger as a dogbone, with one contact in a 0.3 um head of diffusion at each end. Such a width must be on 10 nm steps, because the PCell leaves the contacts out otherwise, and the pair refuses it. M2's gate is contacted below the row as in every apart pair. M1 must still be at least 1.11 um wide, since it carries the tracks.
 
 The cap joins its active top plates on TopMetal1, and the dummy plates merge into a closed TopMetal1 ring that is tied to the shared Metal5 bottom plate. In the closed array PLUS can only be reached from TopMetal2. With `--exit top` (or bottom, left, right) the middle dummy of that side is left out, or the middle two for an even core, and the PLUS route runs out through the gap on TopMetal1. It ends over a Metal5 island 0.24 um beyond the plate, where a TopVia1, Via4 and Via3 stack brings it down to a 0.62 um Metal3 pad. MINUS gets the same stack down from the plate's corner on the far side. Both pads are labelled on Metal3 (30/25), and the report JSON beside the GDS gives each under `pins` with its layer and box in um. For `ccap6f_top` (bounding box (-0.6, -0.6) to (9.58, 10.76)) they are:
 
@@ -86,9 +94,9 @@ The dummy beside the gap would have its TopVia1 in the route's clearance, so it 
 | xpair31_l675 | NMOS pair of 3 and 1 fingers, 1.5/0.675 um, interdig, in a ptap ring |
 | nmirror14_l515 | NMOS mirror 1:4, 2.5/0.515 um, centroid, in a ptap ring |
 | pxpair11_l295 | PMOS pair of single fingers, 1.11/0.295 um, interdig, two dummies a side, in an ntap ring |
-| xpair_ai | M1 (5.29/0.13 um) and M4 (1.11/0.295 um) of the active inductor, apart, M1's gate on G1, in a ptap ring |
+| xpair_ai | M1 (5.29/0.13 um) and M4 (0.15/1.0 um, narrow) of the active inductor, apart, M1's gate on G1, in a ptap ring |
 | nmos_m3 | M3 of the active inductor, one finger of 8.61/0.365 um, in a ptap ring |
-| pmos_mp | MP of the active inductor, four fingers of 1.03/0.3 um, in an ntap ring |
+| pmos_mp | MP of the active inductor, five fingers of 2.06/0.3 um, in an ntap ring |
 
 signoff runs the kit's DRC without the antenna rules, and runs the density rules only on a cell marked as a finished tile (`density = true`), which none of these is. Neither set of rules has been run on these cells.
 
