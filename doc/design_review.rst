@@ -106,7 +106,7 @@ Findings on the plan
    * - R18
      - The taps candidate drew 460 uA at ss_hot with MP in the default model, and MP's RF model and the wiring of the extracted ``ai`` (8.1 fF at X, 9.4 fF at P) push it past the 475 uA cap of the control-current range.
      - serious
-     - Every transistor at a signal node runs in the RF model, MP and MQ included (``namlay/size/filter.py``). The wiring stands in the schematic while it is sized, from ``specs/bpf_wiring.toml``. The sizing step targets 475 uA at ss_hot with the wiring in. Not met yet: 470 uA at ss_hot without wiring, 641 uA with the whole ``ai`` wiring and 511 uA with a quarter of it.
+     - Every transistor at a signal node runs in the RF model, MP and MQ included (``namlay/size/filter.py``). The wiring stands in the schematic while it is sized, from ``specs/bpf_wiring.toml``. The sizing step targets 475 uA at ss_hot with the wiring in. Not met yet: 470 uA at ss_hot without wiring, 646 uA with the whole ``ai`` wiring and 513 uA with a quarter of it.
      - The attempt-3 tables of :doc:`gain_study` (``namlay sim bpf`` with and without ``--wiring``), and the supply_current row on the schematic in signoff. Pending ``study:wiring:supply`` and ``bpf:spec:supply_current``.
    * - R19
      - ff_cold had 0.7 dB of gain margin at a fixed V_D of 0.75 V, with M3 at 48 mV of headroom, and the headroom rule would move V_D where nothing was measured.
@@ -141,7 +141,7 @@ Findings on the plan
    * - R25
      - MI copies MB at unequal length and a small area, so resonator 1 detunes against resonator 2 under mismatch.
      - serious
-     - Tried on the schematic and not adopted. Equal lengths and larger areas of MI and MB each cost gain or NF (table in :doc:`gain_study`), so MI and MB keep their sizes here and the matching goes to the sizing step, with the per-sample X1 and X2 resonances of the loss-knob study.
+     - Tried on the schematic and not adopted. Equal lengths cost 2 to 4.6 dB of gain and take NF over 15 dB at every corner, and a three-finger MI of MB's own unit takes ss_hot to 510 uA (table in :doc:`gain_study`), so MI and MB keep their sizes here and the matching goes to the sizing step, with the per-sample X1 and X2 resonances of the loss-knob study.
      - The gain_mismatch row on 10 samples of the schematic in signoff. Pending ``study:mismatch:mi_mb``.
    * - R26
      - The wiring budget had no floorplan behind it, and X to P coupling loads X about 1.6 times its value.

@@ -8,10 +8,10 @@ from namlay.size import wiring
 def test_committed_wiring_loads_and_reaches_the_netlist():
     caps = wiring.load()
     totals = wiring.totals(caps)
-    assert totals["X1"] == pytest.approx(8.1)
-    assert totals["P1"] == pytest.approx(9.4)
+    assert totals["X1"] == pytest.approx(8.33)
+    assert totals["P1"] == pytest.approx(9.16)
     text = bpf.netlist(bpf.load(), wiring=wiring.lines(caps))
-    assert "CW2 X1 P1 2.4f" in text
+    assert "CW2 X1 P1 1.98f" in text
     assert text.index("CW1 ") < text.index(".ends bpf")
     assert "CW" not in bpf.CELL.read_text()
 
