@@ -119,14 +119,15 @@ The circuit-fault patches are written from the committed sizing by `python tests
 
 ## The filter schematic and the gain study
 
-`cells/bpf.spice` is the filter: two active inductors coupled at their P nodes, an input transconductor at X1 and an output stage at X2, with degenerated and filtered PMOS mirrors for the control currents. It is generated from `specs/bpf_sizing.toml` by `namlay/size/filter.py` (a test checks that the two agree). The signal-path NMOS run in the kit's RF model (`rfmode=1`), which has the NQS channel charge that a long M3 needs at 2.44 GHz.
+`cells/bpf.spice` is the filter: two active inductors, an input transconductor at X1 and an output stage at X2, with degenerated and filtered PMOS mirrors for the control currents. Each mirror has an output MP into its X node and an output MQ into its P node, whose gate is driven from the other P node through a cmim. The 50 fF array `ccap50f` joins two taps, each a series cmim from a P node. The schematic is generated from `specs/bpf_sizing.toml` by `namlay/size/filter.py` (a test checks that the two agree). Every transistor whose gate or drain is a signal node (M1, M3, M4, MP, MQ, MI and MO) runs in the kit's RF model (`rfmode=1`), which has the NQS channel charge that the 2.44 GHz band needs. The mirror references, MB and MPB run in the default model.
 
 ```sh
 namlay sim bpf --corners tt,ss_hot,ff_cold --plot build/s21.png
 namlay sim bpf --quasi-static --corners tt    # every device in the default model, for comparison
+namlay sim bpf --wiring specs/bpf_wiring.toml  # with the wiring capacitance of the layout in
 ```
 
-`namlay sim bpf` calibrates the schematic at each corner on a fixed grid of V_D and IB1, then measures f0, gain, bandwidth, NF, supply current, the ring ratio of a kick from power-up, g_m4 / g_m3 and the headroom of M1 and M3. It prints one row a corner, the branch currents with their growth over tt, and a progress line to stderr as each step ends. Each corner runs on a worker of its own, one ngspice thread each.
+`namlay sim bpf` calibrates the schematic at each corner as the benches do, then measures f0, gain, bandwidth, NF, supply current, the ring ratio of a kick from power-up, g_m4 / g_m3, the V_D window and the headroom of M1, M3, MP, MQ, MI and MO. `--wiring` adds the per-net capacitances of `specs/bpf_wiring.toml` (to VSS and between nets, from the extracted `ai`) to the schematic it simulates, and `--wiring-scale` scales them; the committed cell carries none of them. It prints one row a corner, the branch currents with their growth over tt, and a progress line to stderr as each step ends. Each corner runs on a worker of its own, one ngspice thread each.
 
 | module | contents |
 |---|---|
@@ -136,20 +137,20 @@ namlay sim bpf --quasi-static --corners tt    # every device in the default mode
 | `namlay.size.admittance` | the admittance at X and P of each candidate at 2.44 GHz and the current it needs, each entry checked with ngspice |
 | `namlay.size.study` | the study's calibration, noise and kick runs |
 
-The findings, the tables per corner and the record of the gain row are in [doc/gain_study.rst](doc/gain_study.rst). In short: the first sizing met the gain row only through M3's quasi-static transcapacitance above its f_T (4.1 dB at tt with NQS). The committed sizing is attempt 2 of 3, with a gate resistor on M1, a short M3 and a cmim at P, and gives 10.2, 6.5 and 10.4 dB at tt, ss_hot and ff_cold on the benches. It is a broadband stage rather than a resonator (about 1.2 to 1.4 GHz of bandwidth), so the gain row and the bandwidth row stay open.
+The findings, the tables per corner and the record of the gain row are in [doc/gain_study.rst](doc/gain_study.rst). The committed topology is attempt 3 of 3. On the schematic without wiring it gives 12.8, 14.9 and 10.3 dB at tt, ss_hot and ff_cold with 385, 470 and 325 uA, and with the wiring of the extracted `ai` the supply reaches 646 uA at ss_hot, so the sizing step still has to buy back the wiring. Attempts 1 and 2 are recorded there too.
 
 `python -m namlay.size.search` is the random search of attempt 2 (seed 20261224, fixed trial counts).
 
 ## Benches
 
-`cells/ai.spice` is one active inductor with the mirror output that feeds X (ports X P VD G VDD VSS), generated from the same sizing as the filter. `namlay cell ai` draws its layout from the primitives (`make layout` runs it), and [doc/ai.rst](doc/ai.rst) describes the floorplan, the routing and the figures on the extracted netlist. `tests/test_ai.py` holds the tuning-law test (slope of f0 against the control current) and the headroom test of M1 and M3 at five corners; both fail on the committed sizing and are strict xfails (see `signoff/pending`).
+`cells/ai.spice` is one active inductor with the mirror output that feeds X (ports X P VD G VDD VSS), generated from the same sizing as the filter. `namlay cell ai` draws its layout from the primitives (`make layout` runs it), and [doc/ai.rst](doc/ai.rst) describes the floorplan, the routing and the figures on the extracted netlist. `tests/test_ai.py` holds the tuning-law test (slope of f0 against the control current) and a test that M1 and M3 of `ai` have a V_D window at five corners; both fail on the committed sizing and are strict xfails (see `signoff/pending`). `tests/test_dc_state.py` starts the filter's operating point from the second DC state of the inductors (P at 1.1 V, X at 0.25 V) at each corner and checks that it ends in the normal state.
 
 `signoff/bpf.toml` runs six benches on the filter at tt, ss_hot and ff_cold, and s21 and kick on 10 mismatch samples. [doc/filter.rst](doc/filter.rst) describes each bench, the calibration and the typical point.
 
 ```sh
 namlay bench s21 --corner tt        # calibrate the committed schematic, then print the s21 figures
 namlay bench noise --corner ss_hot  # likewise kick and compress
-namlay bench point                  # recalibrate at tt and rewrite specs/bpf_point.spi
+namlay bench point                  # recalibrate at the three corners, rewrite specs/bpf_point.spi and specs/bpf_corners.toml
 ```
 
 Without `--corner`, a bench runs as a signoff command, from signoff's header and netlist. It prints each figure as `name = number` on stdout and the progress of the calibration on stderr.
@@ -164,7 +165,7 @@ Without `--corner`, a bench runs as a signoff command, from signoff's header and
 | mc | deck `benches/mc.sp`, post `namlay bench post mc` | f0_ghz at the committed typical point |
 | zin | deck `benches/zin.sp` on the cell `ai`, post `namlay bench post zin` | f0, q, l_nh and f_ind_max of Zin at X at 10, 25 and 45 uA (suffixes _low, _mid, _high) |
 
-The calibration (`namlay/bench/calibrate.py`, settings in `specs/bpf_calibration.toml`) steps V_D up from its floor on the first resonator, then sweeps IB1 and halves the step that brackets 2.44 GHz, in three rounds with fixed counts. `tests/test_calibration.py` runs it on a resonator whose conductance crosses zero and on a passive network with two humps.
+The calibration (`namlay/bench/calibrate.py`, settings in `specs/bpf_calibration.toml`) sets V_D at the middle of its headroom window: it walks up a grid of 23 steps from 0.55 to 1.10 V, stops at the first step whose first resonator shows a negative node conductance, and takes the first run of steps in which M1 and M3 of both inductors keep 50 mV of V_DS - V_DSsat. With V_D held it sweeps IB1 and halves the step that brackets 2.44 GHz. Three rounds run with fixed counts, each ending on the centre placement, and the final point is checked for the headroom and for a centre within 10 MHz of 2.44 GHz; a miss is printed as `calibration_met = 0` with its reason on stderr. The headroom is read from the devices of the schematic (PSP's vdss), so the calibration needs the schematic's device names. `tests/test_calibration.py` runs it on made-up readings, on a resonator whose conductance crosses zero and on a passive network with two humps.
 
 ## Tests and CI
 
