@@ -1,7 +1,7 @@
 The filter and its benches
 ==========================
 
-The filter is two active inductors joined by a 50 fF MIM capacitor between their P nodes. The source drives an input transconductor whose drain is X1, and X2 drives an output stage, so neither termination nor the capacitor loads an X node. :doc:`gain_study` gives the schematic (``cells/bpf.spice``), the searches that sized it and their figures. It is not laid out yet. One inductor with the mirror output that feeds it is the cell ``ai`` (``cells/ai.spice``, generated from the same sizing), which is laid out from the primitives and signed off on its own (:doc:`ai`). What is built of the layout are the cells the filter will be drawn from:
+The filter is two active inductors joined by a 50 fF MIM array between series taps from their P nodes, with a cross-driven PMOS feed into each P node. The source drives an input transconductor whose drain is X1, and X2 drives an output stage, so neither termination nor the capacitor loads an X node. :doc:`gain_study` gives the schematic (``cells/bpf.spice``), the searches that sized it and their figures. It is not laid out yet. One inductor with the mirror output that feeds it is the cell ``ai`` (``cells/ai.spice``, generated from the same sizing), which is laid out from the primitives and signed off on its own (:doc:`ai`). What is built of the layout are the cells the filter will be drawn from:
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The filter is two active inductors joined by a 50 fF MIM capacitor between their
    * - ``ccap50f``
      - the coupling capacitor
    * - ``xpair_ai``
-     - M1 and M4 of one inductor, each on its own diffusion, with M1's gate on the port G1 for the gate resistor. M4 is drawn at the pair's least finger of 1.11 um, which the sizing now uses
+     - M1 and M4 of one inductor, each on its own diffusion, with M1's gate on the port G1 for the gate resistor. M4 is drawn at 0.15/1.0 um in the pair's narrow style
    * - ``nmos_m3``
      - M3 of one inductor
    * - ``pmos_mp``
@@ -43,7 +43,7 @@ Pins
      - control currents, drawn out of the pin by an external sink, 8 to 52 uA on IB1, IB2 held at 0.58 of IB1
    * - VD
      - input
-     - gates of both M3, 0.60 to 1.10 V
+     - gates of both M3, 0.55 to 1.10 V, set per corner by the calibration
    * - VDD, VSS
      - supply
      - 1.2 V and ground
@@ -51,7 +51,7 @@ Pins
 Benches
 -------
 
-Every bench of ``signoff/bpf.toml`` uses the testbench in ``benches/bpf_testbench.spi``: a 1 kOhm source and a 1 kOhm load, each behind a 1 pF DC block and both noiseless, a voltage source on VD and ideal sinks on IB1 and IB2. S21 is 2 V(OUT side of the load block) / V(source). The s21, noise, kick and compress benches are signoff command benches (``namlay bench NAME``), because each first runs the calibration, which takes up to 37 ngspice runs. Each run has a folder of its own under the bench's ``$SIGNOFF_DIR/runs``. The startup and mc benches are plain decks (``benches/startup.sp``, ``benches/mc.sp``) at the committed typical point, and a post script (``namlay bench post``) reads the files they write.
+Every bench of ``signoff/bpf.toml`` uses the testbench in ``benches/bpf_testbench.spi``: a 1 kOhm source and a 1 kOhm load, each behind a 1 pF DC block and both noiseless, a voltage source on VD and ideal sinks on IB1 and IB2. S21 is 2 V(OUT side of the load block) / V(source). The s21, noise, kick and compress benches are signoff command benches (``namlay bench NAME``), because each first runs the calibration, which takes up to 23 ngspice runs. Each run has a folder of its own under the bench's ``$SIGNOFF_DIR/runs``. The startup and mc benches are plain decks (``benches/startup.sp``, ``benches/mc.sp``) at the committed typical point, and a post script (``namlay bench post``) reads the files they write.
 
 .. list-table::
    :header-rows: 1
@@ -90,19 +90,39 @@ The startup and kick benches are tied by an own row of ``signoff/bpf.toml``: the
 Calibration
 -----------
 
-The calibration lives in ``namlay/bench/calibrate.py`` and its settings in ``specs/bpf_calibration.toml``. It starts with IB1 at the middle of its range and repeats three rounds of two searches.
+The calibration lives in ``namlay/bench/calibrate.py`` and its settings in ``specs/bpf_calibration.toml``. It starts with IB1 at the middle of its range and repeats three rounds of two steps.
 
-1. V_D is stepped up from 0.60 V in 11 steps of 50 mV, all in one ngspice run, at the present control current. The walk stops at the first step whose peak of \|V(X1) / V(IN)\| reaches the target (13 dB) or whose phase slope at that peak shows a negative node conductance. The last step is then halved five times (1.6 mV). A point that reaches the target but is unstable is never kept, so the search cannot settle on the oscillating root (R4). Where the target is never reached, the stable step with the highest peak is kept and the outcome says so.
+1. V_D is set from the headroom of M1 and M3. The grid of 23 steps from 0.55 to 1.10 V (25 mV apart) runs in one ngspice run at the present control current, and at each step the least V_DS - V_DSsat of M1 and of M3 over both inductors is read from the devices (PSP's vdss). The walk goes up the grid and ends at the first step whose phase slope at the peak of \|V(X1) / V(IN)\| shows a negative node conductance, so no window reaches past an unstable root (R4). The window is the first run of steps in which both devices keep 50 mV, and V_D is set at its middle. V_D is never moved for gain. Where no step keeps both margins, the step with the largest least margin is kept and the outcome says so.
 2. With V_D held, IB1 is swept from 8 to 52 uA in 12 steps, and the lowest-current pair of neighbouring stable steps whose centres lie on either side of 2.44 GHz is halved five times (0.125 uA). The centre is the one of the s21 bench, the midpoint of the -3 dB edges around every peak within 3 dB of the maximum, so a passband whose taller hump changes sides does not throw the search across the band (R11). Where no pair brackets 2.44 GHz, the step whose centre lies nearest is kept.
 
-Every figure is then measured at the final point, in one more run. A search that ends at a bound, or that never reaches its target, leaves the figures as measured there, and the bench prints calibration_met = 0, so a row fails instead of being rescued. Where S21 has no pair of -3 dB edges in the sweep, the bench prints the largest value of S21 as gain_db and its frequency as f0_ghz with band_measured = 0, so the rows fail on a number. A dead output is floored at -240 dB.
+Every round ends on the centre placement, and every figure is then measured at the final point, in one more run. That point is checked for 50 mV on M1 and M3 and for a centre within 10 MHz of 2.44 GHz. A miss, a search that ends at a bound, or a window that is empty leaves the figures as measured there, and the bench prints calibration_met = 0, so a row fails instead of being rescued. Where S21 has no pair of -3 dB edges in the sweep, the bench prints the largest value of S21 as gain_db and its frequency as f0_ghz with band_measured = 0, so the rows fail on a number. A dead output is floored at -240 dB. The s21 bench also prints the window (vd_low_v, vd_high_v) and the two margins at the final point.
 
-The first resonator is probed at X1 rather than at S21, so an open coupling capacitor or a dead second inductor cannot be rescued by more V_D. In the committed sizing V_D does not Q-enhance the inductors any more (G5 of :doc:`design_review`): the peak at X1 is highest at the floor of V_D and falls as V_D rises. The target of 13 dB lies just below the tt peak, so at tt and ff_cold the calibration keeps V_D at its floor.
+The headroom is read from the devices by their schematic names (``xdut.xm1_1`` and so on), so the calibration runs on the schematic. An extracted netlist renumbers its devices, and the calibration then fails with the missing figure named, rather than running without the headroom.
 
-Typical point
--------------
+Calibrated points
+-----------------
 
-``specs/bpf_point.spi`` holds the point that the calibration finds at tt on the schematic (V_D 0.600 V, IB1 47.1 uA), written by ``namlay bench point``. A test calibrates again and compares the file. The mc and startup decks read it.
+``namlay bench point`` calibrates the schematic at tt, ss_hot and ff_cold and writes ``specs/bpf_corners.toml`` (V_D, its window, IB1, IB2, the centre and the gain of each corner) and ``specs/bpf_point.spi`` (the tt point, which the mc and startup decks read). A test calibrates again and compares both files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - V_D (V)
+     - window (V)
+     - IB1, IB2 (uA)
+   * - tt
+     - 0.725
+     - 0.675 to 0.775
+     - 21.1, 12.3
+   * - ss_hot
+     - 0.800
+     - 0.750 to 0.850
+     - 26.8, 15.5
+   * - ff_cold
+     - 0.688
+     - 0.625 to 0.750
+     - 17.4, 10.1
 
 Circuit faults
 --------------
@@ -117,19 +137,19 @@ Circuit faults
      - at the calibrated point (tt, ss_hot, ff_cold)
      - row
    * - m4_upsized
-     - M4 from 1.11 to 40 um (0.13 um, 8 fingers)
-     - centre 1.934, 1.748 and 2.156 GHz
+     - M4 from 0.15/1.0 to 40/0.13 um (8 fingers)
+     - latched at tt and ss_hot with no centre (g_m4 / g_m3 of 12.1 and 8.1), centre 2.483 GHz at ff_cold
      - f0_band
    * - cc_open
-     - the coupling capacitor removed
-     - S21 at the -240 dB floor
+     - the coupling array between T1 and T2 removed
+     - gain 6.5, 8.5 and 4.6 dB
      - gain
    * - mirror_shrunk
-     - mirrors into X1 and X2 from 1:4 to 1:1
-     - no -3 dB edges; largest S21 at 0.57, 0.51 and 0.66 GHz
+     - mirrors into X1 and X2 from 1:5 to 1:1
+     - no centre at tt and ff_cold, 2.066 GHz at ss_hot with IB1 at its top
      - f0_band
 
-The M4 fault does not do what the plan asks of it. g_m4 should reach g_m3 at the calibrated V_D, but V_P sits near 0.2 V, so M4 stays in weak inversion, and g_m4 / g_m3 is at most 0.01 at 40 um and 0.38 at 1.6 mm. The fault is sized to move the centre out of band instead (G6 of :doc:`design_review`), and a strict xfail in ``tests/test_circuit_faults.py`` holds the miss.
+With the feed into P, the wide M4 of the m4_upsized patch holds the inductor in its second DC state at tt and ss_hot, and g_m4 then passes g_m3, so ``tests/test_circuit_faults.py`` checks that g_m4 / g_m3 reaches 1 at tt. ``tests/test_dc_state.py`` shows the same patch latching from the second state at ff_cold.
 
 Rules from the second review
 ----------------------------
