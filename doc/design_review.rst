@@ -21,7 +21,7 @@ Findings on the plan
      - In the rebuilt inductor V_X = V_GS1 and V_P = V_GS4, so the letter's headroom condition on V_D holds by construction and checks nothing. M3 needs V_DS3 = V_GS1 - V_GS4 above V_DSsat3, and with M1 and M4 at equal current density that margin is about 50 mV at tt and gone at ss, -40 C.
      - serious
      - M1 runs at 5 to 20 times the current density of M4, and the sizing holds V_GS1 - V_GS4 - V_DSsat3 of at least 50 mV at tt, ss_hot, ff_cold, ss at -40 C and ff at 85 C as an .op constraint.
-     - ``tests/test_ai.py`` prints V_DS - V_DSsat of M1 and M3 of ``ai`` at tt, ss_hot, ff_cold, ss at -40 C and ff at 85 C over the IB range at the 0.60 V floor of V_D, with g_m4 / g_m3 beside it. It fails (M3 -47 mV at ff and 85 C, M1 down to -176 mV) and is held as a strict xfail. Pending ``study:headroom:ai_floor``. The laid-out ``ai`` shows the same reversal at 45 uA and ss_hot in the zin bench on the extracted netlist (pending ``bpf:spec:ai_inductive_high``).
+     - The calibration holds 50 mV of V_DS - V_DSsat on M1 and M3 of both inductors at its final point, and ``tests/test_benches.py`` checks it at tt, ss_hot and ff_cold (107 to 123 mV). ``tests/test_ai.py`` looks for a V_D window of ``ai`` at 10, 25 and 45 uA at the five corners and finds none at ff and 85 C (best 28 to 34 mV), a strict xfail. Pending ``study:headroom:ff_hot``.
    * - R2
      - With 1:2 mirrors the reference currents add half the core current, so the supply reaches about 550 uA at tt and 620 uA at ss_hot after calibration, against 500 uA.
      - serious
@@ -35,13 +35,13 @@ Findings on the plan
    * - R4
      - .ac shows the same \|S21\| for a node conductance of +G and -G, so a calibration that bisects on the gain can land on an oscillating point, and one pass over V_D and IB leaves the gain up to 1.6 dB off on a mismatch sample.
      - serious
-     - V_D is stepped up from its 0.60 V floor on the peak of \|V(X1) / V(IN)\| and a step whose phase slope at that peak shows a negative node conductance ends the walk, so a step past the unstable root is never kept. Both searches alternate three times and every figure is measured last (``namlay/bench/calibrate.py``).
-     - ``tests/test_calibration.py``: a resonator whose node conductance crosses zero as V_D rises, at two slopes (the step after the last one below the target stable, or already unstable), where the calibration keeps the stable root and the mirror point at -G shows the same peak with a reversed slope. The kick and kick_mismatch rows run on the schematic in signoff.
+     - V_D is set at the middle of its headroom window, and the walk up the V_D grid ends at the first step whose phase slope at the peak of \|V(X1) / V(IN)\| shows a negative node conductance, so no window reaches past the unstable root. Both steps alternate three times, each round ends on the centre placement, and every figure is measured last (``namlay/bench/calibrate.py``).
+     - ``tests/test_calibration.py``: a resonator whose node conductance crosses zero as V_D rises, at two slopes, where the window ends below the zero crossing and the mirror point at -G shows the same peak with a reversed slope, and made-up readings that turn unstable inside the window. The kick and kick_mismatch rows run on the schematic in signoff.
    * - R5
      - The calibration undoes small planted faults (a mirror at 1:1.8, M4 three times wider, an open capacitor through a 0.1 fF stray), and a dead output voids the run through db() of zero.
      - serious
      - V_D is calibrated on the first resonator (X1), not on S21. Each circuit fault is sized beyond the calibration ranges, with the margin that ``tests/faults/circuit_faults.py check`` measured written in its patch, and magnitudes are floored at 1e-12 before dB. Where S21 has no -3 dB edges the s21 bench prints its largest value and that frequency, so a dead filter fails on a number. Each fault entry names one row.
-     - The m4_upsized and mirror_shrunk entries of ``signoff/bpf.toml``, caught by signoff on the schematic. cc_open turns the gain to the -240 dB floor at every corner, but signoff cannot judge it while the healthy gain row fails at ss_hot: pending ``bpf:faults:cc_open``.
+     - The m4_upsized, cc_open and mirror_shrunk entries of ``signoff/bpf.toml``, judged on the schematic.
    * - R6
      - A capacitively degenerated follower needs 400 to 550 uA a node for -2 mS, and an inverter with a feedback device about 185 uA, so either breaks the supply row at the loss the plan first assumed.
      - serious
@@ -67,7 +67,7 @@ Findings on the plan
      - At the best workshop point M4 carried 40 nA, so the inductor was a plain gyrator.
      - serious
      - M4 stays a part of the inductor and runs weak, as at the letter's own operating point. The study prints g_m4 / g_m3 at every calibrated point (0.009 to 0.02 at the three corners in attempt 2).
-     - The per-corner tables of :doc:`gain_study` and the headroom test of ``tests/test_ai.py``, which prints g_m4 / g_m3 of the ``ai`` schematic (0.000 to 0.104 at the V_D floor, with M4 at 1.11 um). The m4_upsized fault fails f0_band in signoff, though not by g_m4 reaching g_m3 (G6).
+     - The per-corner tables of :doc:`gain_study`, which print g_m4 / g_m3 (0.005 to 0.015 with M4 at 0.15/1.0 um). The m4_upsized fault latches the inductor at tt and ss_hot, where g_m4 / g_m3 reaches 12.1 and 8.1, and fails f0_band in signoff.
    * - R11
      - An alternating bisection of IB and V_D ran to its bounds on a split passband.
      - serious
@@ -81,13 +81,13 @@ Findings on the plan
    * - R13
      - M1 has no drain headroom at the points that show gain.
      - serious
-     - The study's calibration takes a point only if M1 and M3 of both inductors keep 50 mV of V_DS - V_DSsat (PSP's vdss). The floor of the V_D range is 0.6 V. At tt, ss_hot, ff_cold and ss at -40 C the calibrated points keep 51 mV or more. At ff and 85 C no point in band does (34 and 30 mV quasi-static, -38 mV on M1 with NQS).
-     - The headroom columns of :doc:`gain_study` and the headroom test of ``tests/test_ai.py`` on the ``ai`` schematic (strict xfail, M1 keeps 50 mV at the V_D floor only below about 10 uA at tt). Pending ``study:headroom:ai_floor``, ``study:headroom:calibrated_vd`` and ``study:headroom:ff_hot``.
+     - The calibration of every bench sets V_D at the middle of the window in which M1 and M3 of both inductors keep 50 mV of V_DS - V_DSsat (PSP's vdss), and checks the margin again at its final point. At tt, ss_hot and ff_cold the calibrated points keep 107 mV or more. At ff and 85 C the ``ai`` cell alone has no window.
+     - ``tests/test_calibration.py``, ``tests/test_benches.py`` and the window test of ``tests/test_ai.py`` (strict xfail at ff and 85 C). Pending ``study:headroom:ff_hot``.
    * - R14
      - The M4 fault cannot be planted at the lowest V_D.
      - serious
-     - The patch was to be sized at each corner's calibrated V_D with the calibration free to run. In the committed sizing V_P sits near 0.2 V, so g_m4 / g_m3 stays at most 0.01 at 40 um and 0.38 at 1.6 mm. The patch is sized to move the centre out of band instead (G6).
-     - The m4_upsized entry of ``signoff/bpf.toml`` (caught). The g_m4 = g_m3 condition is a strict xfail in ``tests/test_circuit_faults.py`` and pending ``study:fault:m4_gm``.
+     - The patch was to be sized at each corner's calibrated V_D with the calibration free to run. In attempt 2 V_P sat near 0.2 V and g_m4 / g_m3 stayed at most 0.01 at 40 um. With the feed into P of attempt 3 the same 40 um M4 latches the inductor at tt and ss_hot, where g_m4 / g_m3 reaches 12.1 and 8.1, and the centre leaves the band at all three corners.
+     - The m4_upsized entry of ``signoff/bpf.toml``, and ``tests/test_circuit_faults.py``, which checks g_m4 / g_m3 of at least 1 at tt on the patched copy.
    * - R15
      - The kick bench fails a healthy filter through its own DC blocks.
      - serious
@@ -174,15 +174,15 @@ Findings on the plan
      - The NF code adds the source's noise at 290 K and leaves the circuit at its own temperature, and the tests compare with the hand value at each temperature.
      - ``tests/test_measure.py``, where the 3.01 dB case at 27 C is held as a strict xfail.
    * - G5
-     - Under the NQS model V_D no longer Q-enhances the inductors. In the committed sizing the peak at X1 and the gain are highest at the 0.60 V floor of V_D and fall as it rises (at tt, 14.1 dB at X1 and 10.6 dB of S21 at 0.60 V, 0.1 dB and -11.9 dB at 1.00 V). The calibration of the plan, which steps V_D up from the floor, then stays at the floor or never reaches its target.
+     - Under the NQS model V_D no longer Q-enhanced the inductors of attempt 2. The peak at X1 and the gain were highest at the 0.60 V floor of V_D and fell as it rose (at tt, 14.1 dB at X1 and 10.6 dB of S21 at 0.60 V, 0.1 dB and -11.9 dB at 1.00 V). A calibration that steps V_D up from the floor then stays at the floor or never reaches its target.
      - serious
-     - The calibration is kept as planned, with a target of 13 dB at X1 just under the tt peak, so V_D stays at its floor at tt and ff_cold, and at ss_hot the search ends at the step with the highest peak and says so (calibration_met = 0). Finding a sizing in which V_D again sets the loss is the third attempt at the gain row.
-     - The s21 bench's printed point in every signoff run. Pending ``bpf:spec:gain/schematic``.
+     - The calibration no longer moves V_D for gain. It sets V_D by headroom (R19), and the Q of attempt 3 comes from the feed into P. A loss knob is the subject of its own study (R23).
+     - The s21 bench's printed point in every signoff run, and the gain row on the schematic.
    * - G6
      - The m4_upsized fault cannot bring g_m4 to g_m3. V_P sits near 0.2 V in the committed sizing, so M4 works in weak inversion, and widening it starves M3 before g_m4 catches up (g_m4 / g_m3 of 0.01 at 40 um, 0.38 at 1.6 mm with the calibration at V_D 0.60 V).
      - minor
-     - M4 is widened to 40 um, which loads X and P so much that the centre leaves the band at every corner (1.75 to 2.16 GHz), and the patch says that g_m4 stays below g_m3.
-     - The m4_upsized entry (caught by signoff), and the strict xfail of ``tests/test_circuit_faults.py``. Pending ``study:fault:m4_gm``.
+     - Attempt 2 sized the patch to move the centre out of band instead. On the attempt-3 schematic the patch latches the inductor at tt and ss_hot and g_m4 passes g_m3 there (R14).
+     - The m4_upsized entry (caught by signoff), and ``tests/test_circuit_faults.py``, whose g_m4 / g_m3 test now passes.
    * - G7
      - The committed sizing is not a resonant filter. Its passband is 1.16 to 1.36 GHz wide with one peak near 2.2 GHz, and f0_band passes because the midpoint of its -3 dB edges falls at 2.44 GHz. The f0 definition of the specification cannot tell a narrow band from a wide one, so only the bandwidth row (stretch) sees it.
      - serious
@@ -191,8 +191,8 @@ Findings on the plan
    * - G8
      - 10 dB of gain at tt and ff_cold is reached only at V_D = 0.60 V, where M1 keeps -36 mV (tt) and 18 mV (ff_cold) of V_DS - V_DSsat against the 50 mV of R13. The headroom windows of V_D differ by corner (0.70 to 0.72 V at tt, 0.76 to 0.78 V at ss_hot, 0.64 to 0.70 V at ff_cold), so no one floor of the VD range serves them all.
      - serious
-     - None yet. The benches' calibration has no headroom rule, as in the plan, and the study reports the margin. The headroom test of ``ai`` will hold it.
-     - The study's table in :doc:`gain_study`. Pending ``study:headroom:calibrated_vd``.
+     - V_D is set by headroom in the benches' calibration (R19).
+     - ``tests/test_calibration.py`` and ``tests/test_benches.py``.
    * - G9
      - The pair's row carries three Metal2 tracks over every finger, which needs 1.11 um, and the sizing had M4 at 0.94 um. The gate resistor also breaks the cross-coupling of M1 and M4.
      - minor
