@@ -1,8 +1,8 @@
-zin: impedance of one active inductor at X, at three control currents, V_D at the typical point
-.include $ROOT/specs/bpf_point.spi
+zin: impedance of one active inductor at X, at three control currents, V_D at the corner's calibrated point
 XDUT X P VD G VDD 0 ai
 VDD VDD 0 dc {vdd}
-VVD VD 0 dc {vd_typ}
+* vd_set is given by namlay bench zin, from specs/bpf_corners.toml
+VVD VD 0 dc {vd_set}
 * mirror reference as in the filter, the output units are inside the cell
 XMR IB IB SR VDD sg13_lv_pmos w=1.03u l=0.3u ng=1
 XRR VDD SR 0 rppd w=0.5u l=10.77u
@@ -13,6 +13,9 @@ IIB IB 0 dc 25u
 IX 0 X dc 0 ac 1
 .control
 set num_threads=1
+op
+let vd_v = v(vd)
+echo "vd_v = $&vd_v"
 alter iib dc=10u
 ac dec 100 10meg 20g
 let zre = real(v(x))

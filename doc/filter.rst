@@ -51,7 +51,7 @@ Pins
 Benches
 -------
 
-Every bench of ``signoff/bpf.toml`` uses the testbench in ``benches/bpf_testbench.spi``: a 1 kOhm source and a 1 kOhm load, each behind a 1 pF DC block and both noiseless, a voltage source on VD and ideal sinks on IB1 and IB2. S21 is 2 V(OUT side of the load block) / V(source). The s21, noise, kick and compress benches are signoff command benches (``namlay bench NAME``), because each first runs the calibration, which takes up to 37 ngspice runs. Each run has a folder of its own under the bench's ``$SIGNOFF_DIR/runs``. The startup and mc benches are plain decks (``benches/startup.sp``, ``benches/mc.sp``) at the committed typical point, and a post script (``namlay bench post``) reads the files they write.
+Every bench of ``signoff/bpf.toml`` uses the testbench in ``benches/bpf_testbench.spi``: a 1 kOhm source and a 1 kOhm load, each behind a 1 pF DC block and both noiseless, a voltage source on VD and ideal sinks on IB1 and IB2. S21 is 2 V(OUT side of the load block) / V(source). The s21, noise, kick and compress benches are signoff command benches (``namlay bench NAME``), because each first runs the calibration, which takes up to 37 ngspice runs. Each run has a folder of its own under the bench's ``$SIGNOFF_DIR/runs``. The zin bench is a command too (``namlay bench zin``), because it needs the V_D of the corner it runs at, which a plain deck cannot know. The startup, startup_late_vd and mc benches are plain decks (``benches/startup.sp``, ``benches/startup_late_vd.sp``, ``benches/mc.sp``) at the committed typical point, and a post script (``namlay bench post``) reads the files they write.
 
 .. list-table::
    :header-rows: 1
@@ -72,20 +72,79 @@ Every bench of ``signoff/bpf.toml`` uses the testbench in ``benches/bpf_testbenc
      - calibration, then .tran at the centre for 12 source amplitudes from 2 to 240 mV, 30 ns to settle and 24 cycles read
      - vin_1db_mv, the fundamental amplitude at IN where the gain from IN to OUT has fallen 1 dB below that of the smallest amplitude
    * - startup
-     - VDD over 1 ns, IB1 and IB2 stepped on at 10 ns, no testbench capacitor on any pin, 500 ns of .tran
-     - settle_ns (until I(VDD) and V(X1) stay within 1 % of their final values), started (1 when those final values lie within 1 % of the .op at the same bias)
+     - VDD over 1 ns, VD from 1 to 2 ns, IB1 and IB2 stepped on at 10 ns, no testbench capacitor on any pin, 500 ns of .tran
+     - settle_ns (from 10 ns until I(VDD) and V(X1) stay within 1 % of their final values), started (1 when those final values lie within 1 % of the .op at the same bias)
+   * - startup_late_vd
+     - VDD over 1 ns, IB1 and IB2 stepped on at 10 ns, VD from 60 to 70 ns, no testbench capacitor on any pin, 560 ns of .tran
+     - settle_ns (from 60 ns, as above), started
    * - mc
      - S21 at the committed typical point, no search
      - f0_ghz
    * - zin (cell ``ai``)
-     - .ac of Zin at X from 10 MHz to 20 GHz, 100 points a decade, with the filter's mirror reference and V_D at the typical point, at 10, 25 and 45 uA of control current
-     - for each current (low, mid, high): f0 (where the phase of Zin falls through 0), q and l_nh at 2.44 GHz, f_ind_max (the highest frequency with Im(Zin) > 0), and the peak Q below f0
+     - .ac of Zin at X from 10 MHz to 20 GHz, 100 points a decade, with the filter's mirror reference and V_D at the corner's calibrated point, at 10, 25 and 45 uA of control current
+     - vd_v (V(VD) as ngspice saw it), and for each current (low, mid, high): f0 (where the phase of Zin falls through 0), q and l_nh at 2.44 GHz, f_ind_max (the highest frequency with Im(Zin) > 0), and the peak Q below f0
 
 The figures come from ``namlay.sim.measure``, the code that the gain study uses. signoff runs s21 and kick on 10 mismatch samples and mc on 40, each with its own seed in signoff's header. A mismatch sample is calibrated on its own, and a calibration runs many ngspice processes, each of which reads the same header and so draws the same sample.
 
-The zin bench has own rows: Zin at X must stay inductive up to 2.44 GHz at each of its three currents. signoff runs it on the extracted ``ai``, where it holds at 25 uA at every corner, but not at 10 uA at tt and ss_hot, where the wiring capacitance at X brings the self-resonance down to 2.26 and 2.04 GHz, nor at 45 uA and ss_hot, where the tuning has reversed (M1 leaves saturation above about 30 uA with V_D at 0.60 V). :doc:`ai` gives the figures. The inductor's Q at 2.44 GHz is 0.2 to 0.8, which fits a broadband stage rather than a resonator.
+The zin bench has own rows: Zin at X must stay inductive up to 2.44 GHz at each of its three currents. Under signoff, ``namlay bench zin`` reads ``SIGNOFF_CORNER``, looks up that corner's V_D in ``specs/bpf_corners.toml`` (the file that ``namlay bench point`` writes) and runs ``benches/zin.sp`` in ``$SIGNOFF_DIR`` with signoff's header and netlist and ``.param vd_set`` at that value. A corner that the file does not hold, or a file that cannot be parsed, stops the bench with an error, so the rows fail rather than fall back to another V_D. Outside signoff, ``namlay bench zin --corner tt`` runs the same deck on the committed ``cells/ai.spice``.
 
-The startup and kick benches are tied by an own row of ``signoff/bpf.toml``: the kick comes 240 ns after the control currents reach their value, so the filter must settle within 200 ns of them.
+Note that V_D comes from the filter's calibration at that corner, where IB1 is 17 to 27 uA, so at 10 and 45 uA it is not the V_D that a calibration at those currents would choose. On the schematic, at the committed points, Zin stays inductive past 2.44 GHz at every current and corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - V_D (V)
+     - f_ind_max at 10 uA (GHz)
+     - at 25 uA (GHz)
+     - at 45 uA (GHz)
+     - q at 2.44 GHz (10, 25, 45 uA)
+   * - tt
+     - 0.725
+     - 3.53
+     - 4.17
+     - 3.05
+     - 0.76, 0.70, 0.15
+   * - ss_hot
+     - 0.800
+     - 3.22
+     - 3.70
+     - 2.91
+     - 0.73, 0.61, 0.13
+   * - ff_cold
+     - 0.6875
+     - 3.83
+     - 4.76
+     - 3.70
+     - 0.75, 0.79, 0.29
+
+Note also that the reference in ``benches/zin.sp`` (1.03/0.3 um with 10.77 um of rppd) is still that of the earlier sizing, while ``cells/bpf.spice`` uses 2.06/0.3 um with 5.385 um, so against the 10.3 um MP of ``ai`` the deck's mirror is 1:10 rather than the filter's 1:5, and each current feeds X about twice what the filter would.
+
+signoff runs the bench on the extracted ``ai``. Those figures have not been taken with the corners' own V_D, because ``namlay cell ai`` cannot draw the attempt-3 sizing (M4 of 0.15 um is below the 1.11 um finger that the pair needs). The figures of :doc:`ai` are from the earlier sizing with V_D held at 0.60 V. The inductor's Q at 2.44 GHz is 0.1 to 0.8, which fits a broadband stage rather than a resonator.
+
+The startup and kick benches are tied by an own row of ``signoff/bpf.toml``: the kick comes 240 ns after the control currents reach their value, so the filter must settle within 200 ns of them. A bias block can bring up VD and the control currents in either order, so the startup bench runs both. In ``startup`` VD is applied first, as in the kick bench. In ``startup_late_vd`` the currents come first and VD follows 50 ns later, by which time the mirrors have settled, and its own rows (startup_late_vd_settle, startup_late_vd_started) hold the same limits from the VD ramp. Until VD arrives, M3 is off and the mirrors pull X1 up to about 1.02 V, so the second order starts the inductors from the other side. On the schematic both orders end at the operating point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settle_ns, VD first
+     - settle_ns, VD last
+     - started (both)
+   * - tt
+     - 28.6
+     - 23.9
+     - 1
+   * - ss_hot
+     - 32.6
+     - 25.2
+     - 1
+   * - ff_cold
+     - 24.7
+     - 22.5
+     - 1
+
+VD is ramped over 10 ns in ``startup_late_vd``. With a 1 ns ramp ngspice stops at tt with a time step too small on P1 at the end of the ramp, and with the step held to 50 ps it stops at 88 ns on S1 instead, so the slower ramp is used, as in the kick bench.
 
 Calibration
 -----------
@@ -102,7 +161,7 @@ The first resonator is probed at X1 rather than at S21, so an open coupling capa
 Typical point
 -------------
 
-``specs/bpf_point.spi`` holds the point that the calibration finds at tt on the schematic (V_D 0.600 V, IB1 47.1 uA), written by ``namlay bench point``. A test calibrates again and compares the file. The mc and startup decks read it.
+``specs/bpf_point.spi`` holds the point that the calibration finds at tt on the schematic, written by ``namlay bench point``. A test calibrates again and compares the file. The mc and both startup decks read it at every corner. The same command writes the point of each corner to ``specs/bpf_corners.toml``, from which the zin bench takes its V_D.
 
 Circuit faults
 --------------

@@ -240,6 +240,25 @@ def bench_compress(corner):
     benches.print_figures({"vin_1db_mv": point * 1e3, "small_gain_db": gains[0]})
 
 
+@bench.command("zin")
+@_CORNER
+@click.option("--folder", default=None,
+              help="with --corner, keep the run in this folder (default: a temporary one)")
+def bench_zin(corner, folder):
+    """Zin at X of the cell ai at 10, 25 and 45 uA, with V_D at the corner's calibrated point."""
+    from namlay.bench import ai
+    from namlay.bench import bpf as benches
+
+    if corner:
+        zin = ai.ZinBench(corner, Path(folder) if folder else None)
+    elif folder:
+        raise NamlayError("--folder goes with --corner; under signoff the run stays in $SIGNOFF_DIR")
+    else:
+        zin = ai.ZinBench.from_signoff()
+    click.echo(f"  {zin.corner}: V_D {zin.vd():.4f} V from {zin.points}", err=True)
+    benches.print_figures(zin.figures())
+
+
 @bench.command("point")
 @click.option("--corners", default="tt,ss_hot,ff_cold", show_default=True,
               help="corners to calibrate; the first is the typical point of mc and startup")
@@ -271,7 +290,7 @@ def bench_point(corners):
 
 
 @bench.command("post")
-@click.argument("deck", type=click.Choice(["mc", "startup", "zin"]))
+@click.argument("deck", type=click.Choice(["mc", "startup", "startup_late_vd", "zin"]))
 @click.option("--folder", default=None, help="the deck's run folder (default: $SIGNOFF_DIR)")
 def bench_post(deck, folder):
     """Figures of a plain deck from the files it wrote."""
@@ -282,7 +301,8 @@ def bench_post(deck, folder):
     folder = folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise NamlayError("no run folder: give --folder or run under signoff, which sets SIGNOFF_DIR")
-    posts = {"mc": benches.post_mc, "startup": benches.post_startup, "zin": ai.post_zin}
+    posts = {"mc": benches.post_mc, "startup": benches.post_startup,
+             "startup_late_vd": lambda found: benches.post_startup(found, "startup_late_vd"), "zin": ai.post_zin}
     figures = posts[deck](folder)
     benches.print_figures(figures)
 

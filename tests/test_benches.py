@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -53,14 +54,14 @@ def test_a_latched_circuit_rings_near_1_and_the_filter_does_not():
 
 # post scripts of the plain decks
 
-def write_startup(folder, tau=4e-9, end=None, op=None):
-    time = np.linspace(0, 200e-9, 2001)
-    rise = np.where(time < 10e-9, 0.0, 1 - np.exp(-(time - 10e-9) / tau))
+def write_startup(folder, tau=4e-9, end=None, op=None, deck="startup", step=10e-9, stop=200e-9):
+    time = np.linspace(0, stop, int(round(stop / 0.1e-9)) + 1)
+    rise = np.where(time < step, 0.0, 1 - np.exp(-(time - step) / tau))
     supply, x1 = 400e-6 * rise, 0.65 * rise
     if end is not None:
         x1[-1] = end
-    np.savetxt(folder / "startup.txt", np.column_stack([time, supply, time, x1]))
-    (folder / "startup_op.txt").write_text(op if op is not None else "0.0004 0.65\n")
+    np.savetxt(folder / f"{deck}.txt", np.column_stack([time, supply, time, x1]))
+    (folder / f"{deck}_op.txt").write_text(op if op is not None else "0.0004 0.65\n")
 
 
 def test_startup_settles_as_an_rc_by_hand(tmp_path):
@@ -107,6 +108,97 @@ def test_startup_refuses_missing_or_garbled_files(tmp_path, damage, message):
         (tmp_path / "startup.txt").write_text("0 1 0 1\n")
     with pytest.raises(NamlayError, match=message):
         bpf.post_startup(tmp_path)
+
+
+# VD after the control currents
+
+LATE_VD = "startup_late_vd"
+LATE_VD_STEP_S = 60e-9
+
+
+def late_vd_row(name):
+    rows = tomllib.loads((ROOT / "signoff" / "bpf.toml").read_text())["spec"]
+    return next(row for row in rows if row["name"] == name)
+
+
+def write_late_vd(folder, settle_s=20e-9, op=None):
+    """A first-order rise from the VD step that enters the 1 % band settle_s later, over the deck's
+    560 ns."""
+    write_startup(folder, tau=settle_s / np.log(100), op=op, deck=LATE_VD, step=LATE_VD_STEP_S, stop=560e-9)
+
+
+def test_late_vd_rows_judge_the_figures_of_its_deck():
+    assert late_vd_row("startup_late_vd_settle")["figure"] == f"{LATE_VD}.settle_ns"
+    assert late_vd_row("startup_late_vd_started")["figure"] == f"{LATE_VD}.started"
+    assert "60n 0 70n" in (ROOT / "benches" / f"{LATE_VD}.sp").read_text()
+
+
+def test_late_vd_settling_is_timed_from_the_vd_step(tmp_path):
+    write_late_vd(tmp_path, settle_s=20e-9)
+    figures = bpf.post_startup(tmp_path, LATE_VD)
+    assert figures["settle_ns"] == pytest.approx(20, rel=0.01)
+    assert figures["started"] == 1.0
+
+
+@pytest.mark.parametrize("settle_s, inside", [(199e-9, True), (201e-9, False)])
+def test_late_vd_settling_just_inside_and_outside_its_limit(tmp_path, settle_s, inside):
+    limit = late_vd_row("startup_late_vd_settle")["max"]
+    write_late_vd(tmp_path, settle_s=settle_s)
+    settle = bpf.post_startup(tmp_path, LATE_VD)["settle_ns"]
+    assert settle == pytest.approx(settle_s * 1e9, abs=0.2)
+    assert (settle <= limit) == inside
+
+
+@pytest.mark.parametrize("supply_op, inside", [(0.000404, True), (0.000405, False), (0.000397, True),
+                                               (0.000396, False)])
+def test_late_vd_end_just_inside_and_outside_1_percent_of_the_operating_point(tmp_path, supply_op, inside):
+    limit = late_vd_row("startup_late_vd_started")["min"]
+    write_late_vd(tmp_path, op=f"{supply_op} 0.65\n")
+    assert (bpf.post_startup(tmp_path, LATE_VD)["started"] >= limit) == inside
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("no waveform", "wrote no"),
+    ("only the first order", "wrote no"),
+    ("no operating point", "cannot read the operating point"),
+    ("garbled operating point", "cannot read the operating point"),
+    ("garbled waveform", "garbled"),
+    ("short waveform", "expected at least 3 rows"),
+])
+def test_late_vd_refuses_missing_or_garbled_files(tmp_path, damage, message):
+    write_late_vd(tmp_path)
+    waveform, operating_point = tmp_path / f"{LATE_VD}.txt", tmp_path / f"{LATE_VD}_op.txt"
+    if damage == "no waveform":
+        waveform.unlink()
+    elif damage == "only the first order":
+        waveform.unlink()
+        operating_point.unlink()
+        write_startup(tmp_path)
+    elif damage == "no operating point":
+        operating_point.unlink()
+    elif damage == "garbled operating point":
+        operating_point.write_text("0.0004 x\n")
+    elif damage == "garbled waveform":
+        waveform.write_text("0 1 0 x\n1 2 1 3\n")
+    else:
+        waveform.write_text("0 1 0 1\n")
+    with pytest.raises(NamlayError, match=message):
+        bpf.post_startup(tmp_path, LATE_VD)
+
+
+def test_unknown_startup_deck_is_refused(tmp_path):
+    write_startup(tmp_path)
+    with pytest.raises(NamlayError, match="no startup deck 'startup_twice'"):
+        bpf.post_startup(tmp_path, "startup_twice")
+
+
+def test_late_vd_post_command_prints_its_figures(tmp_path, run_namlay):
+    write_late_vd(tmp_path, settle_s=20e-9)
+    done = run_namlay("bench", "post", LATE_VD, "--folder", str(tmp_path))
+    assert done.returncode == 0, done.stderr
+    figures = ngspice.parse_figures(done.stdout)
+    assert figures["settle_ns"] == pytest.approx(20, rel=0.01)
+    assert figures["started"] == 1.0
 
 
 def test_mc_post_reads_the_centre_of_a_tank(tmp_path):

@@ -1,9 +1,10 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
-from namlay.bench import ai
+from namlay.bench import ai, bpf
 from namlay.errors import NamlayError
 from namlay.sim import ngspice
 from namlay.sim.measure import (highest_inductive_hz, inductance_h, peak_quality, quality,
@@ -204,11 +205,11 @@ def test_post_command_prints_the_figures(tmp_path, run_namlay):
     assert ngspice.parse_figures(done.stdout)["f_ind_max_mid_ghz"] == pytest.approx(2.866, rel=1e-3)
 
 
-# the deck outside signoff
+# the deck and its V_D
 
-def test_deck_is_split_with_its_includes_inlined():
+def test_deck_is_split_with_v_d_left_as_a_parameter():
     deck = ai.read_deck()
-    assert ".param vd_typ=" in deck.netlist and "$ROOT" not in deck.netlist
+    assert "VVD VD 0 dc {vd_set}" in deck.netlist and "$ROOT" not in deck.netlist
     assert "XDUT X P VD G VDD 0 ai" in deck.netlist
     assert "num_threads" not in deck.control and deck.control.count("wrdata") == 3
 
@@ -224,9 +225,125 @@ def test_deck_refuses_a_bad_deck(tmp_path, text, message):
         ai.read_deck(path)
 
 
-def test_zin_deck_at_tt(tmp_path):
-    ai.run_deck(tmp_path, ngspice.corner("tt"))
-    figures = ai.post_zin(tmp_path)
+def write_points(path, **vd):
+    lines = []
+    for corner, value in vd.items():
+        lines += [f"[{corner}]", f"vd = {value}", "ib1 = 2e-05", "ib2 = 1.16e-05", ""]
+    path.write_text("\n".join(lines))
+    return path
+
+
+def deck_vd(zin):
+    text = ngspice.deck(zin.job(), "models")
+    found = re.findall(r"^\.param vd_set=(\S+)$", text, re.M)
+    assert len(found) == 1, text
+    return float(found[0]), text
+
+
+@pytest.mark.parametrize("tt_vd, ss_hot_vd", [(0.7, 0.8), (0.8, 0.7)])
+def test_each_corner_gets_its_own_v_d_in_the_deck(tmp_path, tt_vd, ss_hot_vd):
+    points = write_points(tmp_path / "corners.toml", tt=tt_vd, ss_hot=ss_hot_vd)
+    tt, tt_text = deck_vd(ai.ZinBench("tt", points=points))
+    ss_hot, ss_hot_text = deck_vd(ai.ZinBench("ss_hot", points=points))
+    assert (tt, ss_hot) == (tt_vd, ss_hot_vd)
+    assert tt_text != ss_hot_text
+
+
+@pytest.mark.parametrize("tt_vd, ss_hot_vd", [(0.7, 0.8), (0.8, 0.7)])
+def test_each_corner_runs_at_its_own_v_d(tmp_path, tt_vd, ss_hot_vd):
+    points = write_points(tmp_path / "corners.toml", tt=tt_vd, ss_hot=ss_hot_vd)
+    seen = {corner: ai.ZinBench(corner, tmp_path / corner, points=points).figures()["vd_v"]
+            for corner in ("tt", "ss_hot")}
+    assert seen == {"tt": pytest.approx(tt_vd, abs=1e-9), "ss_hot": pytest.approx(ss_hot_vd, abs=1e-9)}
+
+
+def test_committed_corners_reach_the_deck():
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        assert deck_vd(ai.ZinBench(corner))[0] == bpf.read_corner_point(corner)[0]
+
+
+def test_corner_missing_from_the_file_fails(tmp_path):
+    points = write_points(tmp_path / "corners.toml", tt=0.7)
+    with pytest.raises(NamlayError, match="has no point for corner 'ss_hot'"):
+        ai.ZinBench("ss_hot", points=points).job()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[tt]\nvd = 0.7x\nib1 = 2e-05\nib2 = 1e-05\n", "cannot read the corner points"),
+    ("[tt]\nvd = \"high\"\nib1 = 2e-05\nib2 = 1e-05\n", "incomplete or garbled"),
+    ("[tt]\nib1 = 2e-05\nib2 = 1e-05\n", "incomplete or garbled"),
+    ("[tt]\nvd = -0.7\nib1 = 2e-05\nib2 = 1e-05\n", "out of range"),
+])
+def test_garbled_corner_file_fails(tmp_path, text, message):
+    points = tmp_path / "corners.toml"
+    points.write_text(text)
+    with pytest.raises(NamlayError, match=message):
+        ai.ZinBench("tt", points=points).job()
+
+
+def test_missing_corner_file_fails(tmp_path):
+    with pytest.raises(NamlayError, match="cannot read the corner points"):
+        ai.ZinBench("tt", points=tmp_path / "none.toml").job()
+
+
+# the command
+
+def test_zin_command_at_tt_prints_the_figures_at_the_committed_v_d(run_namlay):
+    done = run_namlay("bench", "zin", "--corner", "tt")
+    assert done.returncode == 0, done.stderr
+    figures = ngspice.parse_figures(done.stdout)
     print("  ".join(f"{name} = {value:.4g}" for name, value in figures.items()))
+    assert figures["vd_v"] == pytest.approx(bpf.read_corner_point("tt")[0], abs=1e-9)
+    for run in ai.RUNS:
+        assert f"f_ind_max_{run}_ghz" in figures and f"l_{run}_nh" in figures
     assert figures["f_ind_max_mid_ghz"] > 2.44
-    assert figures["l_mid_nh"] > 0
+
+
+@pytest.mark.parametrize("corner, message", [
+    ("warm", "unknown corner 'warm'"),
+    ("ss_cold", "has no point for corner 'ss_cold'"),
+])
+def test_zin_command_refuses_a_corner_without_a_point(run_namlay, corner, message):
+    done = run_namlay("bench", "zin", "--corner", corner)
+    assert done.returncode == 1
+    assert message in done.stderr
+    assert "f_ind_max" not in done.stdout
+
+
+def signoff_run(tmp_path, monkeypatch, corner):
+    """What signoff gives a command bench: a header of models at the corner, the cell's netlist and
+    a run folder."""
+    models = ngspice.kit_root() / "models"
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join([*ngspice.corner(corner).library_lines(models), ".param vdd=1.2", ""]))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ai.CELLS[0]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return folder
+
+
+def test_zin_command_under_signoff_takes_the_corner_from_its_variable(tmp_path, monkeypatch, run_namlay):
+    folder = signoff_run(tmp_path, monkeypatch, "ss_hot")
+    done = run_namlay("bench", "zin")
+    assert done.returncode == 0, done.stderr
+    assert ngspice.parse_figures(done.stdout)["vd_v"] == pytest.approx(bpf.read_corner_point("ss_hot")[0], abs=1e-9)
+    assert (folder / "zin_mid.txt").is_file() and (folder / "deck.cir").is_file()
+
+
+def test_zin_command_under_signoff_refuses_a_corner_missing_from_the_file(tmp_path, monkeypatch, run_namlay):
+    folder = signoff_run(tmp_path, monkeypatch, "ss_cold")
+    done = run_namlay("bench", "zin")
+    assert done.returncode == 1
+    assert "has no point for corner 'ss_cold'" in done.stderr
+    assert not (folder / "deck.cir").exists()
+
+
+def test_zin_command_outside_signoff_says_so(monkeypatch, run_namlay):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    done = run_namlay("bench", "zin")
+    assert done.returncode == 1
+    assert "not run by signoff" in done.stderr

@@ -1,13 +1,17 @@
-"""The zin bench of one active inductor: its post script, and the deck run outside signoff."""
+"""The zin bench of one active inductor, at the V_D that the filter's calibration found at each corner."""
 
+import os
 import re
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from namlay.bench.ac import read_table
+from namlay.bench.bpf import CORNER_POINTS, read_corner_point, read_point
 from namlay.errors import NamlayError
 from namlay.sim import measure, ngspice
 
@@ -21,7 +25,7 @@ UNITS = ("_ghz", "_nh")
 _INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.I)
 
 
-# the plain deck outside signoff
+# the deck as an ngspice job
 
 @dataclass(frozen=True)
 class Deck:
@@ -58,24 +62,79 @@ def read_deck(path=DECK):
     return Deck("\n".join(body), "\n".join(control))
 
 
-def job(corner, control=None, path=DECK, cells=CELLS, vdd=1.2):
-    """A plain deck as an ngspice job at a corner with the committed cells, as signoff would run it.
+def job(corner, control=None, path=DECK, cells=CELLS, vdd=1.2, vd=None, header=None):
+    """The deck as an ngspice job at a corner with the committed cells, or under signoff's header,
+    which then also sets vdd.
 
-    control replaces the deck's own control lines, so a test can reuse the netlist with other
-    settings."""
+    With the deck's own control lines V_D is the corner's calibrated one unless vd is given. control
+    replaces those lines, so a test can reuse the netlist with other settings. Such lines alter vvd
+    themselves, and the netlist then starts from the typical point's V_D."""
     deck = read_deck(path)
-    netlist = f".param vdd={vdd:.6g}\n{deck.netlist}"
-    return ngspice.Job(Path(path).stem, netlist, control if control is not None else deck.control, corner,
-                       includes=tuple(cells))
+    if vd is None:
+        vd = read_point()[0] if control is not None else read_corner_point(corner.name)[0]
+    lines = [f".param vd_set={vd:.7g}"]
+    if header is None:
+        lines.append(f".param vdd={vdd:.6g}")
+    return ngspice.Job(Path(path).stem, "\n".join([*lines, deck.netlist]),
+                       control if control is not None else deck.control, corner, includes=tuple(cells),
+                       header=header)
 
 
-def run_deck(folder, corner, control=None, path=DECK, cells=CELLS, vdd=1.2):
-    """Run a plain deck in folder, which is kept for the post script."""
-    ran = job(corner, control, path, cells, vdd)
+def run_deck(folder, corner, control=None, path=DECK, cells=CELLS, vdd=1.2, vd=None):
+    """Run the deck in folder, which is kept for the post script."""
+    ran = job(corner, control, path, cells, vdd, vd)
     result = ngspice.run(ran, folder=folder, keep=True)
     if result.failed:
         raise NamlayError(f"{ran.name} at {corner.name} failed in {folder}: {result.failed}{result._why()}")
     return result
+
+
+# the bench
+
+@dataclass(frozen=True)
+class ZinBench:
+    """The deck at one corner. Without a header the corner's models come from the kit, with one they
+    come from signoff."""
+    corner: str
+    folder: Path | None = None
+    header: Path | None = None
+    cells: tuple = CELLS
+    points: Path = CORNER_POINTS
+
+    def __post_init__(self):
+        if self.header is None:
+            ngspice.corner(self.corner)
+
+    @classmethod
+    def from_signoff(cls):
+        names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise NamlayError(f"not run by signoff: {', '.join(missing)} unset")
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if not Path(os.environ[name]).is_file():
+                raise NamlayError(f"{name} names {os.environ[name]}, which does not exist")
+        return cls(os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_DIR"]),
+                   Path(os.environ["SIGNOFF_HEADER"]), (Path(os.environ["SIGNOFF_NETLIST"]),))
+
+    def vd(self):
+        return read_corner_point(self.corner, self.points)[0]
+
+    def job(self):
+        corner = None if self.header else ngspice.corner(self.corner)
+        return job(corner, cells=self.cells, vd=self.vd(), header=self.header)
+
+    def figures(self):
+        """Run the deck and read its figures, with the V_D that ngspice saw as vd_v."""
+        ran = self.job()
+        folder = Path(self.folder or tempfile.mkdtemp(prefix="namlay-zin-"))
+        result = ngspice.run(ran, folder=folder, keep=True)
+        if result.failed:
+            raise NamlayError(f"the zin run at {self.corner} failed in {folder}: {result.failed}{result._why()}")
+        figures = {"vd_v": result["vd_v"], **post_zin(folder)}
+        if self.folder is None:
+            shutil.rmtree(folder, ignore_errors=True)
+        return figures
 
 
 # post script

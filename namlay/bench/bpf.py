@@ -335,25 +335,30 @@ def post_mc(folder):
     return {"f0_ghz": band.f0_hz / 1e9, "gain_db": band.gain_db}
 
 
-STARTUP_STEP_S = 10e-9
+# the last input to step on in each order of the startup decks, from which settling is timed
+STARTUP_STEPS_S = {"startup": 10e-9, "startup_late_vd": 60e-9}
 STARTUP_TOLERANCE = 0.01
 
 
-def post_startup(folder):
-    """Settling of the supply current and V(X1) after the control currents step on at 10 ns,
-    judged against the values at the end, and whether the end matches the operating point."""
-    data = _table(folder, "startup.txt", 4)
+def post_startup(folder, deck="startup"):
+    """Settling of the supply current and V(X1) after the last input steps on (the control currents
+    in startup, VD in startup_late_vd), judged against the values at the end, and whether the end
+    matches the operating point."""
+    if deck not in STARTUP_STEPS_S:
+        raise NamlayError(f"no startup deck '{deck}' (known: {', '.join(STARTUP_STEPS_S)})")
+    step = STARTUP_STEPS_S[deck]
+    data = _table(folder, f"{deck}.txt", 4)
     time, supply, x1 = data[:, 0], data[:, 1], data[:, 3]
     keep = np.concatenate(([True], np.diff(time) > 0))
     time, supply, x1 = time[keep], supply[keep], x1[keep]
-    path = Path(folder) / "startup_op.txt"
+    path = Path(folder) / f"{deck}_op.txt"
     try:
         supply_op, x1_op = (float(value) for value in path.read_text().split())
     except (OSError, ValueError) as error:
         raise NamlayError(f"cannot read the operating point {path}: {error}") from None
 
-    settle = max(measure.settle_time(time, supply, STARTUP_STEP_S, supply[-1], STARTUP_TOLERANCE),
-                 measure.settle_time(time, x1, STARTUP_STEP_S, x1[-1], STARTUP_TOLERANCE))
+    settle = max(measure.settle_time(time, supply, step, supply[-1], STARTUP_TOLERANCE),
+                 measure.settle_time(time, x1, step, x1[-1], STARTUP_TOLERANCE))
     started = (abs(supply[-1] - supply_op) <= STARTUP_TOLERANCE * abs(supply_op)
                and abs(x1[-1] - x1_op) <= STARTUP_TOLERANCE * abs(x1_op))
     return {"settle_ns": settle * 1e9, "started": 1.0 if started else 0.0,

@@ -136,7 +136,7 @@ The findings, the tables per corner and the record of the gain row are in [doc/g
 
 `cells/ai.spice` is one active inductor with the mirror output that feeds X (ports X P VD G VDD VSS), generated from the same sizing as the filter. `namlay cell ai` draws its layout from the primitives (`make layout` runs it), and [doc/ai.rst](doc/ai.rst) describes the floorplan, the routing and the figures on the extracted netlist. `tests/test_ai.py` holds the tuning-law test (slope of f0 against the control current) and the headroom test of M1 and M3 at five corners; both fail on the committed sizing and are strict xfails (see `signoff/pending`).
 
-`signoff/bpf.toml` runs six benches on the filter at tt, ss_hot and ff_cold, and s21 and kick on 10 mismatch samples. [doc/filter.rst](doc/filter.rst) describes each bench, the calibration and the typical point.
+`signoff/bpf.toml` runs seven benches on the filter at tt, ss_hot and ff_cold, and s21 and kick on 10 mismatch samples. [doc/filter.rst](doc/filter.rst) describes each bench, the calibration and the typical point.
 
 ```sh
 namlay bench s21 --corner tt        # calibrate the committed schematic, then print the s21 figures
@@ -152,9 +152,10 @@ Without `--corner`, a bench runs as a signoff command, from signoff's header and
 | noise | command, `namlay bench noise` | nf_db |
 | kick | command, `namlay bench kick` | ring_ratio |
 | compress | command, `namlay bench compress` | vin_1db_mv |
-| startup | deck `benches/startup.sp`, post `namlay bench post startup` | settle_ns, started |
+| startup | deck `benches/startup.sp`, post `namlay bench post startup` | settle_ns, started, with VD applied before the control currents |
+| startup_late_vd | deck `benches/startup_late_vd.sp`, post `namlay bench post startup_late_vd` | settle_ns, started, with VD applied after the control currents |
 | mc | deck `benches/mc.sp`, post `namlay bench post mc` | f0_ghz at the committed typical point |
-| zin | deck `benches/zin.sp` on the cell `ai`, post `namlay bench post zin` | f0, q, l_nh and f_ind_max of Zin at X at 10, 25 and 45 uA (suffixes _low, _mid, _high) |
+| zin | command on the cell `ai`, `namlay bench zin` (deck `benches/zin.sp`) | vd_v, the corner's V_D from `specs/bpf_corners.toml`, then f0, q, l_nh and f_ind_max of Zin at X at 10, 25 and 45 uA (suffixes _low, _mid, _high) |
 
 The calibration (`namlay/bench/calibrate.py`, settings in `specs/bpf_calibration.toml`) steps V_D up from its floor on the first resonator, then sweeps IB1 and halves the step that brackets 2.44 GHz, in three rounds with fixed counts. `tests/test_calibration.py` runs it on a resonator whose conductance crosses zero and on a passive network with two humps.
 
