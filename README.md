@@ -145,7 +145,7 @@ The findings, the tables per corner and the record of the gain row are in [doc/g
 
 `cells/ai.spice` is one active inductor with the mirror output that feeds X (ports X P VD G VDD VSS), generated from the same sizing as the filter. `namlay cell ai` draws its layout from the primitives (`make layout` runs it), and [doc/ai.rst](doc/ai.rst) describes the floorplan, the routing and the figures on the extracted netlist. `tests/test_ai.py` holds the tuning-law test (slope of f0 against the control current) and a test that M1 and M3 of `ai` have a V_D window at five corners; both fail on the committed sizing and are strict xfails (see `signoff/pending`). `tests/test_dc_state.py` starts the filter's operating point from the second DC state of the inductors (P at 1.1 V, X at 0.25 V) at each corner and checks that it ends in the normal state.
 
-`signoff/bpf.toml` runs six benches on the filter at tt, ss_hot and ff_cold, and s21 and kick on 10 mismatch samples. [doc/filter.rst](doc/filter.rst) describes each bench, the calibration and the typical point.
+`signoff/bpf.toml` runs seven benches on the filter at tt, ss_hot and ff_cold, and s21 and kick on 10 mismatch samples. [doc/filter.rst](doc/filter.rst) describes each bench, the calibration and the typical point.
 
 ```sh
 namlay bench s21 --corner tt        # calibrate the committed schematic, then print the s21 figures
@@ -161,9 +161,10 @@ Without `--corner`, a bench runs as a signoff command, from signoff's header and
 | noise | command, `namlay bench noise` | nf_db |
 | kick | command, `namlay bench kick` | ring_ratio |
 | compress | command, `namlay bench compress` | vin_1db_mv |
-| startup | deck `benches/startup.sp`, post `namlay bench post startup` | settle_ns, started |
+| startup | deck `benches/startup.sp`, post `namlay bench post startup` | settle_ns, started, with VD applied before the control currents |
+| startup_late_vd | deck `benches/startup_late_vd.sp`, post `namlay bench post startup_late_vd` | settle_ns, started, with VD applied after the control currents |
 | mc | deck `benches/mc.sp`, post `namlay bench post mc` | f0_ghz at the committed typical point |
-| zin | deck `benches/zin.sp` on the cell `ai`, post `namlay bench post zin` | f0, q, l_nh and f_ind_max of Zin at X at 10, 25 and 45 uA (suffixes _low, _mid, _high) |
+| zin | command on the cell `ai`, `namlay bench zin` (deck `benches/zin.sp`) | vd_v, the corner's V_D from `specs/bpf_corners.toml`, then f0, q, l_nh and f_ind_max of Zin at X at 10, 25 and 45 uA (suffixes _low, _mid, _high) |
 
 The calibration (`namlay/bench/calibrate.py`, settings in `specs/bpf_calibration.toml`) sets V_D at the middle of its headroom window: it walks up a grid of 23 steps from 0.55 to 1.10 V, stops at the first step whose first resonator shows a negative node conductance, and takes the first run of steps in which M1 and M3 of both inductors keep 50 mV of V_DS - V_DSsat. With V_D held it sweeps IB1 and halves the step that brackets 2.44 GHz. Three rounds run with fixed counts, each ending on the centre placement, and the final point is checked for the headroom and for a centre within 10 MHz of 2.44 GHz; a miss is printed as `calibration_met = 0` with its reason on stderr. The headroom is read from the devices of the schematic (PSP's vdss), so the calibration needs the schematic's device names. `tests/test_calibration.py` runs it on made-up readings, on a resonator whose conductance crosses zero and on a passive network with two humps.
 
