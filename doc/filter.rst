@@ -88,7 +88,7 @@ The figures come from ``namlay.sim.measure``, the code that the gain study uses.
 
 The zin bench has own rows: Zin at X must stay inductive up to 2.44 GHz at each of its three currents. Under signoff, ``namlay bench zin`` reads ``SIGNOFF_CORNER``, looks up that corner's V_D in ``specs/bpf_corners.toml`` (the file that ``namlay bench point`` writes) and runs ``benches/zin.sp`` in ``$SIGNOFF_DIR`` with signoff's header and netlist and ``.param vd_set`` at that value. A corner that the file does not hold, or a file that cannot be parsed, stops the bench with an error, so the rows fail rather than fall back to another V_D. Outside signoff, ``namlay bench zin --corner tt`` runs the same deck on the committed ``cells/ai.spice``.
 
-Note that V_D comes from the filter's calibration at that corner, where IB1 is 17 to 27 uA, so at 10 and 45 uA it is not the V_D that a calibration at those currents would choose. On the schematic, at the committed points, Zin stays inductive past 2.44 GHz at every current and corner:
+Note that V_D comes from the filter's calibration at that corner, where IB1 is 17 to 27 uA, so at 10 and 45 uA it is not the V_D that a calibration at those currents would choose. The mirror reference of the deck is generated from the sizing (``benches/zin_reference.spi``), so each current feeds X through the filter's 1:5 mirror. On the schematic, at the committed points (``namlay bench zin --corner NAME``):
 
 .. list-table::
    :header-rows: 1
@@ -101,24 +101,24 @@ Note that V_D comes from the filter's calibration at that corner, where IB1 is 1
      - q at 2.44 GHz (10, 25, 45 uA)
    * - tt
      - 0.725
-     - 3.53
-     - 4.17
-     - 3.05
-     - 0.76, 0.70, 0.15
+     - 2.64
+     - 3.85
+     - 4.21
+     - 0.21, 0.85, 0.76
    * - ss_hot
      - 0.800
-     - 3.22
-     - 3.70
-     - 2.91
-     - 0.73, 0.61, 0.13
+     - 2.39
+     - 3.51
+     - 3.76
+     - -0.08, 0.85, 0.68
    * - ff_cold
      - 0.6875
-     - 3.83
+     - 2.89
+     - 4.20
      - 4.76
-     - 3.70
-     - 0.75, 0.79, 0.29
+     - 0.36, 0.82, 0.82
 
-Note also that the reference in ``benches/zin.sp`` (1.03/0.3 um with 10.77 um of rppd) is still that of the earlier sizing, while ``cells/bpf.spice`` uses 2.06/0.3 um with 5.385 um, so against the 10.3 um MP of ``ai`` the deck's mirror is 1:10 rather than the filter's 1:5, and each current feeds X about twice what the filter would.
+At 10 uA and ss_hot Zin at X turns capacitive at 2.39 GHz, so ai_inductive_low is missed on the schematic there. Note that the cell alone has no feed into P, which in the filter adds 62 uA (tt) to the current of M1_1.
 
 signoff runs the bench on the extracted ``ai``. Those figures have not been taken with the corners' own V_D, because ``namlay cell ai`` cannot draw the attempt-3 sizing (M4 of 0.15 um is below the 1.11 um finger that the pair needs). The figures of :doc:`ai` are from the earlier sizing with V_D held at 0.60 V. The inductor's Q at 2.44 GHz is 0.1 to 0.8, which fits a broadband stage rather than a resonator.
 
