@@ -123,28 +123,36 @@ Sign-off
 
 signoff runs the kit's DRC and LVS on ``ai``, and ``make check-layout`` finds its four transistor devices each in a closed guard ring with dummies at both row ends. The zin bench (``benches/zin.sp``) runs on the extracted netlist at the three corners. signoff keeps ``rfmode=1`` on the extracted M1, M3 and M4, so the figures use the same NQS model as the schematic.
 
-Zin at X on the extracted netlist of the attempt-2 sizing and layout, V_D at 0.60 V (``signoff sim signoff/bpf.toml zin --corner C --samples 0``). The zin bench has not been run on the attempt-3 layout yet, so these figures and the analysis after them are of the earlier cell:
+Zin at X on the extracted netlist of the attempt-3 layout, with each corner's calibrated V_D from ``specs/bpf_corners.toml`` (``namlay bench zin`` under ``signoff run signoff/bpf.toml``):
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - V_D (V)
      - highest inductive frequency (GHz) at 10, 25, 45 uA
      - L at 2.44 GHz (nH) at 25 uA
      - Q at 2.44 GHz at 25 uA
    * - tt
-     - 2.26, 3.25, 2.95
-     - 119
-     - 0.65
+     - 0.725
+     - 2.26, 3.44, 3.85
+     - 92
+     - 0.73
    * - ss_hot
-     - 2.04, 2.67, 1.82
-     - 72
-     - 0.23
+     - 0.800
+     - 2.04, 3.12, 3.43
+     - 118
+     - 0.69
    * - ff_cold
-     - 2.51, 3.74, 3.92
-     - 97
-     - 0.79
+     - 0.6875
+     - 2.49, 3.78, 4.38
+     - 72
+     - 0.73
+
+With V_D in its window the tuning no longer reverses at 45 uA, so ai_inductive_high is met at every corner. At 10 uA the inductive range ends below 2.44 GHz at tt and ss_hot, as it did on the attempt-2 layout, and at ss_hot it does so on the schematic too (2.39 GHz), so ai_inductive_low stays on ``signoff/pending``.
+
+The analysis below was made on the attempt-2 layout (V_D at 0.60 V) and was not repeated on this one.
 
 Which wiring sets these figures was found by deleting the wiring capacitors of one net at a time from the extracted netlist of the tt run and rerunning its deck in ngspice. At 10 uA the inductive range then reaches 2.90 GHz without the wiring of X, 2.48 GHz without that of P and 2.45 GHz without that of XG, against 2.26 GHz with all of it and 3.44 GHz with none. The 8.1 fF at X is therefore the first thing to cut. Of it, 3.3 fF is to VSS, 2.4 fF to P and 1.7 fF to S, the source net of MP.
 
-At the middle current the inductive range reaches 2.44 GHz at every corner. At 10 uA the wiring capacitance brings the self-resonance below 2.44 GHz at tt and ss_hot, and at 45 uA and ss_hot M1 has left saturation (``study:headroom:ai_floor``), so the ai_inductive_low and ai_inductive_high rows stay on ``signoff/pending``.
+On that layout the inductive range at the middle current reached 2.44 GHz at every corner, and the wiring at X was the first thing to cut.
