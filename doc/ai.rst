@@ -153,6 +153,6 @@ With V_D in its window the tuning no longer reverses at 45 uA, so ai_inductive_h
 
 The analysis below was made on the attempt-2 layout (V_D at 0.60 V) and was not repeated on this one.
 
-Which wiring sets these figures was found by deleting the wiring capacitors of one net at a time from the extracted netlist of the tt run and rerunning its deck in ngspice. At 10 uA the inductive range then reaches 2.90 GHz without the wiring of X, 2.48 GHz without that of P and 2.45 GHz without that of XG, against 2.26 GHz with all of it and 3.44 GHz with none. The 8.1 fF at X is therefore the first thing to cut. Of it, 3.3 fF is to VSS, 2.4 fF to P and 1.7 fF to S, the source net of MP.
+Which wiring set the figures of that layout was found by deleting the wiring capacitors of one net at a time from the extracted netlist of the tt run and rerunning its deck in ngspice. At 10 uA the inductive range then reaches 2.90 GHz without the wiring of X, 2.48 GHz without that of P and 2.45 GHz without that of XG, against 2.26 GHz with all of it and 3.44 GHz with none. The 8.1 fF at X is therefore the first thing to cut. Of it, 3.3 fF is to VSS, 2.4 fF to P and 1.7 fF to S, the source net of MP.
 
 On that layout the inductive range at the middle current reached 2.44 GHz at every corner, and the wiring at X was the first thing to cut.

@@ -120,7 +120,7 @@ Note that V_D comes from the filter's calibration at that corner, where IB1 is 1
 
 At 10 uA and ss_hot Zin at X turns capacitive at 2.39 GHz, so ai_inductive_low is missed on the schematic there. Note that the cell alone has no feed into P, which in the filter adds 62 uA (tt) to the current of M1_1.
 
-signoff runs the bench on the extracted ``ai``. Those figures have not been taken with the corners' own V_D, because ``namlay cell ai`` cannot draw the attempt-3 sizing (M4 of 0.15 um is below the 1.11 um finger that the pair needs). The figures of :doc:`ai` are from the earlier sizing with V_D held at 0.60 V. The inductor's Q at 2.44 GHz is 0.1 to 0.8, which fits a broadband stage rather than a resonator.
+signoff runs the bench on the extracted ``ai``, where at 10 uA the inductive range ends at 2.26, 2.04 and 2.49 GHz at tt, ss_hot and ff_cold, and at 25 and 45 uA it passes 3.1 GHz at every corner. :doc:`ai` gives the figures. The inductor's Q at 2.44 GHz is about 0.7 at 25 uA.
 
 The startup and kick benches are tied by an own row of ``signoff/bpf.toml``: the kick comes 240 ns after the control currents reach their value, so the filter must settle within 200 ns of them. A bias block can bring up VD and the control currents in either order, so the startup bench runs both. In ``startup`` VD is applied first, as in the kick bench. In ``startup_late_vd`` the currents come first and VD follows 50 ns later, by which time the mirrors have settled, and its own rows (startup_late_vd_settle, startup_late_vd_started) hold the same limits from the VD ramp. Until VD arrives, M3 is off and the mirrors pull X1 up to about 1.02 V, so the second order starts the inductors from the other side. On the schematic both orders end at the operating point:
 
