@@ -13,6 +13,19 @@ from namlay.sim import measure, ngspice
 SWEEP = (0.5e9, 4.5e9, 401)
 
 
+def signoff_environment(*extra):
+    """The variables that signoff sets for a command bench, with its header and netlist checked."""
+    import os
+    names = (*extra, "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise NamlayError(f"not run by signoff: {', '.join(missing)} unset")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise NamlayError(f"{name} names {os.environ[name]}, which does not exist")
+    return {name: os.environ[name] for name in names}
+
+
 def read_table(path, columns):
     """The columns of a wrdata file, at least 3 rows of at least the given count."""
     path = Path(path)

@@ -1,6 +1,5 @@
 """The zin bench of one active inductor, at the V_D that the filter's calibration found at each corner."""
 
-import os
 import re
 import shutil
 import sys
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from namlay.bench.ac import read_table
+from namlay.bench.ac import read_table, signoff_environment
 from namlay.bench.bpf import CORNER_POINTS, read_corner_point, read_point
 from namlay.errors import NamlayError
 from namlay.sim import measure, ngspice
@@ -107,15 +106,9 @@ class ZinBench:
 
     @classmethod
     def from_signoff(cls):
-        names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise NamlayError(f"not run by signoff: {', '.join(missing)} unset")
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not Path(os.environ[name]).is_file():
-                raise NamlayError(f"{name} names {os.environ[name]}, which does not exist")
-        return cls(os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_DIR"]),
-                   Path(os.environ["SIGNOFF_HEADER"]), (Path(os.environ["SIGNOFF_NETLIST"]),))
+        env = signoff_environment("SIGNOFF_CORNER")
+        return cls(env["SIGNOFF_CORNER"], Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]),
+                   (Path(env["SIGNOFF_NETLIST"]),))
 
     def vd(self):
         return read_corner_point(self.corner, self.points)[0]

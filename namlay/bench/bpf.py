@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from namlay.bench import calibrate as calibration
-from namlay.bench.ac import AcBench, read_table
+from namlay.bench.ac import AcBench, read_table, signoff_environment
 from namlay.errors import NamlayError
 from namlay.sim import measure
 from namlay.size import filter as sizing_file
@@ -98,20 +98,14 @@ class FilterBench:
     @classmethod
     def from_signoff(cls, log=None):
         """The bench inside a signoff command run, which sets these variables."""
-        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise NamlayError(f"not run by signoff: {', '.join(missing)} unset")
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not Path(os.environ[name]).is_file():
-                raise NamlayError(f"{name} names {os.environ[name]}, which does not exist")
-        folder = Path(os.environ["SIGNOFF_DIR"]) / "runs"
+        env = signoff_environment()
+        folder = Path(env["SIGNOFF_DIR"]) / "runs"
         folder.mkdir(parents=True, exist_ok=True)
         try:
             vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
         except ValueError:
             raise NamlayError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-        return cls(header=Path(os.environ["SIGNOFF_HEADER"]), cells=(Path(os.environ["SIGNOFF_NETLIST"]),),
+        return cls(header=Path(env["SIGNOFF_HEADER"]), cells=(Path(env["SIGNOFF_NETLIST"]),),
                    folder=folder, vdd=vdd, log=log)
 
     @property
