@@ -392,3 +392,27 @@ SHORT = RING_TIME < 100e-9
 def test_ring_ratio_refuses_bad_input(time, wave, kick, baseline, message):
     with pytest.raises(NamlayError, match=message):
         ring_ratio(time, wave, kick, baseline)
+
+
+# the runner
+
+def test_a_transient_that_stops_early_fails_the_run():
+    """The filter started with uic from P at 1.1 V and X at 0.25 V, every other node at 0 V, stops
+    with a time step too small at about 5 ps, and ngspice still prints what follows the analysis."""
+    root = Path(__file__).resolve().parents[1]
+    netlist = (".param vd_set=0.725 ib1_set=21u ib2_set=12u vdd=1.2\n"
+               f".include {root / 'benches' / 'bpf_testbench.spi'}\n"
+               ".ic v(xdut.p1)=1.1 v(xdut.p2)=1.1 v(xdut.x1)=0.25 v(xdut.x2)=0.25")
+    control = "tran 0.5n 300n uic\nlet wave = v(xdut.x1)\nlet last = wave[length(wave) - 1]\necho \"last = $&last\""
+    cells = (root / "cells" / "ccap50f.spice", root / "cells" / "bpf.spice")
+    result = ngspice.run(ngspice.Job("abort", netlist, control, ngspice.corner("tt"), includes=cells))
+    assert "last" in result.figures
+    assert "Timestep too small" in result.failed
+
+
+def test_a_transient_that_ends_passes_the_run():
+    netlist = "V1 A 0 pulse(0 1 0 100p 100p 1n 2n)\nR1 A B 1k\nC1 B 0 1p"
+    control = "tran 10p 10n\nlet last = v(b)[length(v(b)) - 1]\necho \"last = $&last\""
+    result = ngspice.run(ngspice.Job("fine", netlist, control, ngspice.corner("tt")))
+    assert not result.failed
+    assert 0 < result["last"] < 1

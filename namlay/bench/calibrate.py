@@ -100,7 +100,8 @@ def _grid(low, high, count):
 class Calibration:
     """evaluate(points) runs every (vd, ib) of the list in one simulation and returns one reading
     each. A reading has first_peak_db, f0_hz (None when no centre can be taken), first_stable (the
-    first resonator alone) and stable (the first resonator and S21)."""
+    first resonator alone), stable (the first resonator and S21) and headroom (the least
+    V_DS - V_DSsat of M1 and of M3, in V)."""
 
     def __init__(self, evaluate, settings, log=None):
         self.evaluate = evaluate
@@ -220,7 +221,7 @@ class Calibration:
         if min(m1, m3) < settings.headroom_v:
             misses.append(f"headroom at the final point is {m1 * 1e3:.0f} mV on M1 and {m3 * 1e3:.0f} mV on M3")
         if not ib_problem:
-            if final.f0_hz is None:
+            if final.f0_hz is None or not final.stable:
                 misses.append("the final point has no stable centre")
             elif abs(final.f0_hz - settings.centre_hz) > settings.centre_tolerance_hz:
                 misses.append(f"the final centre {final.f0_hz / 1e9:.4f} GHz is more than "

@@ -157,11 +157,16 @@ def run(job, folder=None, keep=False):
     done = subprocess.run([ngspice, "-b", "deck.cir"], cwd=folder, env=env, capture_output=True, text=True)
     seconds = time.monotonic() - start
     result = Result(job.name, parse_figures(done.stdout), done.stdout, done.stderr, folder, seconds, done.returncode)
-    fatal = re.search(r"^(Error|error).*$", done.stdout + done.stderr, re.M)
+    output = done.stdout + done.stderr
+    fatal = re.search(r"^(Error|error).*$", output, re.M)
+    aborted = re.search(r"^.*simulation\(s\) aborted.*$", output, re.M)
     if done.returncode != 0:
         result.failed = f"ngspice exited {done.returncode}"
-    elif fatal and "simulation(s) aborted" in done.stdout + done.stderr:
-        result.failed = fatal.group(0)
+    elif aborted:
+        # an analysis that stops early (a time step too small, say) still leaves its partial
+        # vectors behind, and ngspice goes on with the next line
+        cause = re.search(r"^.*(Timestep too small|trouble with node).*$", output, re.M)
+        result.failed = (fatal or cause or aborted).group(0).strip()
     if own and not keep and not result.failed:
         shutil.rmtree(folder, ignore_errors=True)
     return result
