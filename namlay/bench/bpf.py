@@ -278,52 +278,6 @@ def read_point(path=POINT):
         raise NamlayError(f"{path} has a garbled value in {match.group(0)!r}") from None
 
 
-# the second DC state of the inductors (P high, M4 on, M1 off)
-
-SECOND_STATE = {"p1": 1.1, "p2": 1.1, "x1": 0.25, "x2": 0.25}
-NORMAL_STATE = {"p1": 0.3, "p2": 0.3, "x1": 0.6, "x2": 0.6}
-STATE_NODES = ("x1", "p1", "x2", "p2")
-# M3 carries the control current from X to P only in the normal state
-NORMAL_M3_DROP_V = 0.1
-SAME_STATE_V = 0.005
-
-
-def operating_point(bench, vd, ib1, ib2, nodeset):
-    """I(VDD) and the voltages at X and P from an .op that starts at the nodeset."""
-    names = {"idd": "-i(vdd)", **{node: f"v(xdut.{node})" for node in STATE_NODES}}
-    netlist = (f".param vd_set={vd:.7g} ib1_set={ib1:.7g} ib2_set={ib2:.7g}\n"
-               + (f".param vdd={bench.vdd:.6g}\n" if bench.own_vdd else "") + bench.cells_text
-               + f".include {TESTBENCH}\n"
-               + ".nodeset " + " ".join(f"v(xdut.{node})={value:g}" for node, value in nodeset.items()) + "\n")
-    control = "\n".join(["op"] + [f"let {name}_op = {expression}" for name, expression in names.items()]
-                        + [f'echo "{name} = $&{name}_op"' for name in names])
-    result = bench.ac.run("dc state", netlist, control)
-    missing = [name for name in names if name not in result.figures]
-    if missing:
-        raise NamlayError(f"the DC-state run printed no {', '.join(missing)}{result._why()}")
-    return {name: result.figures[name] for name in names}
-
-
-def second_state_problem(normal, started):
-    """Why the run started in the second state did not end in the normal state, or ''."""
-    for k in ("1", "2"):
-        drop = normal[f"x{k}"] - normal[f"p{k}"]
-        if drop < NORMAL_M3_DROP_V:
-            return (f"the run from the normal state is not normal: X{k} - P{k} is {drop * 1e3:.0f} mV, "
-                    f"under {NORMAL_M3_DROP_V * 1e3:.0f} mV")
-    for node in STATE_NODES:
-        if abs(started[node] - normal[node]) > SAME_STATE_V:
-            return (f"the run from the second state ends with {node.upper()} at {started[node]:.3f} V "
-                    f"against {normal[node]:.3f} V in the normal state")
-    return ""
-
-
-def check_second_state(bench, vd, ib1, ib2):
-    normal = operating_point(bench, vd, ib1, ib2, NORMAL_STATE)
-    started = operating_point(bench, vd, ib1, ib2, SECOND_STATE)
-    return normal, started, second_state_problem(normal, started)
-
-
 # the calibrated point of every corner, read by the zin bench and the DC-state test
 
 CORNER_POINTS = ROOT / "specs" / "bpf_corners.toml"

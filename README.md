@@ -143,7 +143,7 @@ The findings, the tables per corner and the record of the gain row are in [doc/g
 
 ## Benches
 
-`cells/ai.spice` is one active inductor with the mirror output that feeds X (ports X P VD G VDD VSS), generated from the same sizing as the filter. `namlay cell ai` draws its layout from the primitives (`make layout` runs it), and [doc/ai.rst](doc/ai.rst) describes the floorplan, the routing and the figures on the extracted netlist. `tests/test_ai.py` holds the tuning-law test (slope of f0 against the control current) and a test that M1 and M3 of `ai` have a V_D window at five corners; both fail on the committed sizing and are strict xfails (see `signoff/pending`). `tests/test_dc_state.py` starts the filter's operating point from the second DC state of the inductors (P at 1.1 V, X at 0.25 V) at each corner and checks that it ends in the normal state.
+`cells/ai.spice` is one active inductor with the mirror output that feeds X (ports X P VD G VDD VSS), generated from the same sizing as the filter. `namlay cell ai` draws its layout from the primitives (`make layout` runs it), and [doc/ai.rst](doc/ai.rst) describes the floorplan, the routing and the figures on the extracted netlist. `tests/test_ai.py` holds the tuning-law test (slope of f0 against the control current) and a test that M1 and M3 of `ai` have a V_D window at five corners; both fail on the committed sizing and are strict xfails (see `signoff/pending`). `tests/test_dc_state.py` holds the filter in the second DC state of the inductors (P at 1.1 V, X at 0.25 V) at each corner, releases it in a transient and checks that it ends at its operating point.
 
 `signoff/bpf.toml` runs seven benches on the filter at tt, ss_hot and ff_cold, and s21 and kick on 10 mismatch samples. [doc/filter.rst](doc/filter.rst) describes each bench, the calibration and the typical point.
 
