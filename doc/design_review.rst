@@ -121,8 +121,8 @@ Findings on the plan
    * - R21
      - With the P feed, a large M4 holds the inductor in a second DC state (P high, M4 on, M1 off), and the kick bench powered up in one order only.
      - serious
-     - M4 is 0.15/1.0 um (W/L of 0.15). The schematic is held with P at 1.1 V and X at 0.25 V and then released in a transient. Released so, M4 of 0.15/1.0, 0.15/0.5 and 0.3/1.0 um ends at the operating point at all three corners. 0.5/1.0 um stays latched at ff_cold (normal at tt and ss_hot), 1.11/0.295 and 1.11/0.5 um (0.295 um is the length of attempt 2) stay latched at every corner, and 1.11/1.0 um at tt and ff_cold, where at ss_hot the transient stopped with a time step too small. An .op started from a nodeset in the second state found the normal point for the three 1.11 um sizes at every corner, so it cannot see this latch. The m4_upsized patch (40/0.13 um) is latched at tt and ss_hot even at the plain .op. The startup bench runs with VD applied before and after the control currents.
-     - ``tests/test_dc_state.py`` (``namlay/bench/dcstate.py``): held in the second state and released, the filter must end within 5 mV of its operating point at each corner's calibrated point and at the top of the IB range. Cases: the check's own limits on each side, an M4 of 2/0.295 um that a plain .op finds normal at ss_hot and that the release shows latched, and the m4_upsized copy. The startup rows of both orders in signoff.
+     - M4 is 0.15/1.0 um (W/L of 0.15). The schematic is held with P at 1.1 V and X at 0.25 V and then released in a transient. Released so, the committed M4 and one twice as wide (0.3/1.0 um) end at the operating point at all three corners, 0.5/1.0 um stays latched at ff_cold, and 1.11/0.295 um (the M4 of attempt 2) stays latched at every corner. An .op started from a nodeset in the second state found the normal point for 1.11/0.295 um at every corner in a probe, so it cannot see this latch, and the test releases a hold instead. The m4_upsized patch (40/0.13 um) is latched at tt and ss_hot even at the plain .op. The startup bench runs with VD applied before and after the control currents.
+     - ``tests/test_dc_state.py`` (``namlay/bench/dcstate.py``): held in the second state and released, the filter must end within 5 mV of its operating point at each corner's calibrated point and at the top of the IB range. It also runs the latch bound above, an M4 of 2/0.295 um that a plain .op finds normal at ss_hot and the release shows latched, the m4_upsized copy, and the check's own limits on each side. The startup rows of both orders in signoff.
    * - R22
      - At 85 C ss needs V_D of at least 0.725 V for M1 while ff needs at most 0.65 V for M3, so no V_D that tracks temperature alone serves both.
      - minor

@@ -49,6 +49,38 @@ def test_a_latching_m4_stays_in_the_second_state(tmp_path):
     assert problem.startswith("released from the second state")
 
 
+# where the latch starts: the committed M4 is 0.15/1.0 um
+
+BOUND_CASES = [((0.3, 1.0), corner, False) for corner in CORNERS] + [((0.5, 1.0), "ff_cold", True)]
+BOUND_CASES += [((1.11, 0.295), corner, True) for corner in CORNERS]
+
+
+@pytest.fixture(scope="module")
+def bound(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bound")
+
+    def one(case):
+        (width, length), corner, _ = case
+        cell = folder / f"bpf_{width}_{length}_{corner}.spice"
+        cell.write_text(sizing.cell_text(sizing.load().but(m4=sizing.Mos(width, length))))
+        return at_point(corner, cell=cell)[2]
+
+    with ThreadPoolExecutor(4) as pool:
+        return dict(zip(range(len(BOUND_CASES)), pool.map(one, BOUND_CASES)))
+
+
+@pytest.mark.parametrize("index", range(len(BOUND_CASES)),
+                         ids=[f"{w}x{l}-{c}" for (w, l), c, _ in BOUND_CASES])
+def test_latch_bound_of_m4(bound, index):
+    """Twice the committed width of M4 at the same length still releases at every corner, 0.5/1.0 um
+    latches at ff_cold, and the 1.11/0.295 um of attempt 2 latches at every corner."""
+    _, _, latches = BOUND_CASES[index]
+    print(bound[index] or "normal")
+    assert bound[index].startswith("released from the second state") is latches
+    if not latches:
+        assert bound[index] == ""
+
+
 def test_the_m4_fault_is_caught(tmp_path):
     shutil.copytree(ROOT / "cells", tmp_path / "cells")
     shutil.copytree(ROOT / "specs", tmp_path / "specs")
