@@ -213,6 +213,16 @@ Findings on the plan
      - minor
      - Every device that is not a dummy is judged by the same ring and end-dummy rules. The ``ai`` layout shows four such devices, each in its own ring.
      - ``tests/test_layout_check.py``, ``make check-layout`` on ``ai``, ``xpair_ai``, ``nmos_m3`` and ``pmos_mp``.
+   * - G13
+     - ngspice goes on after a transient that stops with a time step too small, and prints what the following lines compute from the partial vectors. The runner failed a run only on an ``Error`` line together with "simulation(s) aborted", so such a run was read as a result. It was found when a transient of the filter from uic initial conditions stopped at about 5 ps and its "final" voltages looked like a latched state.
+     - serious
+     - A run whose output says "simulation(s) aborted" fails, with the cause named (``namlay/sim/ngspice.py``). The kick and compress benches gave the same figures at the three corners after the change.
+     - ``tests/test_measure.py``: that transient of the filter fails its run, and a transient that ends passes.
+   * - G14
+     - An .op started from a nodeset in the second DC state ends at the normal point even where the filter latches, so a DC test built on it passes a latching M4 (1.11/0.295 um at every corner).
+     - serious
+     - The DC-state test holds P and X with 10 mS to their second-state voltages inside its own copy of the cell, releases the hold from 20 to 60 ns and reads the state after 1 us (``namlay/bench/dcstate.py``).
+     - ``tests/test_dc_state.py`` (R21).
 
 Cases of the second review
 --------------------------
