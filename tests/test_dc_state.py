@@ -14,9 +14,8 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
 def at_point(corner, ib1=None, cell=bpf.CELLS[1]):
-    vd, point_ib1, point_ib2 = bpf.read_corner_point(corner)
-    ib1 = ib1 or point_ib1
-    return dcstate.check(corner, vd, ib1, ib1 * point_ib2 / point_ib1, cell)
+    vd, point_ib1, _ = bpf.read_corner_point(corner)
+    return dcstate.check(corner, vd, ib1 or point_ib1, cell)
 
 
 # the committed schematic at each corner's calibrated point and at the top of the current range

@@ -68,6 +68,15 @@ def test_resistor_that_is_not_positive_fails(ohms):
         bpf.netlist(dataclasses.replace(bpf.load(), r_out=ohms))
 
 
+@pytest.mark.parametrize("changes, phrase", [
+    (dict(q_units=3, c_q_side=0.0), "no cmim to drive its gate"),
+    (dict(c_tap_side=-1.0), "must not be negative"),
+])
+def test_feed_or_taps_without_their_parts_fail(changes, phrase):
+    with pytest.raises(NamlayError, match=phrase):
+        bpf.netlist(dataclasses.replace(bpf.load(), **changes))
+
+
 def test_unknown_corner_fails_cleanly(run_namlay):
     done = run_namlay("sim", "bpf", "--corners", "nocorner")
     assert done.returncode == 1

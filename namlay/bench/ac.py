@@ -1,5 +1,6 @@
 """Operating point and AC response of a testbench at a list of knob settings, in one ngspice run."""
 
+import os
 import shutil
 import tempfile
 from dataclasses import dataclass, field
@@ -15,7 +16,6 @@ SWEEP = (0.5e9, 4.5e9, 401)
 
 def signoff_environment(*extra):
     """The variables that signoff sets for a command bench, with its header and netlist checked."""
-    import os
     names = (*extra, "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:

@@ -39,11 +39,6 @@ def _bench(corner, text):
     return bpf.FilterBench(corner=ngspice.corner(corner), cells=(bpf.CELLS[0],), cells_text=text, devices=False)
 
 
-def _netlist(bench, vd, ib1, ib2):
-    return (f".param vd_set={vd:.7g} ib1_set={ib1:.7g} ib2_set={ib2:.7g}\n.param vdd={bench.vdd:.6g}\n"
-            + bench.cells_text + f".include {bpf.TESTBENCH}\n")
-
-
 def _figures(result, names, what):
     missing = [name for name in names if name not in result.figures]
     if missing:
@@ -51,16 +46,16 @@ def _figures(result, names, what):
     return {name: result.figures[name] for name in names}
 
 
-def normal_point(corner, vd, ib1, ib2, text):
+def normal_point(corner, vd, ib1, text):
     """I(VDD) and the voltages at X and P at the plain operating point."""
     bench = _bench(corner, text)
     names = {"idd": "-i(vdd)", **{node: f"v(xdut.{node})" for node in STATE_NODES}}
     control = "\n".join(["op"] + [f"let {name}_op = {expression}" for name, expression in names.items()]
                         + [f'echo "{name} = $&{name}_op"' for name in names])
-    return _figures(bench.ac.run("dc state op", _netlist(bench, vd, ib1, ib2), control), names, "DC-state .op")
+    return _figures(bench.ac.run("dc state op", bench.netlist(vd, ib1), control), names, "DC-state .op")
 
 
-def released_point(corner, vd, ib1, ib2, text, state=SECOND_STATE):
+def released_point(corner, vd, ib1, text, state=SECOND_STATE):
     """The voltages at X and P while held (held_ names) and at the end of the transient."""
     bench = _bench(corner, held_cell(text, state))
     lines = ["op"] + [f'echo "held_{node} = $&v(xdut.{node})"' for node in STATE_NODES]
@@ -68,7 +63,7 @@ def released_point(corner, vd, ib1, ib2, text, state=SECOND_STATE):
     for node in STATE_NODES:
         lines += [f"let {node}_wave = v(xdut.{node})", f"let {node}_end = {node}_wave[length({node}_wave) - 1]",
                   f'echo "{node} = $&{node}_end"']
-    result = bench.ac.run("dc state release", _netlist(bench, vd, ib1, ib2), "\n".join(lines))
+    result = bench.ac.run("dc state release", bench.netlist(vd, ib1), "\n".join(lines))
     names = [f"held_{node}" for node in STATE_NODES] + list(STATE_NODES)
     return _figures(result, names, "DC-state transient")
 
@@ -91,8 +86,9 @@ def second_state_problem(normal, released, state=SECOND_STATE):
     return ""
 
 
-def check(corner, vd, ib1, ib2, cell=bpf.CELLS[1]):
+def check(corner, vd, ib1, cell=bpf.CELLS[1]):
+    """The filter at V_D and IB1 (IB2 at the sizing's ratio), as it is and released from the hold."""
     text = Path(cell).read_text()
-    normal = normal_point(corner, vd, ib1, ib2, text)
-    released = released_point(corner, vd, ib1, ib2, text)
+    normal = normal_point(corner, vd, ib1, text)
+    released = released_point(corner, vd, ib1, text)
     return normal, released, second_state_problem(normal, released)

@@ -185,7 +185,11 @@ def ai_text(sizing):
 def netlist(sizing, name="bpf", wiring=()):
     """The filter's subcircuit; wiring holds capacitor lines (namlay.size.wiring) for a sizing run."""
     s = sizing
-    bias_unit = Mos(s.mirror.w * s.bias_units, s.mirror.l, s.mirror.ng * s.bias_units)
+    if s.q_units and s.c_q_side <= 0:
+        raise NamlayError(f"the feed into P has {s.q_units} units of MQ but no cmim to drive its gate (c_q_side)")
+    if s.c_tap_side < 0 or s.q_units < 0:
+        raise NamlayError("c_tap_side and q_units must not be negative")
+    bias_unit = _units(s, s.bias_units)
     lines = [
         f".subckt {name} IN OUT IB1 IB2 VD VDD VSS",
     ]

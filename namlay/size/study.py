@@ -48,8 +48,6 @@ DEVICE_OP = {
     "imp_1": "abs(@n.xdut.xmp_1.nsg13_lv_pmos[ids])", "imp_2": "abs(@n.xdut.xmp_2.nsg13_lv_pmos[ids])",
     "gm3_1": "@n.xdut.xm3_1.nsg13_lv_nmos[gm]", "gm4_1": "@n.xdut.xm4_1.nsg13_lv_nmos[gm]",
     "gm3_2": "@n.xdut.xm3_2.nsg13_lv_nmos[gm]", "gm4_2": "@n.xdut.xm4_2.nsg13_lv_nmos[gm]",
-    "vdsat1_1": "@n.xdut.xm1_1.nsg13_lv_nmos[vdss]", "vdsat3_1": "@n.xdut.xm3_1.nsg13_lv_nmos[vdss]",
-    "vdsat1_2": "@n.xdut.xm1_2.nsg13_lv_nmos[vdss]", "vdsat3_2": "@n.xdut.xm3_2.nsg13_lv_nmos[vdss]",
 }
 
 # V_DS and V_DSsat of the devices around the inductors, for their headroom (PSP gives both as
@@ -95,10 +93,7 @@ class Point:
     @property
     def headroom(self):
         """V_DS - V_DSsat of M1 and M3 in both inductors, the least of each."""
-        op = self.op
-        m1 = min(op["vp1"] - op["vdsat1_1"], op["vp2"] - op["vdsat1_2"])
-        m3 = min(op["vx1"] - op["vp1"] - op["vdsat3_1"], op["vx2"] - op["vp2"] - op["vdsat3_2"])
-        return m1, m3
+        return benches.headroom(self.op)
 
     @property
     def gm_ratio(self):
