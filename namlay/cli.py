@@ -179,6 +179,63 @@ def sim_bpf(corners, sizing, workers, no_figures, plot_path, quasi_static, wirin
         click.echo(f"wrote {plot_path}")
 
 
+@sim.command("knob")
+@click.option("--candidate", required=True, type=click.Choice(["a", "b", "c"]),
+              help="a: IB2 on the MQ feeds held at each --ib2-ua; b: V_D at each step of its window; c: no knob")
+@click.option("--corners", default="tt,ss_hot,ff_cold", show_default=True, help="comma-separated corners")
+@click.option("--sizing", default=None, help="sizing file (default: specs/bpf_sizing.toml)")
+@click.option("--ib2-ua", "ib2_text", default="", help="candidate a: comma-separated values of IB2 in uA")
+@click.option("--wiring", "wiring_path", default=None, help="add the wiring capacitors of this file")
+@click.option("--wiring-scale", default=1.0, show_default=True, type=float, help="scale the wiring by this factor")
+@click.option("--workers", default=None, type=int, help="parallel calibrations (default: the cores, up to 8)")
+def sim_knob(candidate, corners, sizing, ib2_text, wiring_path, wiring_scale, workers):
+    """The loss-knob study: each candidate knob at each corner, f0 re-placed at every point, and the
+    coupling capacitor opened with the knob at its top (design review R23, R24)."""
+    from namlay.sim import ngspice
+    from namlay.size import filter as bpf
+    from namlay.size import knob, wiring
+    names = [name.strip() for name in corners.split(",") if name.strip()]
+    if not names:
+        raise NamlayError("--corners names no corner")
+    for name in names:
+        ngspice.corner(name)
+    try:
+        knobs = [float(value) * 1e-6 for value in ib2_text.split(",") if value.strip()]
+    except ValueError:
+        raise NamlayError(f"--ib2-ua is not a list of numbers: {ib2_text!r}") from None
+    if any(value <= 0 for value in knobs):
+        raise NamlayError(f"--ib2-ua values must be positive: {ib2_text!r}")
+    chosen = bpf.load(sizing) if sizing else bpf.load()
+    extra = wiring.lines(wiring.load(wiring_path), wiring_scale) if wiring_path else []
+    click.echo(f"knob candidate {candidate} at {', '.join(names)}"
+               + (f" with {wiring_scale:g} times the wiring of {wiring_path}" if extra else ""), err=True)
+    rows = knob.run(candidate, chosen, names, knobs, extra, workers)
+    click.echo(knob.table(rows))
+
+
+@sim.command("mismatch")
+@click.option("--samples", default=10, show_default=True, type=int, help="mismatch samples, seeds 1 to N")
+@click.option("--corner", default="tt", show_default=True, help="corner of the samples")
+@click.option("--sizing", default=None, help="sizing file (default: specs/bpf_sizing.toml)")
+@click.option("--wiring", "wiring_path", default=None, help="add the wiring capacitors of this file")
+@click.option("--wiring-scale", default=1.0, show_default=True, type=float, help="scale the wiring by this factor")
+@click.option("--workers", default=None, type=int, help="parallel samples (default: the cores, up to 8)")
+def sim_mismatch(samples, corner, sizing, wiring_path, wiring_scale, workers):
+    """Mismatch samples of the filter, each calibrated on its own, with the peak frequency of
+    V(X1) and V(X2) for the input (design review R25)."""
+    from namlay.sim import ngspice
+    from namlay.size import filter as bpf
+    from namlay.size import knob, wiring
+    if samples < 1:
+        raise NamlayError(f"--samples must be at least 1, got {samples}")
+    ngspice.corner(corner)
+    chosen = bpf.load(sizing) if sizing else bpf.load()
+    extra = wiring.lines(wiring.load(wiring_path), wiring_scale) if wiring_path else []
+    click.echo(f"{samples} mismatch samples at {corner}"
+               + (f" with {wiring_scale:g} times the wiring of {wiring_path}" if extra else ""), err=True)
+    click.echo(knob.sample_table(knob.mismatch(chosen, range(1, samples + 1), corner, extra, workers)))
+
+
 @main.group()
 def bench():
     """The filter's benches: calibration, then one kind of figure, printed as "name = number"."""

@@ -296,3 +296,182 @@ def test_ib_on_a_split_passband_finds_the_centre():
     found = bench.evaluate([(0.7, ib)])[0]
     assert found.f0_hz == pytest.approx(CENTRE, abs=5e6)
     assert found.passband.split
+
+
+# the loss knob, stepped up to the gain target (design review R23, R24)
+
+@dataclass
+class Band:
+    gain_db: object
+
+
+@dataclass
+class KnobReading(Reading):
+    passband: object = None
+    band_problem: str = ""
+
+
+def knob_table(function):
+    """An evaluate() that reads each point from a function of (vd, ib, knob)."""
+    return lambda points: [function(*point) for point in points]
+
+
+def knob_settings(**changes):
+    values = dict(knob_range=(0.0, 44e-6), knob_steps=12, gain_target_db=12.0, gain_tolerance_db=0.5)
+    return settings(**{**values, **changes})
+
+
+KNOB_STEP = 4e-6
+
+
+def test_knob_stops_at_the_first_step_that_reaches_the_target():
+    # 1 dB a step from 6 dB: 12 dB is first reached on step 6, at 24 uA
+    def reading(vd, ib, knob):
+        return KnobReading(f0_hz=CENTRE, passband=Band(6.0 + knob / KNOB_STEP))
+
+    rule = calibrate.Calibration(knob_table(reading), knob_settings(), tune_knob=True)
+    assert rule.tune_knob(0.7, 30e-6) == (pytest.approx(24e-6), "")
+
+
+@pytest.mark.parametrize("gain, chosen", [(11.99, 28e-6), (12.01, 24e-6)])
+def test_knob_step_just_below_and_above_the_target(gain, chosen):
+    def reading(vd, ib, knob):
+        found = gain if abs(knob - 24e-6) < 1e-9 else (6.0 + knob / KNOB_STEP)
+        return KnobReading(f0_hz=CENTRE, passband=Band(found))
+
+    rule = calibrate.Calibration(knob_table(reading), knob_settings(), tune_knob=True)
+    assert rule.tune_knob(0.7, 30e-6) == (pytest.approx(chosen), "")
+
+
+def test_knob_that_never_reaches_the_target_ends_at_the_top_and_says_so():
+    rule = calibrate.Calibration(knob_table(lambda vd, ib, knob: KnobReading(f0_hz=CENTRE, passband=Band(9.0))),
+                                 knob_settings(), tune_knob=True)
+    knob, problem = rule.tune_knob(0.7, 30e-6)
+    assert (knob, problem) == (pytest.approx(44e-6), "")
+    assert rule.knob_note == "reaches only 9.00 dB at the top of its range"
+
+
+@pytest.mark.parametrize("where", ["first resonator", "S21"])
+def test_knob_walk_ends_before_a_negative_conductance(where):
+    # the gain keeps rising, but from 28 uA the phase slope shows a negative conductance
+    def reading(vd, ib, knob):
+        bad = knob > 26e-6
+        return KnobReading(f0_hz=CENTRE, passband=Band(3.0 + knob / KNOB_STEP),
+                           first_stable=not (bad and where == "first resonator"), stable=not bad)
+
+    rule = calibrate.Calibration(knob_table(reading), knob_settings(), tune_knob=True)
+    knob, problem = rule.tune_knob(0.7, 30e-6)
+    assert (knob, problem) == (pytest.approx(24e-6), "")
+    assert "since the next step shows a negative conductance" in rule.knob_note
+
+
+def test_knob_with_a_negative_conductance_at_its_bottom():
+    rule = calibrate.Calibration(knob_table(lambda vd, ib, knob: KnobReading(first_stable=False)),
+                                 knob_settings(), tune_knob=True)
+    knob, problem = rule.tune_knob(0.7, 30e-6)
+    assert knob == 0.0
+    assert "negative conductance at the bottom of its range" in problem
+
+
+def test_knob_steps_past_a_point_without_a_passband():
+    # below 12 uA S21 has no -3 dB edges (too broad); that is no negative conductance
+    def reading(vd, ib, knob):
+        if knob < 12e-6:
+            return KnobReading(f0_hz=None, stable=False, band_problem="no edges")
+        return KnobReading(f0_hz=CENTRE, passband=Band(9.0 + knob / KNOB_STEP / 2))
+
+    rule = calibrate.Calibration(knob_table(reading), knob_settings(), tune_knob=True)
+    assert rule.tune_knob(0.7, 30e-6) == (pytest.approx(24e-6), "")
+
+
+@pytest.mark.parametrize("passband", [None, Band(float("nan")), Band("x"), Band(None)])
+def test_knob_refuses_a_missing_or_garbled_gain(passband):
+    rule = calibrate.Calibration(knob_table(lambda vd, ib, knob: KnobReading(f0_hz=CENTRE, passband=passband)),
+                                 knob_settings(), tune_knob=True)
+    with pytest.raises(NamlayError, match="gain reading"):
+        rule.tune_knob(0.7, 30e-6)
+
+
+def test_knob_that_moves_f0_ends_every_round_in_band():
+    """R23: the knob moves the centre by 25 MHz a step, so a round that ended on the knob would
+    leave f0 up to 300 MHz off; each round ends on the control current's placement instead."""
+    def reading(vd, ib, knob):
+        return KnobReading(f0_hz=CENTRE + (ib - 30e-6) * 1e13 + (knob - 20e-6) * 25e6 / KNOB_STEP,
+                           passband=Band(6.0 + knob / KNOB_STEP))
+
+    rule = calibrate.Calibration(knob_table(reading), knob_settings(ib_halvings=6), tune_knob=True)
+    outcome = rule.run()
+    assert outcome.met, outcome.problem
+    assert outcome.knob == pytest.approx(24e-6)
+    assert outcome.point.f0_hz == pytest.approx(CENTRE, abs=10e6)
+    stages = [step.stage for step in outcome.steps]
+    assert stages[-1] == "final"
+    assert stages[-2] in ("ib halving", "ib steps")
+    assert all(step.knob is not None for step in outcome.steps)
+
+
+@pytest.mark.parametrize("gain, met", [(11.51, True), (11.49, False)])
+def test_final_gain_just_inside_and_outside_its_tolerance(gain, met):
+    def reading(vd, ib, knob):
+        return KnobReading(f0_hz=CENTRE + (ib - 30e-6) * 1e13, passband=Band(gain))
+
+    outcome = calibrate.Calibration(knob_table(reading), knob_settings(), tune_knob=True).run()
+    assert outcome.met is met
+    if not met:
+        assert "more than 0.5 dB under the target of 12 dB" in outcome.problem
+
+
+def test_a_held_knob_is_not_stepped():
+    seen = []
+
+    def reading(vd, ib, knob):
+        seen.append(knob)
+        return KnobReading(f0_hz=CENTRE + (ib - 30e-6) * 1e13, passband=Band(3.0))
+
+    outcome = calibrate.Calibration(knob_table(reading), knob_settings(), knob=20e-6).run()
+    assert set(seen) == {20e-6}
+    assert outcome.met and outcome.knob == 20e-6
+
+
+def test_tuning_a_knob_needs_its_range():
+    with pytest.raises(NamlayError, match="without a knob range"):
+        calibrate.Calibration(knob_table(lambda *point: KnobReading()), settings(), tune_knob=True)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("knob_range_ua = [30, 10]\n", "knob_range must be a rising pair"),
+    ("knob_range_ua = [10, 20, 30]\n", "knob_range must be a pair"),
+    ("knob_range_ua = [-5, 20]\n", "knob_range must be a rising pair"),
+    ("knob_range_ua = [10, 30]\nknob_steps = 1\n", "knob_steps must be at least 2"),
+    ("knob_range_ua = [10, 30]\ngain_tolerance_db = -1\n", "gain_tolerance_db is out of range"),
+    ("knob_range_ua = [10, 'x']\n", "garbled range"),
+])
+def test_knob_settings_refuse_bad_files(tmp_path, text, message):
+    path = tmp_path / "calibration.toml"
+    path.write_text("vd_range = [0.6, 1.1]\nib_range_ua = [8, 52]\n" + text)
+    with pytest.raises(NamlayError, match=message):
+        calibrate.load(path)
+
+
+def knob_resonator(slope_s_per_a):
+    """The node conductance is 0.6 mS less slope x knob, so it crosses zero as the knob rises."""
+    def knobs(vd, ib, knob):
+        return [f"alter @gneg[gain] = {-slope_s_per_a * knob:.9g}"]
+
+    netlist = (CASES / "negative_conductance.spi").read_text()
+    return AcBench("resonator", netlist, knobs, first="v(n)/v(in)", s21="2*v(n)", sweep=(2.0e9, 2.9e9, 901),
+                   headroom=lambda op: (0.2, 0.2))
+
+
+@pytest.mark.parametrize("slope", [20.0, 27.0])
+def test_knob_walk_stops_below_a_conductance_that_crosses_zero(slope):
+    """The resonator's peak grows without bound as its conductance falls to zero and is the same
+    past it; with a target no stable step reaches, the walk stops on the last step below zero."""
+    bench = knob_resonator(slope)
+    rule = calibrate.Calibration(bench.evaluate, knob_settings(gain_target_db=80.0), tune_knob=True)
+    knob, problem = rule.tune_knob(0.7, 30e-6)
+    zero = 0.6e-3 / slope
+    assert knob < zero < knob + KNOB_STEP
+    assert problem == "" and "negative conductance" in rule.knob_note
+    past = bench.evaluate([(0.7, 30e-6, knob + KNOB_STEP)])[0]
+    assert not past.first_stable

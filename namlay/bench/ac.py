@@ -56,6 +56,8 @@ class Point:
     problem: str = ""
     band_problem: str = ""
     headroom: tuple | None = None   # least V_DS - V_DSsat of M1 and of M3, V
+    knob: float | None = None       # the loss knob, where the bench has one
+    second_peak_hz: float = float("nan")   # peak of the second response, where the bench reads one
 
     @property
     def f0_hz(self):
@@ -78,10 +80,12 @@ class Point:
 
 @dataclass
 class AcBench:
-    """A testbench whose two knobs (V_D and the control current) are set by alter lines.
+    """A testbench whose knobs (V_D, the control current and a loss knob where there is one) are
+    set by alter lines.
 
-    knobs(vd, ib) gives the lines, first and s21 are ngspice expressions of the first resonator's
-    response and of S21, and op names the operating-point figures to read at each point.
+    knobs(vd, ib) or knobs(vd, ib, knob), for points of two or three values, gives the lines,
+    first and s21 are ngspice expressions of the first resonator's response and of S21, and op
+    names the operating-point figures to read at each point.
     """
     name: str
     netlist: str
@@ -96,6 +100,7 @@ class AcBench:
     sweep: tuple = SWEEP
     check_op: object = None
     headroom: object = None     # headroom(op) gives the (M1, M3) margins of a point
+    second: str = ""            # an expression of a second resonator's response, whose peak is read too
     runs: int = 0
 
     def job(self, label, netlist, control):
@@ -125,19 +130,28 @@ class AcBench:
     def _control(self, points):
         start, stop, count = self.sweep
         lines = []
-        for index, (vd, ib) in enumerate(points):
-            lines += self.knobs(vd, ib) + ["op"]
+        for index, point in enumerate(points):
+            lines += self.knobs(*point) + ["op"]
             for name, expression in self.op.items():
                 lines += [f"let {name}_{index} = {expression}", f'echo "{name}_{index} = $&{name}_{index}"']
             lines += [f"ac lin {count} {start:g} {stop:g}",
                       f"let s21 = {self.s21}", f"let first = {self.first}",
                       "let s21re = real(s21)", "let s21im = imag(s21)",
-                      "let firstre = real(first)", "let firstim = imag(first)",
-                      f"wrdata ac_{index}.txt s21re s21im firstre firstim", "destroy all"]
+                      "let firstre = real(first)", "let firstim = imag(first)"]
+            if self.second:
+                lines += [f"let second = {self.second}", "let secondre = real(second)", "let secondim = imag(second)",
+                          f"wrdata ac_{index}.txt s21re s21im firstre firstim secondre secondim", "destroy all"]
+            else:
+                lines += [f"wrdata ac_{index}.txt s21re s21im firstre firstim", "destroy all"]
         return "\n".join(lines)
 
     def evaluate(self, points, label="sweep"):
-        points = [(float(vd), float(ib)) for vd, ib in points]
+        try:
+            points = [tuple(float(value) for value in point) for point in points]
+        except (TypeError, ValueError) as error:
+            raise NamlayError(f"{self.name}: garbled point in {points!r} ({error})") from None
+        if any(len(point) not in (2, 3) for point in points):
+            raise NamlayError(f"{self.name}: a point is (vd, ib) or (vd, ib, knob), got {points!r}")
         if not points:
             raise NamlayError(f"{self.name}: no points to evaluate")
         return self.run(label, self.netlist, self._control(points),
@@ -145,14 +159,14 @@ class AcBench:
 
     def _read(self, result, folder, points, label):
         found = []
-        for index, (vd, ib) in enumerate(points):
+        for index, (vd, ib, *knob) in enumerate(points):
             op = {}
             for name in self.op:
                 key = f"{name}_{index}"
                 if key not in result.figures:
                     raise NamlayError(f"{self.name} {label} printed no {key}{result._why()}")
                 op[name] = result.figures[key]
-            point = Point(vd, ib, op)
+            point = Point(vd, ib, op, knob=knob[0] if knob else None)
             point.problem = self.check_op(op) if self.check_op else ""
             if self.headroom and not point.problem:
                 point.headroom = self.headroom(op)
@@ -161,7 +175,7 @@ class AcBench:
                 continue
 
             try:
-                data = read_table(folder / f"ac_{index}.txt", 8)
+                data = read_table(folder / f"ac_{index}.txt", 12 if self.second else 8)
             except NamlayError as error:
                 raise NamlayError(f"{self.name} {label}: {error}{result._why()}") from None
             point.freq = data[:, 0]
@@ -171,6 +185,9 @@ class AcBench:
             peak = int(np.argmax(first_db))
             point.first_peak_db = float(first_db[peak])
             point.first_peak_hz = float(point.freq[peak])
+            if self.second:
+                second = np.abs(data[:, 9] + 1j * data[:, 11])
+                point.second_peak_hz = float(point.freq[int(np.argmax(second))])
             try:
                 point.first_delay_s = measure.group_delay_s(point.freq, point.first, point.first_peak_hz)
             except NamlayError as error:

@@ -85,13 +85,14 @@ class FilterBench:
         self.cells_text = cells_text
         # signoff's header sets vdd itself
         self.own_vdd = header is None
-        ratio = self.sizing.ib_ratio
         low_vd, low_ib = self.settings.vd_range[0], self.settings.ib_range[0]
+        # the deck's own IB2 before the alter lines set it: the bottom of the knob's range, or of IB1's
+        low_knob = (self.settings.knob_range or self.settings.ib_range)[0] if self.sizing.split else None
         self.ac = AcBench(
-            "bpf", self.netlist(low_vd, low_ib),
-            knobs=lambda vd, ib: [f"alter vvd dc={vd:.7g}", f"alter iib1 dc={ib:.7g}",
-                                  f"alter iib2 dc={ratio * ib:.7g}"],
-            first="v(xdut.x1)/v(in)", s21="2*v(ol)", op={**(op or OP), **(HEADROOM_OP if devices else {})},
+            "bpf", self.netlist(low_vd, low_ib, low_knob),
+            knobs=lambda vd, ib, knob=None: [f"alter vvd dc={vd:.7g}", f"alter iib1 dc={ib:.7g}",
+                                             f"alter iib2 dc={self.ib2(ib, knob):.7g}"],
+            first="v(xdut.x1)/v(in)", s21="2*v(ol)", second="v(xdut.x2)/v(in)", op={**(op or OP), **(HEADROOM_OP if devices else {})},
             corner=corner, header=header, includes=tuple(cells if cells is not None else CELLS),
             folder=folder, check_op=_supply_problem, headroom=headroom if devices else None)
 
@@ -112,16 +113,29 @@ class FilterBench:
     def runs(self):
         return self.ac.runs
 
+    def ib2(self, ib, knob=None):
+        """IB2 at a point: the loss knob where IB2 is one, else the sizing's ratio of IB1."""
+        if not self.sizing.split:
+            return self.sizing.ib_ratio * ib
+        if knob is None:
+            raise NamlayError("IB2 is the loss knob of this filter, so every point needs its value")
+        return knob
+
     def evaluate(self, points, label="sweep"):
         return self.ac.evaluate(points, label)
 
-    def calibrate(self, ib_start=None):
-        outcome = calibration.calibrate(lambda points: self.evaluate(points, "calibration"),
-                                        self.settings, ib_start, self.log)
-        return Calibrated(outcome, self.sizing.ib_ratio * outcome.ib)
+    def calibrate(self, ib_start=None, knob=None):
+        """The calibration; where IB2 is the loss knob, a given knob holds it there, else it is tuned."""
+        tune = self.sizing.split and knob is None
+        if self.sizing.split and tune and not self.settings.knob_range:
+            raise NamlayError("IB2 is the loss knob of this filter, but the calibration settings give no knob range")
+        outcome = calibration.calibrate(lambda points: self.evaluate(points, "calibration"), self.settings,
+                                        ib_start, self.log, knob=knob if self.sizing.split else None,
+                                        tune_knob=tune)
+        return Calibrated(outcome, self.ib2(outcome.ib, outcome.knob))
 
-    def netlist(self, vd, ib):
-        lines = [f".param vd_set={vd:.7g} ib1_set={ib:.7g} ib2_set={self.sizing.ib_ratio * ib:.7g}"]
+    def netlist(self, vd, ib, knob=None):
+        lines = [f".param vd_set={vd:.7g} ib1_set={ib:.7g} ib2_set={self.ib2(ib, knob):.7g}"]
         if self.own_vdd:
             lines.append(f".param vdd={self.vdd:.6g}")
         return "\n".join(lines) + "\n" + self.cells_text + f".include {TESTBENCH}\n"
@@ -134,14 +148,14 @@ class FilterBench:
             raise NamlayError("the calibrated point has no centre frequency, so no noise figure can be taken")
         control = "\n".join([f"noise v(ol) vs lin 1 {f0:.7g} {f0:.7g}", "setplot noise1",
                              "print inoise_spectrum"])
-        result = self.ac.run("noise", self.netlist(point.vd, point.ib), control)
+        result = self.ac.run("noise", self.netlist(point.vd, point.ib, point.knob), control)
         return measure.noise_figure_db(result["inoise_spectrum"])
 
     def kick_netlist(self, point):
         """Power-up with VDD, then VD, then the control currents, with the DC blocks precharged to the
         s21 operating point, then a 1 mV, 100 ps kick at the source."""
         op = point.op
-        ib2 = self.sizing.ib_ratio * point.ib
+        ib2 = self.ib2(point.ib, point.knob)
         return self.cells_text + f"""
 XDUT IN OUT IB1 IB2 VD VDD 0 bpf
 VDD VDD 0 pwl(0 0 10n {self.vdd:.6g})
@@ -180,7 +194,7 @@ RL OL 0 1k
         start = COMPRESS_SETTLE_S
         stop = start + COMPRESS_CYCLES * period
         step = period / COMPRESS_SAMPLES_PER_CYCLE
-        netlist = self.netlist(point.vd, point.ib)
+        netlist = self.netlist(point.vd, point.ib, point.knob)
         lines = []
         for index, amplitude in enumerate(amplitudes):
             lines += [f"alter @vs[sin] = [ 0 {amplitude:.6g} {f0:.7g} ]",
@@ -214,7 +228,10 @@ def s21_figures(calibrated):
     point = outcome.point
     band = point.passband
     figures = {"vd_v": outcome.vd, "ib1_ua": outcome.ib * 1e6, "ib2_ua": calibrated.ib2 * 1e6,
-               "x1_peak_db": point.first_peak_db, "calibration_met": 1.0 if outcome.met else 0.0,
+               "x1_peak_db": point.first_peak_db,
+               # where each resonator peaks for the input, so a sample that detunes one of them shows (R25)
+               "x1_peak_ghz": point.first_peak_hz / 1e9, "x2_peak_ghz": point.second_peak_hz / 1e9,
+               "calibration_met": 1.0 if outcome.met else 0.0,
                "runs": float(outcome.runs)}
     if outcome.window:
         figures.update(vd_low_v=outcome.window[0], vd_high_v=outcome.window[1])

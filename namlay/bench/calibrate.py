@@ -28,9 +28,28 @@ class Settings:
     ib_steps: int = 12
     ib_halvings: int = 5
     rounds: int = 3
+    # the loss knob (IB2 where it feeds the P nodes alone): its datasheet range in A, its steps, and
+    # the gain it is stepped up to, with the tolerance of the final check
+    knob_range: tuple | None = None
+    knob_steps: int = 12
+    gain_target_db: float = 12.0
+    gain_tolerance_db: float = 0.5
 
     def __post_init__(self):
+        if self.knob_range is not None:
+            if len(self.knob_range) != 2:
+                raise NamlayError(f"calibration knob_range must be a pair of numbers, got {self.knob_range}")
+            low, high = self.knob_range
+            if not (math.isfinite(low) and math.isfinite(high) and 0 <= low < high):
+                raise NamlayError(f"calibration knob_range must be a rising pair of numbers, got {(low, high)}")
+        if self.knob_steps < 2:
+            raise NamlayError(f"calibration knob_steps must be at least 2, got {self.knob_steps}")
+        for name in ("gain_target_db", "gain_tolerance_db"):
+            if not math.isfinite(getattr(self, name)) or (name == "gain_tolerance_db" and self.gain_tolerance_db < 0):
+                raise NamlayError(f"calibration {name} is out of range: {getattr(self, name)}")
         for name in ("vd_range", "ib_range"):
+            if len(getattr(self, name)) != 2:
+                raise NamlayError(f"calibration {name} must be a pair of numbers, got {getattr(self, name)}")
             low, high = getattr(self, name)
             if not (math.isfinite(low) and math.isfinite(high) and low < high):
                 raise NamlayError(f"calibration {name} must be a rising pair of numbers, got {(low, high)}")
@@ -50,13 +69,15 @@ def load(path=SETTINGS):
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise NamlayError(f"cannot read the calibration settings {path}: {error}") from None
-    known = {item.name for item in fields(Settings)} - {"ib_range"} | {"ib_range_ua"}
+    known = {item.name for item in fields(Settings)} - {"ib_range", "knob_range"} | {"ib_range_ua", "knob_range_ua"}
     unknown = set(data) - known
     if unknown:
         raise NamlayError(f"{path} has unknown keys: {', '.join(sorted(unknown))}")
     try:
         data["vd_range"] = tuple(float(value) for value in data["vd_range"])
         data["ib_range"] = tuple(float(value) * 1e-6 for value in data.pop("ib_range_ua"))
+        if "knob_range_ua" in data:
+            data["knob_range"] = tuple(float(value) * 1e-6 for value in data.pop("knob_range_ua"))
     except KeyError as error:
         raise NamlayError(f"{path} lacks {error}") from None
     except (TypeError, ValueError) as error:
@@ -75,6 +96,7 @@ class Step:
     ib: float
     reading: object
     note: str = ""
+    knob: float | None = None
 
 
 @dataclass
@@ -86,6 +108,7 @@ class Outcome:
     runs: int = 0
     problem: str = ""
     window: tuple | None = None    # V_D window of the last round, (low, high) in V
+    knob: float | None = None      # the loss knob at the final point, where there is one
 
     @property
     def met(self):
@@ -93,31 +116,46 @@ class Outcome:
         return self.problem == ""
 
 
+def _db(gain):
+    return "no passband" if gain is None else f"{gain:.2f} dB"
+
+
 def _grid(low, high, count):
     return [low + (high - low) * index / (count - 1) for index in range(count)]
 
 
 class Calibration:
-    """evaluate(points) runs every (vd, ib) of the list in one simulation and returns one reading
-    each. A reading has first_peak_db, f0_hz (None when no centre can be taken), first_stable (the
-    first resonator alone), stable (the first resonator and S21) and headroom (the least
-    V_DS - V_DSsat of M1 and of M3, in V)."""
+    """evaluate(points) runs every (vd, ib) of the list, or (vd, ib, knob) where the filter has a
+    loss knob, in one simulation and returns one reading each. A reading has first_peak_db, f0_hz
+    (None when no centre can be taken), first_stable (the first resonator alone), stable (the first
+    resonator and S21), headroom (the least V_DS - V_DSsat of M1 and of M3, in V) and, for the loss
+    knob, passband (whose gain_db is S21 at the centre).
 
-    def __init__(self, evaluate, settings, log=None):
+    knob holds the loss knob at a value; with tune_knob it is where the knob's walk starts, and the
+    walk steps it from the bottom of its range in every round."""
+
+    def __init__(self, evaluate, settings, log=None, knob=None, tune_knob=False):
+        if tune_knob and settings.knob_range is None:
+            raise NamlayError("the loss knob cannot be tuned without a knob range in the calibration settings")
         self.evaluate = evaluate
         self.settings = settings
         self.log = log
+        self.knob = settings.knob_range[0] if tune_knob and knob is None else knob
+        self.tune_knob_enabled = tune_knob
+        self.knob_note = ""
         self.steps = []
         self.runs = 0
         self.window = None
 
     def _run(self, stage, points, note=""):
+        if self.knob is not None:
+            points = [point if len(point) == 3 else (*point, self.knob) for point in points]
         readings = self.evaluate(points)
         if len(readings) != len(points):
             raise NamlayError(f"{stage}: {len(points)} points were run but {len(readings)} came back")
         self.runs += 1
-        for (vd, ib), reading in zip(points, readings):
-            self.steps.append(Step(stage, vd, ib, reading, note))
+        for (vd, ib, *knob), reading in zip(points, readings):
+            self.steps.append(Step(stage, vd, ib, reading, note, knob[0] if knob else None))
         return readings
 
     # V_D from the headroom of M1 and M3
@@ -199,24 +237,82 @@ class Calibration:
         ib, _ = min(((low_ib, low), (high_ib, high)), key=lambda item: abs(item[1].f0_hz - centre))
         return ib, ""
 
+    # the loss knob up to the gain target
+
+    @staticmethod
+    def gain_db(reading):
+        """S21 at the centre of a reading, or None where S21 was measured but has no passband
+        (band_problem says why); a reading without either, or with a garbled gain, fails."""
+        if getattr(reading, "band_problem", ""):
+            return None
+        band = getattr(reading, "passband", None)
+        gain = getattr(band, "gain_db", None)
+        try:
+            gain = float(gain)
+        except (TypeError, ValueError):
+            raise NamlayError(f"a loss-knob step has no gain reading ({gain!r})") from None
+        if not math.isfinite(gain):
+            raise NamlayError(f"a loss-knob step has a garbled gain reading ({gain})")
+        return gain
+
+    def tune_knob(self, vd, ib):
+        """The loss knob stepped up from the bottom of its range until S21 at the centre reaches the
+        gain target. A step whose first resonator or S21 shows a negative conductance by its phase
+        slope ends the walk, and the knob stays on the step before it.
+
+        It returns the knob and a problem, which only a negative conductance at the bottom of the
+        range gives; a walk that ends short of the target says so in knob_note, and the final check
+        of the gain judges it."""
+        settings = self.settings
+        self.knob_note = ""
+        steps = _grid(*settings.knob_range, settings.knob_steps)
+        readings = self._run("knob steps", [(vd, ib, knob) for knob in steps])
+        chosen, gain = None, None
+        for knob, reading in zip(steps, readings):
+            # a negative conductance shows as a falling phase lag at the first resonator's peak or at S21's
+            if not reading.first_stable or (reading.f0_hz is not None and not reading.stable):
+                if chosen is None:
+                    return steps[0], f"shows a negative conductance at the bottom of its range ({knob * 1e6:.2f} uA)"
+                self.knob_note = (f"stopped at {chosen * 1e6:.2f} uA ({_db(gain)}), since the next step shows "
+                                  "a negative conductance")
+                return chosen, ""
+            chosen, gain = knob, self.gain_db(reading)
+            if gain is not None and gain >= settings.gain_target_db:
+                return chosen, ""
+        self.knob_note = f"reaches only {_db(gain)} at the top of its range"
+        return chosen, ""
+
     def run(self, ib_start=None):
         settings = self.settings
         ib = ib_start if ib_start is not None else sum(settings.ib_range) / 2
-        vd, problem = settings.vd_range[0], ""
+        vd, problem, ib_problem = settings.vd_range[0], "", ""
         for round_index in range(settings.rounds):
             vd, vd_problem = self.tune_vd(ib)
+            knob_problem = ""
+            if self.tune_knob_enabled:
+                self.knob, knob_problem = self.tune_knob(vd, ib)
+            # every round ends on the placement of the centre
             found, ib_problem = self.tune_ib(vd)
             ib = found if found is not None else ib
-            problem = "; ".join(text for text in (vd_problem and f"V_D {vd_problem}", ib_problem) if text)
+            problem = "; ".join(text for text in (vd_problem and f"V_D {vd_problem}",
+                                                  knob_problem and f"the loss knob {knob_problem}", ib_problem) if text)
             if self.log:
-                self.log(f"round {round_index + 1}: V_D {vd:.4f} V, IB1 {ib * 1e6:.3f} uA{' (' + problem + ')' if problem else ''}")
+                knob_text = f", IB2 {self.knob * 1e6:.3f} uA" if self.knob is not None else ""
+                if self.tune_knob_enabled and self.knob_note:
+                    knob_text += f" (the loss knob {self.knob_note})"
+                self.log(f"round {round_index + 1}: V_D {vd:.4f} V{knob_text}, IB1 {ib * 1e6:.3f} uA"
+                         f"{' (' + problem + ')' if problem else ''}")
 
         # every figure is measured last, at the final point, and the aims are checked there
         final = self._run("final", [(vd, ib)])[0]
         misses = [problem] if problem else []
+
+        def outcome():
+            return Outcome(vd, ib, final, self.steps, self.runs, "; ".join(misses), self.window, self.knob)
+
         if getattr(final, "problem", ""):
             misses.append(f"the final point failed ({final.problem})")
-            return Outcome(vd, ib, final, self.steps, self.runs, "; ".join(misses), self.window)
+            return outcome()
         m1, m3 = self.margins(final)
         if min(m1, m3) < settings.headroom_v:
             misses.append(f"headroom at the final point is {m1 * 1e3:.0f} mV on M1 and {m3 * 1e3:.0f} mV on M3")
@@ -226,8 +322,13 @@ class Calibration:
             elif abs(final.f0_hz - settings.centre_hz) > settings.centre_tolerance_hz:
                 misses.append(f"the final centre {final.f0_hz / 1e9:.4f} GHz is more than "
                               f"{settings.centre_tolerance_hz / 1e6:g} MHz from {settings.centre_hz / 1e9:g} GHz")
-        return Outcome(vd, ib, final, self.steps, self.runs, "; ".join(misses), self.window)
+        if self.tune_knob_enabled and final.f0_hz is not None:
+            gain = self.gain_db(final)
+            if gain is not None and gain < settings.gain_target_db - settings.gain_tolerance_db:
+                misses.append(f"the gain at the final point is {gain:.2f} dB, more than "
+                              f"{settings.gain_tolerance_db:g} dB under the target of {settings.gain_target_db:g} dB")
+        return outcome()
 
 
-def calibrate(evaluate, settings, ib_start=None, log=None):
-    return Calibration(evaluate, settings, log).run(ib_start)
+def calibrate(evaluate, settings, ib_start=None, log=None, knob=None, tune_knob=False):
+    return Calibration(evaluate, settings, log, knob, tune_knob).run(ib_start)

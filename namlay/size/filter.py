@@ -58,6 +58,22 @@ class Sizing:
     # series cmim from each P node to the tap of the coupling array (0 couples P1 and P2 directly)
     c_tap_side: float = 0.0
     r_tap: float = 50000.0      # rppd from each tap to VSS, ohm
+    # roles of the control currents: "paired" gives each inductor its own mirror (IB1 feeds MP_1,
+    # MQ_1 and MI's bias, IB2 = ib_ratio x IB1 feeds MP_2 and MQ_2); "split" makes IB1 the frequency
+    # knob (MP_1, MP_2 and MI's bias) and IB2 the loss knob (MQ_1 and MQ_2)
+    control: str = "paired"
+    ratio_2: int = 0            # units of MP_2 on the IB1 mirror when split (0: ratio)
+    q_units_2: int = 0          # units of MQ_2 on the IB2 mirror when split (0: q_units)
+
+    @property
+    def split(self):
+        return self.control == "split"
+
+    def units_of(self, device, k):
+        """Mirror units of MP or MQ of inductor k."""
+        if device == "mp":
+            return self.ratio_2 if self.split and k == 2 and self.ratio_2 else self.ratio
+        return self.q_units_2 if self.split and k == 2 and self.q_units_2 else self.q_units
 
     @classmethod
     def from_dict(cls, data):
@@ -112,22 +128,24 @@ def _units(s, count):
     return Mos(s.mirror.w * count, s.mirror.l, s.mirror.ng * count)
 
 
-def _source(s, suffix, x, g, src):
+def _source(s, suffix, x, g, src, units=None):
     """The mirror output that sources the control current into X, and its degeneration."""
-    return [_units(s, s.ratio).line(f"MP{suffix}", x, g, src, "VDD", "sg13_lv_pmos", s.rfmode),
-            rppd(f"RP{suffix}", "VDD", src, s.r_mirror / s.ratio)]
+    units = units or s.ratio
+    return [_units(s, units).line(f"MP{suffix}", x, g, src, "VDD", "sg13_lv_pmos", s.rfmode),
+            rppd(f"RP{suffix}", "VDD", src, s.r_mirror / units)]
 
 
-def _feed_p(s, k, other):
-    """The mirror output MQ into P, biased from the mirror gate and driven from the other P node."""
+def _feed_p(s, k, other, line):
+    """The mirror output MQ into P, biased from the mirror gate line and driven from the other P node."""
     if not s.q_units:
         return []
     p, gate, src = f"P{k}", f"QG{k}", f"SQ{k}"
+    units = s.units_of("mq", int(k))
     # The drive from the other P node is the odd mode's negative conductance at this one.
     return [
-        _units(s, s.q_units).line(f"MQ_{k}", p, gate, src, "VDD", "sg13_lv_pmos", s.rfmode),
-        rppd(f"RQ_{k}", "VDD", src, s.r_mirror / s.q_units),
-        rppd(f"RQG_{k}", f"G{k}", gate, s.r_q_gate),
+        _units(s, units).line(f"MQ_{k}", p, gate, src, "VDD", "sg13_lv_pmos", s.rfmode),
+        rppd(f"RQ_{k}", "VDD", src, s.r_mirror / units),
+        rppd(f"RQG_{k}", line, gate, s.r_q_gate),
         f"XCQ_{k} {other} {gate} cap_cmim w={spice_um(s.c_q_side)} l={spice_um(s.c_q_side)}",
     ]
 
@@ -187,17 +205,34 @@ def netlist(sizing, name="bpf", wiring=()):
     s = sizing
     if s.q_units and s.c_q_side <= 0:
         raise NamlayError(f"the feed into P has {s.q_units} units of MQ but no cmim to drive its gate (c_q_side)")
-    if s.c_tap_side < 0 or s.q_units < 0:
-        raise NamlayError("c_tap_side and q_units must not be negative")
+    if s.c_tap_side < 0 or s.q_units < 0 or s.ratio_2 < 0 or s.q_units_2 < 0:
+        raise NamlayError("c_tap_side, q_units, ratio_2 and q_units_2 must not be negative")
+    if s.control not in ("paired", "split"):
+        raise NamlayError(f"control must be 'paired' or 'split', got {s.control!r}")
+    if s.split and not s.q_units:
+        raise NamlayError("a split control needs the feed into P (q_units), which IB2 drives")
     bias_unit = _units(s, s.bias_units)
     lines = [
         f".subckt {name} IN OUT IB1 IB2 VD VDD VSS",
     ]
-    for k in ("1", "2"):
-        x, p, g, ref, src, srcr = f"X{k}", f"P{k}", f"G{k}", f"IB{k}", f"S{k}", f"SR{k}"
-        lines += [f"* inductor {k}"] + _core(s, f"_{k}", x, p, f"XG{k}")
-        lines += [f"* control current mirror {k}, 1:{s.ratio}, degenerated, output gate filtered"]
-        lines += reference_lines(s, ref, g, srcr, f"_{k}") + _source(s, f"_{k}", x, g, src) + _feed_p(s, k, f"P{3 - int(k)}") + _load_p(s, f"_{k}", p)
+    if s.split:
+        # IB1 places the centre through both X feeds, IB2 sets the loss through both P feeds
+        for k in ("1", "2"):
+            lines += [f"* inductor {k}"] + _core(s, f"_{k}", f"X{k}", f"P{k}", f"XG{k}") + _load_p(s, f"_{k}", f"P{k}")
+        lines += [f"* frequency mirror on IB1, 1:{s.units_of('mp', 1)} into X1 and 1:{s.units_of('mp', 2)} into X2"]
+        lines += reference_lines(s, "IB1", "G1", "SR1", "_1")
+        lines += _source(s, "_1", "X1", "G1", "S1", s.units_of("mp", 1))
+        lines += _source(s, "_2", "X2", "G1", "S2", s.units_of("mp", 2))
+        lines += [f"* loss mirror on IB2, 1:{s.units_of('mq', 1)} into P1 and 1:{s.units_of('mq', 2)} into P2"]
+        lines += reference_lines(s, "IB2", "G2", "SR2", "_2")
+        lines += _feed_p(s, "1", "P2", "G2") + _feed_p(s, "2", "P1", "G2")
+    else:
+        for k in ("1", "2"):
+            x, p, g, ref, src, srcr = f"X{k}", f"P{k}", f"G{k}", f"IB{k}", f"S{k}", f"SR{k}"
+            lines += [f"* inductor {k}"] + _core(s, f"_{k}", x, p, f"XG{k}")
+            lines += [f"* control current mirror {k}, 1:{s.ratio}, degenerated, output gate filtered"]
+            lines += (reference_lines(s, ref, g, srcr, f"_{k}") + _source(s, f"_{k}", x, g, src)
+                      + _feed_p(s, k, f"P{3 - int(k)}", g) + _load_p(s, f"_{k}", p))
     lines += _coupling(s) + [
         "* input transconductor and its bias",
         s.mi.line("MI", "X1", "IN", "VSS", "VSS", "sg13_lv_nmos", s.rfmode),
