@@ -106,22 +106,22 @@ Findings on the plan
    * - R18
      - The taps candidate drew 460 uA at ss_hot with MP in the default model, and MP's RF model and the wiring of the extracted ``ai`` (8.1 fF at X, 9.4 fF at P) push it past the 475 uA cap of the control-current range.
      - serious
-     - Every transistor at a signal node runs in the RF model, MP and MQ included (``namlay/size/filter.py``). The wiring stands in the schematic while it is sized, from ``specs/bpf_wiring.toml``. The sizing step targets 475 uA at ss_hot with the wiring in. Not met yet: 470 uA at ss_hot without wiring, 646 uA with the whole ``ai`` wiring and 513 uA with a quarter of it.
-     - The attempt-3 tables of :doc:`gain_study` (``namlay sim bpf`` with and without ``--wiring``), and the supply_current row on the schematic in signoff. Pending ``study:wiring:supply`` and ``bpf:spec:supply_current``.
+     - Every transistor at a signal node runs in the RF model, MP and MQ included (``namlay/size/filter.py``). The wiring stands in the schematic while it is sized, from ``specs/bpf_wiring.toml``. The sizing step targets 475 uA at ss_hot with the wiring in. Not met yet: with the loss knob, 423 uA at ss_hot without wiring, 562 uA with the whole ``ai`` wiring and 458 uA with a quarter of it, where NF reaches 15.2 dB (470, 646 and 513 uA on the paired control before the knob).
+     - The attempt-3 and loss-knob tables of :doc:`gain_study` (``namlay sim bpf`` and ``namlay sim knob`` with and without ``--wiring``), and the supply_current row on the schematic in signoff. Pending ``study:wiring:supply`` and ``bpf:spec:supply_current``.
    * - R19
      - ff_cold had 0.7 dB of gain margin at a fixed V_D of 0.75 V, with M3 at 48 mV of headroom, and the headroom rule would move V_D where nothing was measured.
      - serious
-     - V_D is set per corner at the middle of its headroom window on a fixed 25 mV grid, never to buy gain (``namlay/bench/calibrate.py``), and the calibrated points of the three corners are committed in ``specs/bpf_corners.toml``. The gain at ff_cold is 10.3 dB there, so the 2 dB of margin is still missing and belongs to the sizing step.
-     - ``tests/test_calibration.py`` (the window's middle, 49 and 51 mV on each device, each device bounding the window in both orders, an empty window, a missing or garbled reading), ``tests/test_benches.py`` (each corner's V_D inside its window with 50 mV on M1 and M3, and M1 at -67 mV on the old 0.60 V floor at ss_hot). Pending ``study:margin:gain``.
+     - V_D is set per corner at the middle of its headroom window on a fixed 25 mV grid, never to buy gain (``namlay/bench/calibrate.py``), and the calibrated points of the three corners are committed in ``specs/bpf_corners.toml``. With the loss knob the gain at ff_cold is 12.1 dB there, 0.1 dB over the 12 dB asked, and 10.5 dB with the ``ai`` wiring, so the margin with wiring belongs to the sizing step. The knob's step reports a final gain more than 2 dB under its 14 dB target as a miss.
+     - ``tests/test_calibration.py`` (the window's middle, 49 and 51 mV on each device, each device bounding the window in both orders, an empty window, a missing or garbled reading), ``tests/test_benches.py`` (each corner's V_D inside its window with 50 mV on M1 and M3, and M1 at -67 mV on the old 0.60 V floor at ss_hot), the gain row on the schematic in signoff. Pending ``study:margin:gain``.
    * - R20
      - The cross drive of MQ couples the resonators as well as the 50 fF does, so an open capacitor could still pass the gain row.
      - serious
-     - cc_open was run on the schematic at the three corners with the calibration free: 6.5, 8.5 and 4.6 dB against 12.8, 14.9 and 10.3 dB healthy. The row fails by 3.5 dB at tt and 5.4 dB at ff_cold, which meets the 2 dB asked, but by only 1.5 dB at ss_hot. The drive is kept, and the margin is checked again once the loss knob exists (R24).
-     - The ``cc_open`` fault of ``signoff/bpf.toml`` on the schematic, and the fault table of :doc:`gain_study`.
+     - cc_open was run on the schematic at the three corners with the calibration free: 6.5, 8.5 and 4.6 dB against 12.8, 14.9 and 10.3 dB healthy. The row fails by 3.5 dB at tt and 5.4 dB at ff_cold, which meets the 2 dB asked, but by only 1.5 dB at ss_hot. The drive is kept. With the loss knob at the top of its range (R24) the fault gives 7.6, 8.5 and 7.1 dB against 13.2, 14.1 and 12.1 dB healthy, so it fails the row by 2.4, 1.5 and 2.9 dB.
+     - The ``cc_open`` fault of ``signoff/bpf.toml`` on the schematic (caught in the run of the commit that adds the knob), and the fault tables of :doc:`gain_study`.
    * - R21
      - With the P feed, a large M4 holds the inductor in a second DC state (P high, M4 on, M1 off), and the kick bench powered up in one order only.
      - serious
-     - M4 is 0.15/1.0 um (W/L of 0.15). The schematic is held with P at 1.1 V and X at 0.25 V and then released in a transient. Released so, the committed M4 and one twice as wide (0.3/1.0 um) end at the operating point at all three corners, 0.5/1.0 um stays latched at ff_cold, and 1.11/0.295 um (the M4 of attempt 2) stays latched at every corner. An .op started from a nodeset in the second state found the normal point for 1.11/0.295 um at every corner in a probe, so it cannot see this latch, and the test releases a hold instead. The m4_upsized patch (40/0.13 um) is latched at tt and ss_hot even at the plain .op. The startup bench runs with VD applied before and after the control currents.
+     - M4 is 0.15/1.0 um (W/L of 0.15). The schematic is held with P at 1.1 V and X at 0.25 V and then released in a transient. Released so, the committed M4 ends at the operating point at all three corners, with the loss knob at its calibrated point and at its top. One twice as wide (0.3/1.0 um) did so too before the knob, and now latches at ff_cold (G19). 0.5/1.0 um stays latched at ff_cold, and 1.11/0.295 um (the M4 of attempt 2) stays latched at every corner. An .op started from a nodeset in the second state found the normal point for 1.11/0.295 um at every corner in a probe, so it cannot see this latch, and the test releases a hold instead. The m4_upsized patch (40/0.13 um) is latched at tt and ss_hot even at the plain .op. The startup bench runs with VD applied before and after the control currents.
      - ``tests/test_dc_state.py`` (``namlay/bench/dcstate.py``): held in the second state and released, the filter must end within 5 mV of its operating point at each corner's calibrated point and at the top of the IB range. It also runs the latch bound above, an M4 of 2/0.295 um that a plain .op finds normal at ss_hot and the release shows latched, the m4_upsized copy, and the check's own limits on each side. The startup rows of both orders in signoff.
    * - R22
      - At 85 C ss needs V_D of at least 0.725 V for M1 while ff needs at most 0.65 V for M3, so no V_D that tracks temperature alone serves both.
@@ -131,18 +131,18 @@ Findings on the plan
    * - R23
      - IB2 on the MQ feeds moves f0 by about 51 MHz per 10 %, and a trim that lowers IB1 takes MI's bias and the NF with it.
      - serious
-     - Not built. The loss knob is settled by its own study, and until then IB1 and IB2 keep their roles at a fixed ratio (0.58). MI's bias comes from mirror 1, which only the frequency control moves.
-     - Pending ``study:knob:loss``.
+     - The loss-knob study (:doc:`gain_study`, section "Loss knob") chose candidate (a): IB2 feeds the two MQ feeds alone, 6 to 14 uA, and IB1 feeds both X mirrors and MI's bias, so the knob does not move MI's bias. The calibration steps the knob to a 14 dB target after V_D and before IB1 in every round, so every round ends on the centre, and f0 stayed within 3 MHz of 2.44 GHz at every knob value of the study.
+     - ``tests/test_calibration.py`` (a knob that moves f0 ends in band, a conductance that crosses zero as the knob rises, a missing or garbled reading), ``tests/test_knob.py``, and the s21 bench's printed point (ib2_ua) in every signoff run.
    * - R24
      - A trim on the X1 peak buys back an opened coupling capacitor through the cross drive.
      - serious
-     - Not built, since no trim exists yet. cc_open is judged untrimmed (R20).
-     - Pending ``study:knob:loss``.
+     - cc_open is judged with the knob at the top of its range, where it must stay at most 8 dB. It gives 7.6, 8.5 and 7.1 dB at tt, ss_hot and ff_cold, so ss_hot misses by 0.5 dB. A top low enough for ss_hot (about 13.2 uA) leaves NF at ss_hot over its row and ff_cold under 12 dB, so no range meets both with this topology (G15).
+     - The cc_open fault in signoff, ``python tests/faults/circuit_faults.py check``. Pending ``study:knob:cc_open``.
    * - R25
      - MI copies MB at unequal length and a small area, so resonator 1 detunes against resonator 2 under mismatch.
      - serious
-     - Tried on the schematic and not adopted. Equal lengths cost 2 to 4.6 dB of gain and take NF over 15 dB at every corner, and a three-finger MI of MB's own unit takes ss_hot to 510 uA (table in :doc:`gain_study`), so MI and MB keep their sizes here and the matching goes to the sizing step, with the per-sample X1 and X2 resonances of the loss-knob study.
-     - The gain_mismatch row on 10 samples of the schematic in signoff. Pending ``study:mismatch:mi_mb``.
+     - Tried on the schematic and not adopted. Equal lengths cost 2 to 4.6 dB of gain and take NF over 15 dB at every corner, and a three-finger MI of MB's own unit takes ss_hot to 510 uA (table in :doc:`gain_study`), so MI and MB keep their sizes here and the matching goes to the sizing step. ``namlay sim mismatch`` prints the X1 and X2 resonance of each sample: with the wiring in, 10 samples at tt put X1 30 to 170 MHz below X2 (G18), against 60 MHz or less on the paired control.
+     - The gain_mismatch row on 10 samples of the schematic in signoff, and the sample tables of :doc:`gain_study`. Pending ``study:mismatch:mi_mb``.
    * - R26
      - The wiring budget had no floorplan behind it, and X to P coupling loads X about 1.6 times its value.
      - serious
@@ -151,8 +151,8 @@ Findings on the plan
    * - R27
      - 12 dB at ss_hot costs about 499 uA under the sizing's own conditions, so the supply and gain rows may conflict inside that corner.
      - serious
-     - Not settled. The branch currents at ss_hot are in :doc:`gain_study`. The budget table with each saving quantified belongs to the loss-knob study.
-     - Pending ``study:budget:ss_hot``.
+     - Not settled. The budget table of :doc:`gain_study` (section "Loss knob") quantifies each saving at ss_hot: the wiring costs 139 uA and 4.9 dB, a quarter of it 35 uA and 0.7 dB, halving MO saves 77 uA for 6.6 dB, and the references and MB could give about 14, 7 and 13.5 uA (worked by hand, not run). No saving that was run keeps the gain and NF rows with the wiring in.
+     - ``namlay sim bpf --corners ss_hot`` with the wiring scales and ``specs/probes/budget_mo_half.toml``. Pending ``study:budget:ss_hot``.
    * - G1
      - The sizing that meets the gain, f0, NF, supply and kick rows in the kit's default model gets its Q from the quasi-static transcapacitance of a long M3 (C_dg - C_gd of 26 fF). That M3 has an f_T of 1.08 GHz and works at 2.44 GHz. With the kit's RF model, which adds NQS channel charge, the gain falls to 4.1 dB at tt and the centre cannot reach the band at ss_hot.
      - serious
@@ -223,6 +223,31 @@ Findings on the plan
      - serious
      - The DC-state test holds P and X with 10 mS to their second-state voltages inside its own copy of the cell, releases the hold from 20 to 60 ns and reads the state after 1 us (``namlay/bench/dcstate.py``).
      - ``tests/test_dc_state.py`` (R21).
+   * - G15
+     - No range of the loss knob keeps cc_open at most 8 dB at its top (R24) and reaches the gain the NF row needs at ss_hot and 12 dB at ff_cold. With the array open the cross drive of the MQ feeds still couples the resonators, and the opened filter gives about the healthy gain less 5 to 6 dB at every corner and every IB2.
+     - serious
+     - The top is 14 uA, where cc_open at ss_hot is 8.5 dB, as it was untrimmed on the paired control. Before the layout the negative conductance is to be made local to each P node, so that it no longer couples the resonators.
+     - The loss-knob tables of :doc:`gain_study`. Pending ``study:knob:cc_open``.
+   * - G16
+     - The knob's target is set by the NF row at ss_hot, which needs about 14 dB of gain there, and with the wiring of the extracted ``ai`` the knob ends at its top short of it at every corner (11.5, 9.2 and 10.5 dB), so every calibration with that wiring reports a miss.
+     - minor
+     - None in the calibration, which reports the miss rather than hiding it. The wiring is to be cut by the ``bpf`` floorplan (R26), and the sizing step works with the wiring in.
+     - ``tests/test_calibration.py`` (a final gain under target less tolerance is a miss). Pending ``study:wiring:supply``.
+   * - G17
+     - With the knob free the m4_upsized patch no longer latches at tt and ss_hot. The centre ends at 2.414 GHz at tt (IB1 at its top, IB2 at 7 uA, no V_D window) and 2.470 GHz at ff_cold, both inside the band, and 2.016 GHz at ss_hot, so f0_band catches it at ss_hot only, and g_m4 / g_m3 reaches 1 at ff_cold (2.90) but not at tt (0.04).
+     - minor
+     - None: the fault is still caught, with its margin in the patch's header. The g_m4 / g_m3 test at tt is kept as a strict xfail.
+     - The m4_upsized fault in signoff, ``tests/test_circuit_faults.py``.
+   * - G18
+     - With the split control IB1 feeds MP_1 and MP_2 at a fixed 5:3, so X1 and X2 cannot be placed apart. With the wiring in, X1 (which also carries MI's drain) resonates 30 to 170 MHz below X2 in each of 10 mismatch samples at tt, and the samples' gain is 10.1 to 11.8 dB against 11.0 to 13.7 dB on the paired control.
+     - serious
+     - None yet. Without wiring the samples in signoff give 11.0 to 13.5 dB. The ratio of MP_2 to MP_1 is a size for the sizing step to search with the wiring in.
+     - ``namlay sim mismatch --wiring specs/bpf_wiring.toml``, the gain_mismatch row in signoff. Pending ``study:mismatch:mi_mb``.
+   * - G19
+     - With the knob at 14 uA at ff_cold (10.1 uA of IB2 there before the knob), an M4 of 0.3/1.0 um, twice the committed width, stays in the second DC state when released at ff_cold. The committed 0.15/1.0 um still releases at every corner.
+     - minor
+     - None: the committed M4 is not changed. The width margin to the latch at ff_cold is under a factor of 2.
+     - ``tests/test_dc_state.py`` (the 0.3/1.0 um case at ff_cold is a strict xfail). Pending ``study:dc_state:m4_margin``.
 
 Cases of the second review
 --------------------------

@@ -1,7 +1,7 @@
 The filter and its benches
 ==========================
 
-The filter is two active inductors joined by a 50 fF MIM array between series taps from their P nodes, with a cross-driven PMOS feed into each P node. The source drives an input transconductor whose drain is X1, and X2 drives an output stage, so neither termination nor the capacitor loads an X node. :doc:`gain_study` gives the schematic (``cells/bpf.spice``), the searches that sized it and their figures. It is not laid out yet. One inductor with the mirror output that feeds it is the cell ``ai`` (``cells/ai.spice``, generated from the same sizing), which is laid out from the primitives and signed off on its own (:doc:`ai`). What is built of the layout are the cells the filter will be drawn from:
+The filter is two active inductors joined by a 50 fF MIM array between series taps from their P nodes, with a cross-driven PMOS feed into each P node whose current is the loss knob. The source drives an input transconductor whose drain is X1, and X2 drives an output stage, so neither termination nor the capacitor loads an X node. :doc:`gain_study` gives the schematic (``cells/bpf.spice``), the searches that sized it and their figures. It is not laid out yet. One inductor with the mirror output that feeds it is the cell ``ai`` (``cells/ai.spice``, generated from the same sizing), which is laid out from the primitives and signed off on its own (:doc:`ai`). What is built of the layout are the cells the filter will be drawn from:
 
 .. list-table::
    :header-rows: 1
@@ -38,9 +38,12 @@ Pins
    * - OUT
      - output
      - drain of MO, 10.1 kOhm rppd load to VDD, AC coupled in the testbench
-   * - IB1, IB2
+   * - IB1
      - input
-     - control currents, drawn out of the pin by an external sink, 8 to 52 uA on IB1, IB2 held at 0.58 of IB1
+     - centre frequency: control current drawn out of the pin by an external sink, 8 to 52 uA, fed 1:5 into X1, 1:3 into X2 and 1:1 into MI's bias diode
+   * - IB2
+     - input
+     - loss knob: control current drawn out of the pin by an external sink, 6 to 14 uA, fed 1:3 into P1 and 1:2 into P2
    * - VD
      - input
      - gates of both M3, 0.55 to 1.10 V, set per corner by the calibration
@@ -51,7 +54,7 @@ Pins
 Benches
 -------
 
-Every bench of ``signoff/bpf.toml`` uses the testbench in ``benches/bpf_testbench.spi``: a 1 kOhm source and a 1 kOhm load, each behind a 1 pF DC block and both noiseless, a voltage source on VD and ideal sinks on IB1 and IB2. S21 is 2 V(OUT side of the load block) / V(source). The s21, noise, kick and compress benches are signoff command benches (``namlay bench NAME``), because each first runs the calibration, which takes up to 23 ngspice runs. Each run has a folder of its own under the bench's ``$SIGNOFF_DIR/runs``. The zin bench is a command too (``namlay bench zin``), because it needs the V_D of the corner it runs at, which a plain deck cannot know. The startup, startup_late_vd and mc benches are plain decks (``benches/startup.sp``, ``benches/startup_late_vd.sp``, ``benches/mc.sp``) at the committed typical point, and a post script (``namlay bench post``) reads the files they write.
+Every bench of ``signoff/bpf.toml`` uses the testbench in ``benches/bpf_testbench.spi``: a 1 kOhm source and a 1 kOhm load, each behind a 1 pF DC block and both noiseless, a voltage source on VD and ideal sinks on IB1 and IB2. S21 is 2 V(OUT side of the load block) / V(source). The s21, noise, kick and compress benches are signoff command benches (``namlay bench NAME``), because each first runs the calibration, which takes up to 25 ngspice runs (three rounds of a V_D grid, a knob walk, an IB1 sweep and five halvings, and the final point). Each run has a folder of its own under the bench's ``$SIGNOFF_DIR/runs``. The zin bench is a command too (``namlay bench zin``), because it needs the V_D of the corner it runs at, which a plain deck cannot know. The startup, startup_late_vd and mc benches are plain decks (``benches/startup.sp``, ``benches/startup_late_vd.sp``, ``benches/mc.sp``) at the committed typical point, and a post script (``namlay bench post``) reads the files they write.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +91,7 @@ The figures come from ``namlay.sim.measure``, the code that the gain study uses.
 
 The zin bench has own rows: Zin at X must stay inductive up to 2.44 GHz at each of its three currents. Under signoff, ``namlay bench zin`` reads ``SIGNOFF_CORNER``, looks up that corner's V_D in ``specs/bpf_corners.toml`` (the file that ``namlay bench point`` writes) and runs ``benches/zin.sp`` in ``$SIGNOFF_DIR`` with signoff's header and netlist and ``.param vd_set`` at that value. A corner that the file does not hold, or a file that cannot be parsed, stops the bench with an error, so the rows fail rather than fall back to another V_D. Outside signoff, ``namlay bench zin --corner tt`` runs the same deck on the committed ``cells/ai.spice``.
 
-Note that V_D comes from the filter's calibration at that corner, where IB1 is 17 to 27 uA, so at 10 and 45 uA it is not the V_D that a calibration at those currents would choose. The mirror reference of the deck is generated from the sizing (``benches/zin_reference.spi``), so each current feeds X through the filter's 1:5 mirror. On the schematic, at the committed points (``namlay bench zin --corner NAME``):
+Note that V_D comes from the filter's calibration at that corner, where IB1 is 17 to 28 uA, so at 10 and 45 uA it is not the V_D that a calibration at those currents would choose. The mirror reference of the deck is generated from the sizing (``benches/zin_reference.spi``), so each current feeds X through the filter's 1:5 mirror. On the schematic, at the committed points (``namlay bench zin --corner NAME``):
 
 .. list-table::
    :header-rows: 1
@@ -100,29 +103,29 @@ Note that V_D comes from the filter's calibration at that corner, where IB1 is 1
      - at 45 uA (GHz)
      - q at 2.44 GHz (10, 25, 45 uA)
    * - tt
-     - 0.725
-     - 2.64
-     - 3.85
-     - 4.21
-     - 0.21, 0.85, 0.76
+     - 0.7125
+     - 2.65
+     - 3.83
+     - 4.13
+     - 0.22, 0.84, 0.72
    * - ss_hot
-     - 0.800
-     - 2.39
-     - 3.51
-     - 3.76
-     - -0.08, 0.85, 0.68
+     - 0.7875
+     - 2.40
+     - 3.50
+     - 3.70
+     - -0.05, 0.84, 0.65
    * - ff_cold
-     - 0.6875
+     - 0.675
      - 2.89
-     - 4.20
-     - 4.76
-     - 0.36, 0.82, 0.82
+     - 4.18
+     - 4.68
+     - 0.37, 0.82, 0.79
 
-At 10 uA and ss_hot Zin at X turns capacitive at 2.39 GHz, so ai_inductive_low is missed on the schematic there. Note that the cell alone has no feed into P, which in the filter adds 62 uA (tt) to the current of M1_1.
+At 10 uA and ss_hot Zin at X turns capacitive at 2.40 GHz, so ai_inductive_low is missed on the schematic there. Note that the cell alone has no feed into P, which in the filter adds 42 uA (tt, knob at 14 uA) to the current of M1_1.
 
 signoff runs the bench on the extracted ``ai``, where at 10 uA the inductive range ends at 2.26, 2.04 and 2.49 GHz at tt, ss_hot and ff_cold, and at 25 and 45 uA it passes 3.1 GHz at every corner. :doc:`ai` gives the figures. The inductor's Q at 2.44 GHz is about 0.7 at 25 uA.
 
-The startup and kick benches are tied by an own row of ``signoff/bpf.toml``: the kick comes 240 ns after the control currents reach their value, so the filter must settle within 200 ns of them. A bias block can bring up VD and the control currents in either order, so the startup bench runs both. In ``startup`` VD is applied first, as in the kick bench. In ``startup_late_vd`` the currents come first and VD follows 50 ns later, by which time the mirrors have settled, and its own rows (startup_late_vd_settle, startup_late_vd_started) hold the same limits from the VD ramp. Until VD arrives, M3 is off and the mirrors pull X1 up to about 1.02 V, so the second order starts the inductors from the other side. On the schematic both orders end at the operating point:
+The startup and kick benches are tied by an own row of ``signoff/bpf.toml``: the kick comes 240 ns after the control currents reach their value, so the filter must settle within 200 ns of them. A bias block can bring up VD and the control currents in either order, so the startup bench runs both. In ``startup`` VD is applied first, as in the kick bench. In ``startup_late_vd`` the currents come first and VD follows 50 ns later, by which time the mirrors have settled, and its own rows (startup_late_vd_settle, startup_late_vd_started) hold the same limits from the VD ramp. Until VD arrives, M3 is off and the mirrors pull X1 up to about 1.02 V, so the second order starts the inductors from the other side. On the schematic both orders end at the operating point (signoff run of the commit that adds the loss knob):
 
 .. list-table::
    :header-rows: 1
@@ -132,16 +135,16 @@ The startup and kick benches are tied by an own row of ``signoff/bpf.toml``: the
      - settle_ns, VD last
      - started (both)
    * - tt
-     - 28.6
-     - 23.9
+     - 24.9
+     - 24.5
      - 1
    * - ss_hot
-     - 32.6
-     - 25.2
+     - 28.4
+     - 25.8
      - 1
    * - ff_cold
-     - 24.7
-     - 22.5
+     - 21.6
+     - 23.0
      - 1
 
 VD is ramped over 10 ns in ``startup_late_vd``. With a 1 ns ramp ngspice stops at tt with a time step too small on P1 at the end of the ramp, and with the step held to 50 ps it stops at 88 ns on S1 instead, so the slower ramp is used, as in the kick bench.
@@ -149,19 +152,20 @@ VD is ramped over 10 ns in ``startup_late_vd``. With a 1 ns ramp ngspice stops a
 Calibration
 -----------
 
-The calibration lives in ``namlay/bench/calibrate.py`` and its settings in ``specs/bpf_calibration.toml``. It starts with IB1 at the middle of its range and repeats three rounds of two steps.
+The calibration lives in ``namlay/bench/calibrate.py`` and its settings in ``specs/bpf_calibration.toml``. It starts with IB1 at the middle of its range and repeats three rounds of three steps.
 
 1. V_D is set from the headroom of M1 and M3. The grid of 23 steps from 0.55 to 1.10 V (25 mV apart) runs in one ngspice run at the present control current, and at each step the least V_DS - V_DSsat of M1 and of M3 over both inductors is read from the devices (PSP's vdss). The walk goes up the grid and ends at the first step whose phase slope at the peak of \|V(X1) / V(IN)\| shows a negative node conductance, so no window reaches past an unstable root (R4). The window is the first run of steps in which both devices keep 50 mV, and V_D is set at its middle. V_D is never moved for gain. Where no step keeps both margins, the step with the largest least margin is kept and the outcome says so.
-2. With V_D held, IB1 is swept from 8 to 52 uA in 12 steps, and the lowest-current pair of neighbouring stable steps whose centres lie on either side of 2.44 GHz is halved five times (0.125 uA). The centre is the one of the s21 bench, the midpoint of the -3 dB edges around every peak within 3 dB of the maximum, so a passband whose taller hump changes sides does not throw the search across the band (R11). Where no pair brackets 2.44 GHz, the step whose centre lies nearest is kept.
+2. With V_D held, the loss knob IB2 is stepped up from 6 uA in 9 steps of 1 uA, in one ngspice run, and stops at the first step where S21 at the centre reaches the gain target of 14 dB. A step whose first resonator or S21 shows a negative conductance by its phase slope ends the walk, and the knob stays on the step before it; a negative conductance already at 6 uA is a miss. A walk that reaches the top of the range short of the target keeps the top. The target is set by the NF row at ss_hot (:doc:`gain_study`, section "Loss knob").
+3. With V_D and IB2 held, IB1 is swept from 8 to 52 uA in 12 steps, and the lowest-current pair of neighbouring stable steps whose centres lie on either side of 2.44 GHz is halved five times (0.125 uA). The centre is the one of the s21 bench, the midpoint of the -3 dB edges around every peak within 3 dB of the maximum, so a passband whose taller hump changes sides does not throw the search across the band (R11). Where no pair brackets 2.44 GHz, the step whose centre lies nearest is kept.
 
-Every round ends on the centre placement, and every figure is then measured at the final point, in one more run. That point is checked for 50 mV on M1 and M3 and for a centre within 10 MHz of 2.44 GHz. A miss, a search that ends at a bound, or a window that is empty leaves the figures as measured there, and the bench prints calibration_met = 0, so a row fails instead of being rescued. Where S21 has no pair of -3 dB edges in the sweep, the bench prints the largest value of S21 as gain_db and its frequency as f0_ghz with band_measured = 0, so the rows fail on a number. A dead output is floored at -240 dB. The s21 bench also prints the window (vd_low_v, vd_high_v) and the two margins at the final point.
+Every round ends on the centre placement, since IB2 moves f0 by about 51 MHz per 10 % (design review R23), and every figure is then measured at the final point, in one more run. That point is checked for 50 mV on M1 and M3, for a centre within 10 MHz of 2.44 GHz, and for a gain no more than 2 dB under the target (the 12 dB that design review R19 asks of the sizing). A miss, a search that ends at a bound, or a window that is empty leaves the figures as measured there, and the bench prints calibration_met = 0, so a row fails instead of being rescued. Where S21 has no pair of -3 dB edges in the sweep, the bench prints the largest value of S21 as gain_db and its frequency as f0_ghz with band_measured = 0, so the rows fail on a number. A dead output is floored at -240 dB. The s21 bench also prints the window (vd_low_v, vd_high_v) and the two margins at the final point.
 
 The headroom is read from the devices by their schematic names (``xdut.xm1_1`` and so on), so the calibration runs on the schematic. An extracted netlist renumbers its devices, and the calibration then fails with the missing figure named, rather than running without the headroom.
 
 Calibrated points
 -----------------
 
-``namlay bench point`` calibrates the schematic at tt, ss_hot and ff_cold and writes ``specs/bpf_corners.toml`` (V_D, its window, IB1, IB2, the centre and the gain of each corner) and ``specs/bpf_point.spi`` (the tt point, which the mc and both startup decks read at every corner). A test calibrates again and compares both files. The zin bench takes its V_D from the corner's entry.
+``namlay bench point`` calibrates the schematic at tt, ss_hot and ff_cold and writes ``specs/bpf_corners.toml`` (V_D, its window, IB1, IB2, the centre and the gain of each corner, from its run at the commit that adds the loss knob) and ``specs/bpf_point.spi`` (the tt point, which the mc and both startup decks read at every corner). A test calibrates again and compares both files. The zin bench takes its V_D from the corner's entry.
 
 .. list-table::
    :header-rows: 1
@@ -171,22 +175,24 @@ Calibrated points
      - window (V)
      - IB1, IB2 (uA)
    * - tt
-     - 0.725
-     - 0.675 to 0.775
-     - 21.1, 12.3
+     - 0.7125
+     - 0.675 to 0.750
+     - 21.25, 14.0
    * - ss_hot
-     - 0.800
-     - 0.750 to 0.850
-     - 26.8, 15.5
+     - 0.7875
+     - 0.750 to 0.825
+     - 27.75, 14.0
    * - ff_cold
-     - 0.688
-     - 0.625 to 0.750
-     - 17.4, 10.1
+     - 0.675
+     - 0.625 to 0.725
+     - 16.75, 14.0
+
+The knob ends at its top at all three corners, with 13.24, 14.08 and 12.06 dB at 2.4381, 2.4384 and 2.4389 GHz.
 
 Circuit faults
 --------------
 
-``tests/faults/circuit_faults.py`` writes the three patches from the committed sizing and measures them on patched copies (``check``). Each patch changes the sizing file and the generated schematic, and its header gives what check measured.
+``tests/faults/circuit_faults.py`` writes the three patches from the committed sizing and measures them on patched copies (``check``), with the whole calibration free, the loss knob included. cc_open is judged with the knob at the top of its range (design review R24), since a knob stepped to its target could buy back the opened array. Each patch changes the sizing file and the generated schematic, and its header gives what check measured.
 
 .. list-table::
    :header-rows: 1
@@ -197,18 +203,18 @@ Circuit faults
      - row
    * - m4_upsized
      - M4 from 0.15/1.0 to 40/0.13 um (8 fingers)
-     - latched at tt and ss_hot with no centre (g_m4 / g_m3 of 12.1 and 8.1), centre 2.483 GHz at ff_cold
+     - centre 2.414 GHz at tt (IB1 at its top, IB2 at 7 uA, no V_D window), 2.016 GHz at ss_hot, 2.470 GHz at ff_cold (g_m4 / g_m3 2.90)
      - f0_band
    * - cc_open
      - the coupling array between T1 and T2 removed
-     - gain 6.5, 8.5 and 4.6 dB
+     - gain 7.6, 8.5 and 7.1 dB with IB2 at 14 uA
      - gain
    * - mirror_shrunk
-     - mirrors into X1 and X2 from 1:5 to 1:1
-     - no centre at tt and ff_cold, 2.066 GHz at ss_hot with IB1 at its top
+     - mirrors into X1 and X2 from 1:5 and 1:3 to 1:1
+     - 2.387, 2.230 and 2.396 GHz
      - f0_band
 
-With the feed into P, the wide M4 of the m4_upsized patch holds the inductor in its second DC state at tt and ss_hot, and g_m4 then passes g_m3, so ``tests/test_circuit_faults.py`` checks that g_m4 / g_m3 reaches 1 at tt. ``tests/test_dc_state.py`` shows the same patch latching from the second state at ff_cold.
+With the loss knob the m4_upsized patch no longer latches the inductor at tt and ss_hot: at tt the calibration leaves it with IB1 at its top, IB2 at 7 uA and no V_D window, the centre at 2.414 GHz inside the band, and the fault is caught on f0_band at ss_hot only (design review G17). ``tests/test_circuit_faults.py`` checks that g_m4 / g_m3 reaches 1 at ff_cold and holds tt (0.04) as a strict xfail. ``tests/test_dc_state.py`` shows the same patch latching from the second state at ff_cold.
 
 Rules from the second review
 ----------------------------

@@ -181,7 +181,8 @@ def sim_bpf(corners, sizing, workers, no_figures, plot_path, quasi_static, wirin
 
 @sim.command("knob")
 @click.option("--candidate", required=True, type=click.Choice(["a", "b", "c"]),
-              help="a: IB2 on the MQ feeds held at each --ib2-ua; b: V_D at each step of its window; c: no knob")
+              help="a: IB2 on the MQ feeds held at each --ib2-ua (split sizing); b: V_D at each step of its "
+                   "window; c: no knob (b and c need a paired sizing, such as specs/probes/knob_paired.toml)")
 @click.option("--corners", default="tt,ss_hot,ff_cold", show_default=True, help="comma-separated corners")
 @click.option("--sizing", default=None, help="sizing file (default: specs/bpf_sizing.toml)")
 @click.option("--ib2-ua", "ib2_text", default="", help="candidate a: comma-separated values of IB2 in uA")

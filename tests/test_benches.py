@@ -43,9 +43,9 @@ def test_calibrated_v_d_keeps_the_headroom(calibrated, corner):
 
 def test_old_floor_of_v_d_puts_m1_in_triode_at_ss_hot():
     """The first calibration stepped V_D up from 0.60 V; at ss_hot M1 has no V_DS - V_DSsat there."""
-    vd, ib1, _ = bpf.read_corner_point("ss_hot")
+    vd, ib1, ib2 = bpf.read_corner_point("ss_hot")
     bench = bpf.FilterBench(corner=ngspice.corner("ss_hot"))
-    floor, chosen = bench.evaluate([(0.60, ib1), (vd, ib1)])
+    floor, chosen = bench.evaluate([(0.60, ib1, ib2), (vd, ib1, ib2)])
     print(f"M1 margin {floor.headroom[0] * 1e3:.0f} mV at 0.60 V, {chosen.headroom[0] * 1e3:.0f} mV at {vd:.4f} V")
     assert floor.headroom[0] < 0
     assert chosen.headroom[0] >= 0.05
@@ -87,12 +87,13 @@ def test_a_latched_circuit_rings_near_1_and_the_filter_does_not():
     """The latch case's operating point is its symmetric one, but power-up tips it to a side, so
     OUT sits far from the s21 operating point in both windows."""
     latch = bpf.FilterBench(corner=ngspice.corner("tt"), cells=(CASES / "latch_bpf.spice",), devices=False)
-    point = latch.evaluate([(0.7, 20e-6)])[0]
+    # IB2 at the 0.58 of IB1 that the latch case was drawn with
+    point = latch.evaluate([(0.7, 20e-6, 11.6e-6)])[0]
     latched = latch.ring_ratio(point)
 
     healthy_bench = bpf.FilterBench(corner=ngspice.corner("tt"))
-    vd, ib1, _ = bpf.read_point()
-    healthy = healthy_bench.ring_ratio(healthy_bench.evaluate([(vd, ib1)])[0])
+    vd, ib1, ib2 = bpf.read_point()
+    healthy = healthy_bench.ring_ratio(healthy_bench.evaluate([(vd, ib1, ib2)])[0])
     print(f"ring ratio: latch {latched:.3g}, filter at the typical point {healthy:.3g}")
     assert latched > 0.5
     assert healthy < 0.1

@@ -13,26 +13,30 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
-def at_point(corner, ib1=None, cell=bpf.CELLS[1]):
-    vd, point_ib1, _ = bpf.read_corner_point(corner)
-    return dcstate.check(corner, vd, ib1 or point_ib1, cell)
+def at_point(corner, ib1=None, cell=bpf.CELLS[1], ib2=None):
+    vd, point_ib1, point_ib2 = bpf.read_corner_point(corner)
+    return dcstate.check(corner, vd, ib1 or point_ib1, cell, ib2 or point_ib2)
 
 
-# the committed schematic at each corner's calibrated point and at the top of the current range
+# the committed schematic at each corner's calibrated point and at the top of the current range,
+# with the loss knob at the top of its range too
 
 @pytest.fixture(scope="module")
 def found():
     top = bpf.calibration.load().ib_range[1]
-    cases = [(corner, None) for corner in CORNERS] + [(corner, top) for corner in CORNERS]
+    knob_top = bpf.calibration.load().knob_range[1]
+    cases = [(corner, None, None) for corner in CORNERS] + [(corner, top, knob_top) for corner in CORNERS]
     with ThreadPoolExecutor(len(cases)) as pool:
-        return dict(zip(cases, pool.map(lambda case: at_point(*case), cases)))
+        return dict(zip(cases, pool.map(lambda case: at_point(case[0], case[1], ib2=case[2]), cases)))
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("current", ["calibrated", "top of range"])
 def test_release_from_the_second_state_ends_normal(found, corner, current):
     top = bpf.calibration.load().ib_range[1]
-    normal, released, problem = found[(corner, None if current == "calibrated" else top)]
+    knob_top = bpf.calibration.load().knob_range[1]
+    case = (corner, None, None) if current == "calibrated" else (corner, top, knob_top)
+    normal, released, problem = found[case]
     print(f"{corner}, {current}: operating point {normal}, released {released}")
     assert problem == ""
 
@@ -52,6 +56,11 @@ def test_a_latching_m4_stays_in_the_second_state(tmp_path):
 
 BOUND_CASES = [((0.3, 1.0), corner, False) for corner in CORNERS] + [((0.5, 1.0), "ff_cold", True)]
 BOUND_CASES += [((1.11, 0.295), corner, True) for corner in CORNERS]
+# a listed miss: with the loss knob at 14 uA at ff_cold (10.1 uA on the paired control before it),
+# twice the committed width of M4 latches there, so the margin to the latch at ff_cold is now under
+# a factor of 2 in width (design review G19)
+NARROW_MARGIN = {2: "0.3/1.0 um latches at ff_cold with the knob at 14 uA"}
+LATCHED = ("released from the second state", "the operating point is not normal")
 
 
 @pytest.fixture(scope="module")
@@ -68,14 +77,17 @@ def bound(tmp_path_factory):
         return dict(zip(range(len(BOUND_CASES)), pool.map(one, BOUND_CASES)))
 
 
-@pytest.mark.parametrize("index", range(len(BOUND_CASES)),
-                         ids=[f"{w}x{l}-{c}" for (w, l), c, _ in BOUND_CASES])
+@pytest.mark.parametrize("index", [
+    pytest.param(index, id=f"{w}x{l}-{c}",
+                 marks=[pytest.mark.xfail(strict=True, reason=NARROW_MARGIN[index])] if index in NARROW_MARGIN else [])
+    for index, ((w, l), c, _) in enumerate(BOUND_CASES)])
 def test_latch_bound_of_m4(bound, index):
-    """Twice the committed width of M4 at the same length still releases at every corner, 0.5/1.0 um
-    latches at ff_cold, and the 1.11/0.295 um of attempt 2 latches at every corner."""
+    """Twice the committed width of M4 at the same length should still release at every corner,
+    0.5/1.0 um latches at ff_cold, and the 1.11/0.295 um of attempt 2 latches at every corner, either
+    from the held state or already in the plain operating point."""
     _, _, latches = BOUND_CASES[index]
     print(bound[index] or "normal")
-    assert bound[index].startswith("released from the second state") is latches
+    assert bound[index].startswith(LATCHED) is latches
     if not latches:
         assert bound[index] == ""
 

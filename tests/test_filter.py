@@ -141,3 +141,49 @@ def test_admittance_lead_has_the_devices_of_the_filter_netlist():
              "ro": "XRO", "cf": "XCF_1"}
     for model_name, netlist_name in pairs.items():
         assert modelled[model_name] == pytest.approx(netlist[netlist_name]), model_name
+
+
+# split control: IB1 places the centre, IB2 is the loss knob
+
+def gates(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith(("XMP_", "XMQ_", "XMPB", "XRQG_")):
+            words = line.split()
+            found[words[0]] = (words[1:4], next((word for word in words if word.startswith("ng=")), ""))
+    return found
+
+
+def test_split_control_feeds_x_from_ib1_and_p_from_ib2():
+    sizing = bpf.load()
+    assert sizing.split
+    found = gates(bpf.netlist(sizing))
+    assert found["XMP_1"] == (["X1", "G1", "S1"], f"ng={sizing.ratio}")
+    assert found["XMP_2"] == (["X2", "G1", "S2"], f"ng={sizing.ratio_2}")
+    assert found["XMPB"][0][1] == "G1"
+    assert found["XMQ_1"][1] == f"ng={sizing.q_units}"
+    assert found["XMQ_2"][1] == f"ng={sizing.q_units_2}"
+    assert {found[name][0][0] for name in ("XRQG_1", "XRQG_2")} == {"G2"}
+
+
+def test_paired_control_keeps_one_mirror_for_each_inductor():
+    paired = bpf.load(bpf.ROOT / "specs" / "probes" / "knob_paired.toml")
+    found = gates(bpf.netlist(paired))
+    assert found["XMP_1"][0][1] == "G1" and found["XMP_2"][0][1] == "G2"
+    assert found["XMP_2"][1] == f"ng={paired.ratio}"
+
+
+@pytest.mark.parametrize("changes, phrase", [
+    (dict(control="both"), "control must be 'paired' or 'split'"),
+    (dict(control="split", q_units=0), "needs the feed into P"),
+    (dict(ratio_2=-1), "must not be negative"),
+    (dict(q_units_2=-2), "must not be negative"),
+])
+def test_bad_control_fails(changes, phrase):
+    with pytest.raises(NamlayError, match=phrase):
+        bpf.netlist(dataclasses.replace(bpf.load(), **changes))
+
+
+def test_grid_sweep_refuses_a_split_sizing():
+    with pytest.raises(NamlayError, match="loss knob"):
+        study.sweep(bpf.load(), "tt", [(0.7, 20e-6, 10e-6)])

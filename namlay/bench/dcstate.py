@@ -46,16 +46,16 @@ def _figures(result, names, what):
     return {name: result.figures[name] for name in names}
 
 
-def normal_point(corner, vd, ib1, text):
-    """I(VDD) and the voltages at X and P at the plain operating point."""
+def normal_point(corner, vd, ib1, text, ib2=None):
+    """I(VDD) and the voltages at X and P at the plain operating point (ib2: the loss knob, where IB2 is one)."""
     bench = _bench(corner, text)
     names = {"idd": "-i(vdd)", **{node: f"v(xdut.{node})" for node in STATE_NODES}}
     control = "\n".join(["op"] + [f"let {name}_op = {expression}" for name, expression in names.items()]
                         + [f'echo "{name} = $&{name}_op"' for name in names])
-    return _figures(bench.ac.run("dc state op", bench.netlist(vd, ib1), control), names, "DC-state .op")
+    return _figures(bench.ac.run("dc state op", bench.netlist(vd, ib1, ib2), control), names, "DC-state .op")
 
 
-def released_point(corner, vd, ib1, text, state=SECOND_STATE):
+def released_point(corner, vd, ib1, text, state=SECOND_STATE, ib2=None):
     """The voltages at X and P while held (held_ names) and at the end of the transient."""
     bench = _bench(corner, held_cell(text, state))
     lines = ["op"] + [f'echo "held_{node} = $&v(xdut.{node})"' for node in STATE_NODES]
@@ -63,7 +63,7 @@ def released_point(corner, vd, ib1, text, state=SECOND_STATE):
     for node in STATE_NODES:
         lines += [f"let {node}_wave = v(xdut.{node})", f"let {node}_end = {node}_wave[length({node}_wave) - 1]",
                   f'echo "{node} = $&{node}_end"']
-    result = bench.ac.run("dc state release", bench.netlist(vd, ib1), "\n".join(lines))
+    result = bench.ac.run("dc state release", bench.netlist(vd, ib1, ib2), "\n".join(lines))
     names = [f"held_{node}" for node in STATE_NODES] + list(STATE_NODES)
     return _figures(result, names, "DC-state transient")
 
@@ -86,9 +86,10 @@ def second_state_problem(normal, released, state=SECOND_STATE):
     return ""
 
 
-def check(corner, vd, ib1, cell=bpf.CELLS[1]):
-    """The filter at V_D and IB1 (IB2 at the sizing's ratio), as it is and released from the hold."""
+def check(corner, vd, ib1, cell=bpf.CELLS[1], ib2=None):
+    """The filter at V_D, IB1 and, where IB2 is the loss knob, IB2 (else IB2 is the sizing's ratio of
+    IB1), as it is and released from the hold."""
     text = Path(cell).read_text()
-    normal = normal_point(corner, vd, ib1, text)
-    released = released_point(corner, vd, ib1, text)
+    normal = normal_point(corner, vd, ib1, text, ib2)
+    released = released_point(corner, vd, ib1, text, ib2=ib2)
     return normal, released, second_state_problem(normal, released)

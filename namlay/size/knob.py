@@ -4,7 +4,11 @@ with f0 re-placed by the control current at every point, and the coupling capaci
     a  IB2 feeds the MQ feeds alone and is held at each value of a list, IB1 feeds both X mirrors
        and MI's bias (the sizing's control = "split")
     b  V_D held at each step of its headroom window, IB1 and IB2 at the sizing's ratio
-    c  no knob: the committed calibration
+    c  no knob: the calibration of V_D and the paired control current alone
+
+Candidate a runs on the committed sizing (specs/bpf_sizing.toml, control = "split"); b and c run on
+the paired sizing the study started from, kept as specs/probes/knob_paired.toml
+(`namlay sim knob --candidate c --sizing specs/probes/knob_paired.toml`).
 
 The opened coupling capacitor is the cc_open patch of tests/faults, applied to a scratch copy of
 the netlist, and judged with the knob at the top of its range: the highest IB2 of the list for a,

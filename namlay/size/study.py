@@ -16,6 +16,7 @@ import numpy as np
 
 from namlay.bench import bpf as benches
 from namlay.bench import calibrate as calibration
+from namlay.errors import NamlayError
 from namlay.sim import measure, ngspice
 from namlay.size import filter as bpf
 
@@ -115,7 +116,11 @@ def filter_bench(sizing, corner, wiring=()):
 
 def sweep(sizing, corner, points, label="sweep"):
     """Operating point and S21 at each (vd, ib1, ib2), all in one ngspice run of the bench's
-    testbench. IB2 is always the sizing's ratio of IB1."""
+    testbench. IB2 is always the sizing's ratio of IB1, so a sizing whose IB2 is a loss knob of its
+    own is refused."""
+    if sizing.split:
+        raise NamlayError("the grid sweep holds IB2 at the sizing's ratio of IB1, but this sizing's IB2 is its "
+                          "loss knob; calibrate it with the benches' calibration instead")
     found = filter_bench(sizing, corner).evaluate([(vd, ib1) for vd, ib1, _ in points], label)
     return [Point(corner, point.vd, point.ib, sizing.ib_ratio * point.ib, point.op, point.freq, point.s21,
                   point.passband, point.delay_s, point.problem or point.band_problem)

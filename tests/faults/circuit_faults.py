@@ -33,24 +33,25 @@ HEADERS = {
     "m4_upsized": """\
 Deliberate test bug for the filter schematic. Apply it to a scratch copy only.
 It widens M4 of both inductors from {m4_w} um to {fault_w} um (L {fault_l} um, {fault_ng} fingers).
-With the feed into P, so wide an M4 holds the inductor in its second DC state (P high, M4 on,
-M1 off) at tt and ss_hot, where g_m4 / g_m3 reaches {gm_ratio} and no control current gives a
-stable centre. At ff_cold the calibration's operating point stays in the normal state, but no
-V_D keeps the headroom of M1 and M3. With the calibration free to run, the centre or largest
-S21 ends at {margins} (tt, ss_hot, ff_cold, from
-'python tests/faults/circuit_faults.py check'). spec:f0_band must fail.
+With the calibration free to run, loss knob included, no V_D keeps the headroom of M1 and M3 at
+tt and ss_hot and IB1 ends at the top of its range, and at ff_cold the centre ends 30 MHz off
+2.44 GHz with M3 out of saturation (g_m4 / g_m3 {gm_ratio} at tt, ss_hot, ff_cold). The centre
+ends at {margins} (tt, ss_hot, ff_cold, from
+'python tests/faults/circuit_faults.py check'), so spec:f0_band must fail, at ss_hot only.
 """,
     "cc_open": """\
 Deliberate test bug for the filter schematic. Apply it to a scratch copy only.
 It removes the 50 fF coupling array between the taps T1 and T2, so only the cross drive of the
 MQ feeds and device capacitance join the two inductors. With the calibration free to run, the
-gain at the calibrated point is {margins} (tt, ss_hot, ff_cold, from
+loss knob walks to the top of its range ({knob_top} uA on IB2) at every corner, and the gain at
+the calibrated point is {margins} (tt, ss_hot, ff_cold, from
 'python tests/faults/circuit_faults.py check'). spec:gain must fail.
 """,
     "mirror_shrunk": """\
 Deliberate test bug for the filter schematic. Apply it to a scratch copy only.
-It shrinks the mirrors that feed X1 and X2 from 1:{ratio} to 1:1, so the top of the control-current
-range ({ib_top} uA into IB1) gives X1 a fifth of the current that the healthy filter can reach.
+It shrinks the mirror outputs that feed X1 and X2 from 1:{ratio} and 1:{ratio_2} to 1:1, so the top of
+the control-current range ({ib_top} uA into IB1) gives X1 a fifth and X2 a third of the current that
+the healthy filter can reach.
 With the calibration free to run, {margins} (tt, ss_hot, ff_cold, from
 'python tests/faults/circuit_faults.py check'), against the band of 2.40 to 2.48 GHz.
 spec:f0_band must fail.
@@ -59,11 +60,11 @@ spec:f0_band must fail.
 
 # measured by check on the committed sizing; written into the headers
 MARGINS = {
-    "m4_upsized": "0.56 GHz (no -3 dB edges), 0.50 GHz (no -3 dB edges) and\n2.483 GHz",
-    "cc_open": "6.5, 8.5 and 4.6 dB, against 12.8, 14.9 and 10.3 dB\nhealthy",
-    "mirror_shrunk": "S21 has a centre only at ss_hot, at 2.066 GHz with IB1 at\nthe top of its range, and its largest value lies at 0.77 and 0.64 GHz at tt and ff_cold",
+    "m4_upsized": "2.414, 2.016 and 2.470 GHz, against the band of 2.40 to 2.48 GHz",
+    "cc_open": "7.6, 8.5 and 7.1 dB, against 13.2, 14.1 and 12.1 dB\nhealthy",
+    "mirror_shrunk": "the centre ends at 2.387, 2.230 and 2.396 GHz with IB1 at the top of its\nrange at tt and ss_hot",
 }
-GM_RATIO = "12.1 and 8.1"
+GM_RATIO = "0.04, 0.00 and 2.90"
 
 
 def sizing_text(text, sizing):
@@ -82,7 +83,16 @@ def sizing_text(text, sizing):
     text, count = re.subn(r"(?m)^ratio = \d+$", f"ratio = {sizing.ratio}", text)
     if count != 1:
         raise SystemExit(f"{SIZING} has no ratio line")
+    if sizing.split:
+        text, count = re.subn(r"(?m)^ratio_2 = \d+$", f"ratio_2 = {sizing.ratio_2}", text)
+        if count != 1:
+            raise SystemExit(f"{SIZING} has no ratio_2 line")
     return text
+
+
+def calibration_settings():
+    from namlay.bench import calibrate
+    return calibrate.load()
 
 
 def diff(path, before, after):
@@ -99,13 +109,16 @@ def patches():
         raise SystemExit(f"{CELL} is not what {SIZING} gives; regenerate it first")
 
     upsized = replace(sizing, m4=M4_FAULT)
-    shrunk = replace(sizing, ratio=1)
+    if not sizing.split:
+        raise SystemExit(f"{SIZING} is not the split control that these faults are written for")
+    shrunk = replace(sizing, ratio=1, ratio_2=1)
     opened = "".join(line for line in cell_before.splitlines(keepends=True) if not line.startswith("XCC "))
     if opened == cell_before:
         raise SystemExit(f"{CELL} has no XCC line")
 
     values = dict(m4_w=sizing.m4.w, fault_w=M4_FAULT.w, fault_l=M4_FAULT.l, fault_ng=M4_FAULT.ng,
-                  ratio=sizing.ratio, ib_top=52, gm_ratio=GM_RATIO)
+                  ratio=sizing.ratio, ratio_2=sizing.ratio_2, ib_top=52, gm_ratio=GM_RATIO,
+                  knob_top=f"{calibration_settings().knob_range[1] * 1e6:g}")
     bodies = {
         "m4_upsized": diff(SIZING, sizing_before, sizing_text(sizing_before, upsized))
         + diff(CELL, cell_before, bpf.cell_text(upsized)),
@@ -157,6 +170,7 @@ def check(corners=("tt", "ss_hot", "ff_cold")):
                 found = calibrated(copy, corner)
                 figures = benches.s21_figures(found)
                 text = (f"{name} {corner}: V_D {found.outcome.vd:.4f} V, IB1 {found.outcome.ib * 1e6:.2f} uA, "
+                        f"IB2 {found.ib2 * 1e6:.2f} uA, "
                         f"f0_ghz {figures.get('f0_ghz', float('nan')):.3f}, gain_db {figures.get('gain_db', float('nan')):.1f}, "
                         f"band_measured {figures['band_measured']:.0f}, g_m4/g_m3 {gm_ratio(found.point.op):.2f}")
                 print(text + (f" ({found.outcome.problem})" if found.outcome.problem else ""), flush=True)

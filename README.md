@@ -111,23 +111,28 @@ signoff runs the kit's DRC without the antenna rules, and runs the density rules
 | ring_deleted | the ring generator draws no tap segments | the layout check inside `make layout` (no closed ptap guard ring) |
 | cap_pitch | the space between MIM units falls from 1.64 um to 0.50 um | the kit's DRC on ccap50f (Mim.b) |
 | ring_metal_cut | the ring generator leaves out its own Metal1 over the right-hand tap segment | the layout check inside `make layout` (the Metal1 of the ring is not closed) |
-| m4_upsized | M4 of both inductors widened from 1.11 to 40 um | the s21 bench (f0_band): the centre leaves the band at every corner |
-| cc_open | the coupling capacitor removed from the schematic | the s21 bench (gain); signoff cannot judge it while the healthy gain row fails at ss_hot, so it is on `signoff/pending` |
-| mirror_shrunk | the mirrors into X1 and X2 shrunk from 1:4 to 1:1 | the s21 bench (f0_band): no passband is left in range |
+| m4_upsized | M4 of both inductors widened from 0.15/1.0 to 40/0.13 um | the s21 bench (f0_band): the centre leaves the band at ss_hot (2.016 GHz); at tt and ff_cold it stays in band |
+| cc_open | the coupling capacitor removed from the schematic | the s21 bench (gain), with the loss knob walking to the top of its range: 7.6, 8.5 and 7.1 dB |
+| mirror_shrunk | the mirrors into X1 and X2 shrunk from 1:5 and 1:3 to 1:1 | the s21 bench (f0_band): the centre ends under the band at every corner |
 
-The circuit-fault patches are written from the committed sizing by `python tests/faults/circuit_faults.py write`, and `check` calibrates each patched copy at the three corners and prints the margins that the patch headers quote.
+The circuit-fault patches are written from the committed sizing by `python tests/faults/circuit_faults.py write`, and `check` calibrates each patched copy at the three corners, with the whole calibration free (the loss knob included), and prints the margins that the patch headers quote.
 
 ## The filter schematic and the gain study
 
-`cells/bpf.spice` is the filter: two active inductors, an input transconductor at X1 and an output stage at X2, with degenerated and filtered PMOS mirrors for the control currents. Each mirror has an output MP into its X node and an output MQ into its P node, whose gate is driven from the other P node through a cmim. The 50 fF array `ccap50f` joins two taps, each a series cmim from a P node. The schematic is generated from `specs/bpf_sizing.toml` by `namlay/size/filter.py` (a test checks that the two agree). Every transistor whose gate or drain is a signal node (M1, M3, M4, MP, MQ, MI and MO) runs in the kit's RF model (`rfmode=1`), which has the NQS channel charge that the 2.44 GHz band needs. The mirror references, MB and MPB run in the default model.
+`cells/bpf.spice` is the filter: two active inductors, an input transconductor at X1 and an output stage at X2, with degenerated and filtered PMOS mirrors for the control currents. The mirror of IB1, the frequency control, has outputs MP_1 and MP_2 into X1 and X2 and feeds MI's bias. The mirror of IB2, the loss knob, has outputs MQ_1 and MQ_2 into P1 and P2, each with its gate driven from the other P node through a cmim. The 50 fF array `ccap50f` joins two taps, each a series cmim from a P node. The schematic is generated from `specs/bpf_sizing.toml` by `namlay/size/filter.py` (`python -m namlay.size.filter` writes `cells/bpf.spice`, `cells/ai.spice` and `benches/zin_reference.spi`, and a test checks that the committed files agree). Every transistor whose gate or drain is a signal node (M1, M3, M4, MP, MQ, MI and MO) runs in the kit's RF model (`rfmode=1`), which has the NQS channel charge that the 2.44 GHz band needs. The mirror references, MB and MPB run in the default model.
 
 ```sh
 namlay sim bpf --corners tt,ss_hot,ff_cold --plot build/s21.png
 namlay sim bpf --quasi-static --corners tt    # every device in the default model, for comparison
 namlay sim bpf --wiring specs/bpf_wiring.toml  # with the wiring capacitance of the layout in
+namlay sim knob --candidate a --ib2-ua 6,10,14,20 --wiring specs/bpf_wiring.toml   # the loss knob held at each IB2
+namlay sim knob --candidate c --sizing specs/probes/knob_paired.toml              # the paired control, no knob
+namlay sim mismatch --samples 10 --wiring specs/bpf_wiring.toml                   # seeds 1 to 10, X1 and X2 peaks
 ```
 
 `namlay sim bpf` calibrates the schematic at each corner as the benches do, then measures f0, gain, bandwidth, NF, supply current, the ring ratio of a kick from power-up, g_m4 / g_m3, the V_D window and the headroom of M1, M3, MP, MQ, MI and MO. `--wiring` adds the per-net capacitances of `specs/bpf_wiring.toml` (to VSS and between nets, from the extracted `ai`) to the schematic it simulates, and `--wiring-scale` scales them; the committed cell carries none of them. It prints one row a corner, the branch currents with their growth over tt, and a progress line to stderr as each step ends. Each corner runs on a worker of its own, one ngspice thread each.
+
+`namlay sim knob` is the loss-knob study (design review R23, R24): candidate a holds IB2 at each value of `--ib2-ua` on a split sizing, b steps V_D across its window and c runs without a knob, both on a paired sizing. Each point is re-centred by IB1, and each candidate is run again with the coupling array opened (the cc_open patch on a scratch copy) with the knob at its top. `namlay sim mismatch` calibrates each mismatch sample on its own and prints its gain, f0, IB1, IB2, supply and the peak of V(X1) and V(X2). [doc/gain_study.rst](doc/gain_study.rst) records both, with the choice of the knob.
 
 | module | contents |
 |---|---|
@@ -166,7 +171,7 @@ Without `--corner`, a bench runs as a signoff command, from signoff's header and
 | mc | deck `benches/mc.sp`, post `namlay bench post mc` | f0_ghz at the committed typical point |
 | zin | command on the cell `ai`, `namlay bench zin` (deck `benches/zin.sp`) | vd_v, the corner's V_D from `specs/bpf_corners.toml`, then f0, q, l_nh and f_ind_max of Zin at X at 10, 25 and 45 uA (suffixes _low, _mid, _high) |
 
-The calibration (`namlay/bench/calibrate.py`, settings in `specs/bpf_calibration.toml`) sets V_D at the middle of its headroom window: it walks up a grid of 23 steps from 0.55 to 1.10 V, stops at the first step whose first resonator shows a negative node conductance, and takes the first run of steps in which M1 and M3 of both inductors keep 50 mV of V_DS - V_DSsat. With V_D held it sweeps IB1 and halves the step that brackets 2.44 GHz. Three rounds run with fixed counts, each ending on the centre placement, and the final point is checked for the headroom and for a centre within 10 MHz of 2.44 GHz; a miss is printed as `calibration_met = 0` with its reason on stderr. The headroom is read from the devices of the schematic (PSP's vdss), so the calibration needs the schematic's device names. `tests/test_calibration.py` runs it on made-up readings, on a resonator whose conductance crosses zero and on a passive network with two humps.
+The calibration (`namlay/bench/calibrate.py`, settings in `specs/bpf_calibration.toml`) sets V_D at the middle of its headroom window: it walks up a grid of 23 steps from 0.55 to 1.10 V, stops at the first step whose first resonator shows a negative node conductance, and takes the first run of steps in which M1 and M3 of both inductors keep 50 mV of V_DS - V_DSsat. With V_D held it steps the loss knob IB2 up from 6 to 14 uA until S21 at the centre reaches 14 dB, stopping before a step that shows a negative conductance, and then sweeps IB1 and halves the step that brackets 2.44 GHz. Three rounds run with fixed counts, each ending on the centre placement, and the final point is checked for the headroom, for a centre within 10 MHz of 2.44 GHz and for a gain no more than 2 dB under the knob's target; a miss is printed as `calibration_met = 0` with its reason on stderr. The headroom is read from the devices of the schematic (PSP's vdss), so the calibration needs the schematic's device names. `tests/test_calibration.py` runs it on made-up readings, on a resonator whose conductance crosses zero (as V_D or as the knob rises), on a knob that moves f0 and on a passive network with two humps.
 
 ## Tests and CI
 
