@@ -210,6 +210,9 @@ def test_committed_settings_load():
     assert loaded.ib_range == pytest.approx((8e-6, 52e-6))
 
 
+BASE = "vd_range = [0.6, 1.1]\nib_range_ua = [8, 52]\n"
+
+
 @pytest.mark.parametrize("text, message", [
     ("vd_range = [0.6, 1.1]\n", "lacks 'ib_range_ua'"),
     ("vd_range = [0.6, 1.1]\nib_range_ua = [8, 52]\nheadroom_v = 'x'\n", "incomplete or garbled"),
@@ -219,6 +222,12 @@ def test_committed_settings_load():
     ("vd_range = [0.6, 1.1]\nib_range_ua = [8, 52]\ntarget_db = 9\n", "unknown keys: target_db"),
     ("vd_range = [0.6, 1.1]\nib_range_ua = [8, 52]\nvd_steps = 1\n", "at least 2"),
     ("vd_range = [0.6, 1.1\n", "cannot read"),
+    (BASE + "knob_range_ua = [30, 10]\n", "knob_range must be a rising pair"),
+    (BASE + "knob_range_ua = [10, 20, 30]\n", "knob_range must be a pair"),
+    (BASE + "knob_range_ua = [-5, 20]\n", "knob_range must be a rising pair"),
+    (BASE + "knob_range_ua = [10, 30]\nknob_steps = 1\n", "knob_steps must be at least 2"),
+    (BASE + "knob_range_ua = [10, 30]\ngain_tolerance_db = -1\n", "gain_tolerance_db is out of range"),
+    (BASE + "knob_range_ua = [10, 'x']\n", "garbled range"),
 ])
 def test_settings_refuse_bad_files(tmp_path, text, message):
     path = tmp_path / "calibration.toml"
@@ -436,21 +445,6 @@ def test_a_held_knob_is_not_stepped():
 def test_tuning_a_knob_needs_its_range():
     with pytest.raises(NamlayError, match="without a knob range"):
         calibrate.Calibration(knob_table(lambda *point: KnobReading()), settings(), tune_knob=True)
-
-
-@pytest.mark.parametrize("text, message", [
-    ("knob_range_ua = [30, 10]\n", "knob_range must be a rising pair"),
-    ("knob_range_ua = [10, 20, 30]\n", "knob_range must be a pair"),
-    ("knob_range_ua = [-5, 20]\n", "knob_range must be a rising pair"),
-    ("knob_range_ua = [10, 30]\nknob_steps = 1\n", "knob_steps must be at least 2"),
-    ("knob_range_ua = [10, 30]\ngain_tolerance_db = -1\n", "gain_tolerance_db is out of range"),
-    ("knob_range_ua = [10, 'x']\n", "garbled range"),
-])
-def test_knob_settings_refuse_bad_files(tmp_path, text, message):
-    path = tmp_path / "calibration.toml"
-    path.write_text("vd_range = [0.6, 1.1]\nib_range_ua = [8, 52]\n" + text)
-    with pytest.raises(NamlayError, match=message):
-        calibrate.load(path)
 
 
 def knob_resonator(slope_s_per_a):

@@ -178,6 +178,9 @@ def test_paired_control_keeps_one_mirror_for_each_inductor():
     (dict(control="split", q_units=0), "needs the feed into P"),
     (dict(ratio_2=-1), "must not be negative"),
     (dict(q_units_2=-2), "must not be negative"),
+    (dict(control="paired", ib_ratio=0.58), "size the outputs of a split control"),
+    (dict(control="paired", ratio_2=0, ib_ratio=0.58), "size the outputs of a split control"),
+    (dict(control="paired", q_units_2=0, ib_ratio=0.58), "size the outputs of a split control"),
 ])
 def test_bad_control_fails(changes, phrase):
     with pytest.raises(NamlayError, match=phrase):

@@ -12,6 +12,7 @@ from dataclasses import dataclass, field, fields
 from pathlib import Path
 
 from namlay.errors import NamlayError
+from namlay.sim.measure import finite_number
 
 ROOT = Path(__file__).resolve().parents[2]
 SETTINGS = ROOT / "specs" / "bpf_calibration.toml"
@@ -246,14 +247,7 @@ class Calibration:
         if getattr(reading, "band_problem", ""):
             return None
         band = getattr(reading, "passband", None)
-        gain = getattr(band, "gain_db", None)
-        try:
-            gain = float(gain)
-        except (TypeError, ValueError):
-            raise NamlayError(f"a loss-knob step has no gain reading ({gain!r})") from None
-        if not math.isfinite(gain):
-            raise NamlayError(f"a loss-knob step has a garbled gain reading ({gain})")
-        return gain
+        return finite_number(getattr(band, "gain_db", None), "the gain reading of a loss-knob step")
 
     def tune_knob(self, vd, ib):
         """The loss knob stepped up from the bottom of its range until S21 at the centre reaches the

@@ -81,7 +81,7 @@ def _pair(axis_values, axis_name, response_values, response_name, allow_complex=
     return axis, response
 
 
-def _number(value, name):
+def finite_number(value, name):
     try:
         number = float(value)
     except (TypeError, ValueError):
@@ -170,7 +170,7 @@ def group_delay_s(freq_hz, s21, at_hz):
     freq, response = _pair(freq_hz, "frequency", s21, "S21")
     if response.dtype.kind != "c":
         raise NamlayError("group delay needs complex S21; a magnitude carries no phase")
-    at = _number(at_hz, "at_hz")
+    at = finite_number(at_hz, "at_hz")
     if not freq[0] <= at <= freq[-1]:
         raise NamlayError(f"at_hz {at:g} lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
 
@@ -210,7 +210,7 @@ def noise_figure_db(inoise_v_per_rthz, source_ohm=1000.0):
         raise NamlayError("input noise has non-finite values")
     if np.any(density < 0):
         raise NamlayError("input noise density is negative; pass inoise_spectrum in V/sqrt(Hz)")
-    resistance = _number(source_ohm, "source_ohm")
+    resistance = finite_number(source_ohm, "source_ohm")
     if resistance <= 0:
         raise NamlayError(f"source_ohm must be positive, got {source_ohm!r}")
 
@@ -237,10 +237,10 @@ def ring_ratio(time_s, v, kick_s, baseline_v, window_s=10e-9, span_s=100e-9):
     same circuit, because the mean of a ringing or drifting waveform is not its resting level.
     """
     time, wave = _pair(time_s, "time", v, "waveform", allow_complex=False)
-    kick = _number(kick_s, "kick_s")
-    baseline = _number(baseline_v, "baseline_v")
-    window = _number(window_s, "window_s")
-    span = _number(span_s, "span_s")
+    kick = finite_number(kick_s, "kick_s")
+    baseline = finite_number(baseline_v, "baseline_v")
+    window = finite_number(window_s, "window_s")
+    span = finite_number(span_s, "span_s")
     if not 0 < window < span:
         raise NamlayError(f"window_s ({window:g}) must be positive and shorter than span_s ({span:g})")
     if kick < time[0]:
@@ -269,8 +269,8 @@ def fundamental(time_s, v, freq_hz, start_s, cycles):
     simulator's own time steps may be uneven.
     """
     time, wave = _pair(time_s, "time", v, "waveform", allow_complex=False)
-    freq = _number(freq_hz, "freq_hz")
-    start = _number(start_s, "start_s")
+    freq = finite_number(freq_hz, "freq_hz")
+    start = finite_number(start_s, "start_s")
     if freq <= 0:
         raise NamlayError(f"freq_hz must be positive, got {freq_hz!r}")
     if int(cycles) != cycles or cycles < 1:
@@ -295,7 +295,7 @@ def compression_point(amplitudes, gains_db, drop_db=1.0):
         raise NamlayError(f"gains_db has {gain.size} points but amplitudes has {amplitude.size}")
     if amplitude[0] <= 0:
         raise NamlayError(f"amplitudes must be positive, the first is {amplitude[0]:g}")
-    drop = _number(drop_db, "drop_db")
+    drop = finite_number(drop_db, "drop_db")
     if drop <= 0:
         raise NamlayError(f"drop_db must be positive, got {drop_db!r}")
 
@@ -319,9 +319,9 @@ def settle_time(time_s, v, start_s, final, tolerance=0.01):
     waveform that ends outside the band has not settled, which is an error.
     """
     time, wave = _pair(time_s, "time", v, "waveform", allow_complex=False)
-    start = _number(start_s, "start_s")
-    target = _number(final, "final")
-    share = _number(tolerance, "tolerance")
+    start = finite_number(start_s, "start_s")
+    target = finite_number(final, "final")
+    share = finite_number(tolerance, "tolerance")
     if not 0 < share < 1:
         raise NamlayError(f"tolerance must lie between 0 and 1, got {tolerance!r}")
     if target == 0:
@@ -393,7 +393,7 @@ def highest_inductive_hz(freq_hz, z):
 
 
 def _at(freq, values, at_hz):
-    at = _number(at_hz, "at_hz")
+    at = finite_number(at_hz, "at_hz")
     if not freq[0] <= at <= freq[-1]:
         raise NamlayError(f"at_hz {at:g} lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
     return float(np.interp(np.log(at), np.log(freq), values))

@@ -29,11 +29,13 @@ class Corner:
     res: str = "typ"
     cap: str = "typ"
 
-    def library_lines(self, models):
+    def library_lines(self, models, mismatch=False):
+        """The kit's corner sections and the temperature; mismatch picks the sections that add it."""
+        suffix = "_mismatch" if mismatch else ""
         return [
-            f".lib {models}/cornerMOSlv.lib mos_{self.process}",
-            f".lib {models}/cornerRES.lib res_{self.res}",
-            f".lib {models}/cornerCAP.lib cap_{self.cap}",
+            f".lib {models}/cornerMOSlv.lib mos_{self.process}{suffix}",
+            f".lib {models}/cornerRES.lib res_{self.res}{suffix}",
+            f".lib {models}/cornerCAP.lib cap_{self.cap}{suffix}",
             f".temp {self.temp:g}",
         ]
 

@@ -212,6 +212,9 @@ def netlist(sizing, name="bpf", wiring=()):
         raise NamlayError(f"control must be 'paired' or 'split', got {s.control!r}")
     if s.split and not s.q_units:
         raise NamlayError("a split control needs the feed into P (q_units), which IB2 drives")
+    if not s.split and (s.ratio_2 or s.q_units_2):
+        raise NamlayError("ratio_2 and q_units_2 size the outputs of a split control; this sizing's control is "
+                          f"{s.control!r}")
     bias_unit = _units(s, s.bias_units)
     lines = [
         f".subckt {name} IN OUT IB1 IB2 VD VDD VSS",

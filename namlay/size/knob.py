@@ -140,12 +140,9 @@ def run(candidate, sizing, corners, knobs=(), wiring=(), workers=None, stream=sy
             for (corner, knob), job in jobs.items():
                 result, open_found = job.result()
                 log(f"{corner}: IB2 {knob * 1e6:.1f} uA done")
-                row = Row("a", corner, f"IB2 {knob * 1e6:.1f}", result)
-                if knob == top:
-                    row.open_gain_db, row.open_problem = _gain(open_found), open_found.outcome.problem
-                else:
-                    row.open_gain_db = _gain(open_found)
-                rows.append(row)
+                # the opened filter's gain at every IB2, and its calibration's misses at the top
+                rows.append(Row("a", corner, f"IB2 {knob * 1e6:.1f}", result, _gain(open_found),
+                                open_found.outcome.problem if knob == top else ""))
             return rows
 
         # b and c start from the committed calibration of the healthy filter
@@ -180,15 +177,8 @@ COLUMNS = [("corner", "{}"), ("setting", "{}"), ("vd_v", "{:.3f}"), ("ib1_ua", "
 
 
 def table(rows):
-    header = [name for name, _ in COLUMNS]
-    cells = []
-    for row in rows:
-        values = dict(row.result.row(), setting=row.setting, open_gain_db=row.open_gain_db)
-        cells.append(["-" if name not in values or (isinstance(values[name], float) and values[name] != values[name])
-                      else template.format(values[name]) for name, template in COLUMNS])
-    widths = [max(len(header[i]), *(len(line[i]) for line in cells)) for i in range(len(header))]
-    lines = ["  ".join(text.rjust(width) for text, width in zip(header, widths))]
-    lines += ["  ".join(text.rjust(width) for text, width in zip(line, widths)) for line in cells]
+    lines = study.format_table(COLUMNS, [dict(row.result.row(), setting=row.setting, open_gain_db=row.open_gain_db)
+                                         for row in rows])
     for row in rows:
         if row.result.problem:
             lines.append(f"{row.corner} {row.setting}: {row.result.problem}")
@@ -202,11 +192,8 @@ def table(rows):
 def mismatch_header(corner, seed, folder):
     """A header of the corner's models with their mismatch, seeded, as one sample of the filter."""
     models = study.ngspice.kit_root() / "models"
-    lines = [f"* {corner.name} mismatch sample, seed {seed}",
-             f".lib {models}/cornerMOSlv.lib mos_{corner.process}_mismatch",
-             f".lib {models}/cornerRES.lib res_{corner.res}_mismatch",
-             f".lib {models}/cornerCAP.lib cap_{corner.cap}_mismatch",
-             f".option seed={seed}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines = [f"* {corner.name} mismatch sample, seed {seed}", *corner.library_lines(models, mismatch=True),
+             f".option seed={seed}", f".param vdd={corner.vdd:g}"]
     path = Path(folder) / f"header_{corner.name}_{seed}.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -255,12 +242,7 @@ SAMPLE_COLUMNS = [("seed", "{}"), ("vd_v", "{:.3f}"), ("ib1_ua", "{:.1f}"), ("ib
 
 def sample_table(samples):
     rows = [sample.row() for sample in samples]
-    header = [name for name, _ in SAMPLE_COLUMNS]
-    cells = [["-" if isinstance(row[name], float) and row[name] != row[name] else template.format(row[name])
-              for name, template in SAMPLE_COLUMNS] for row in rows]
-    widths = [max(len(header[i]), *(len(line[i]) for line in cells)) for i in range(len(header))]
-    lines = ["  ".join(text.rjust(width) for text, width in zip(header, widths))]
-    lines += ["  ".join(text.rjust(width) for text, width in zip(line, widths)) for line in cells]
+    lines = study.format_table(SAMPLE_COLUMNS, rows)
     gains = [row["gain_db"] for row in rows if row["gain_db"] == row["gain_db"]]
     if gains:
         lines.append(f"gain {min(gains):.2f} to {max(gains):.2f} dB over {len(gains)} samples")

@@ -287,16 +287,18 @@ COLUMNS = [
 ]
 
 
+def format_table(columns, rows):
+    """Lines of a right-aligned table: columns are (name, template) pairs and rows are dicts, with a
+    dash for a figure a row lacks or holds as NaN."""
+    header = [name for name, _ in columns]
+    cells = [["-" if name not in row or (isinstance(row[name], float) and math.isnan(row[name]))
+              else template.format(row[name]) for name, template in columns] for row in rows]
+    widths = [max(len(header[i]), *(len(line[i]) for line in cells)) for i in range(len(header))]
+    return ["  ".join(text.rjust(width) for text, width in zip(line, widths)) for line in [header, *cells]]
+
+
 def table(results):
-    header = [name for name, _ in COLUMNS]
-    rows = []
-    for result in results:
-        row = result.row()
-        rows.append(["-" if name not in row or (isinstance(row[name], float) and math.isnan(row[name]))
-                     else template.format(row[name]) for name, template in COLUMNS])
-    widths = [max(len(header[i]), *(len(row[i]) for row in rows)) for i in range(len(header))]
-    lines = ["  ".join(text.rjust(width) for text, width in zip(header, widths))]
-    lines += ["  ".join(text.rjust(width) for text, width in zip(row, widths)) for row in rows]
+    lines = format_table(COLUMNS, [result.row() for result in results])
     for result in results:
         if result.problem:
             lines.append(f"{result.corner}: {result.problem}")
