@@ -37,9 +37,9 @@ layout: venv
 	$(call ringed,xpair31_l675,ptap,pair --dev sg13_lv_nmos --w 1.5 --l 0.675 --fingers 3:1 --style interdig --dummies 1)
 	$(call ringed,nmirror14_l515,ptap,mirror --dev sg13_lv_nmos --ratio 1:4 --w 2.5 --l 0.515 --style centroid --dummies 1)
 	$(call ringed,pxpair11_l295,ntap,pair --dev sg13_lv_pmos --w 1.11 --l 0.295 --fingers 1 --style interdig --dummies 2)
-	$(call ringed,xpair_ai,ptap,pair --dev sg13_lv_nmos --w 5.29:0.15 --l 0.13:1.0 --fingers 1 --style apart --open-gate --dummies 1)
-	$(call ringed,nmos_m3,ptap,mos --dev sg13_lv_nmos --w 8.61 --l 0.365 --fingers 1 --dummies 1)
-	$(call ringed,pmos_mp,ntap,mos --dev sg13_lv_pmos --w 2.06 --l 0.3 --fingers 5 --dummies 1)
+	$(call ringed,xpair_ai,ptap,pair --dev sg13_lv_nmos --w 6.76:0.16 --l 0.13:1.18 --fingers 1 --style apart --open-gate --dummies 1)
+	$(call ringed,nmos_m3,ptap,mos --dev sg13_lv_nmos --w 7.96 --l 0.56 --fingers 1 --dummies 1)
+	$(call ringed,pmos_mp,ntap,mos --dev sg13_lv_pmos --w 1.53 --l 0.255 --fingers 5 --dummies 1)
 	$(NAMLAY) check layout $(foreach cell,$(RINGED),$(GDS)/$(cell).gds)
 	$(NAMLAY) cell ai -o $(GDS)/ai.gds
 

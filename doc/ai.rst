@@ -49,26 +49,26 @@ The parts stand in one row, 2 um apart, in this order:
      - devices
    * - RP
      - rppd PCell, standing
-     - 560 Ohm (1.075 um) degeneration of MP, S at the bottom head and VDD at the top
+     - 420 Ohm (0.81 um) degeneration of MP, S at the bottom head and VDD at the top
    * - mp
      - ``prim mos`` in an ntap ring
-     - MP, five fingers of 2.06/0.3 um
+     - MP, five fingers of 1.53/0.255 um
    * - RG
      - rppd PCell, standing
-     - 6.3 kOhm from X (bottom head) to the gate of M1 (top head)
+     - 3.6 kOhm from X (bottom head) to the gate of M1 (top head)
    * - pair
      - ``prim pair --style apart --open-gate`` in a ptap ring
-     - M1 (5.29/0.13 um) and M4 (0.15/1.0 um), each on its own diffusion, with M1's gate on G1
+     - M1 (6.76/0.13 um) and M4 (0.16/1.18 um), each on its own diffusion, with M1's gate on G1
    * - m3
      - ``prim mos`` in a ptap ring
-     - M3 (8.61/0.365 um)
+     - M3 (7.96/0.56 um)
    * - cp
      - ``prim cap --exit bottom``
-     - the 1.9 um cmim at P, one unit in a ring of eight dummies
+     - the 1.4 um cmim at P, one unit in a ring of eight dummies
 
 The gate resistor breaks the cross-coupling of M1 and M4, so the pair is drawn with M1's gate on a port of its own and RG closes the loop in the top cell.
 
-M4 is far narrower than the 1.11 um finger that the pair's three Metal2 tracks need. The apart style therefore draws it as a narrow device. At 0.15 um the kit's ``nmos`` PCell draws a dogbone: a 0.15 um channel between two 0.3 x 0.3 um heads of diffusion, each with a single contact under a 0.16 x 0.26 um piece of Metal1, and the poly ends 0.18 um beyond the channel. The source and drain of M4 leave the heads on Metal1 and climb straight up to their tracks. The tracks lie over M1 as low as they would in a 1.11 um finger (D1, S and D2 at 0.145, 0.555 and 0.965 um over the bottom of the diffusion), so the climb is 0.3 um for S and 0.7 um for X. The gate of M4 is contacted below the row, where the strap to D1 sits, and the poly is carried down over the 0.055 um between its end and the contact pad. The dummy at the right end of the row is a dogbone of the same size with its gate, source and drain on the bulk.
+M4 is far narrower than the 1.11 um finger that the pair's three Metal2 tracks need. The apart style therefore draws it as a narrow device. At 0.16 um the kit's ``nmos`` PCell draws a dogbone: a 0.16 um channel between two 0.3 x 0.3 um heads of diffusion, each with a single contact under a 0.16 x 0.26 um piece of Metal1, and the poly ends 0.18 um beyond the channel. The source and drain of M4 leave the heads on Metal1 and climb straight up to their tracks. The tracks lie over M1 as low as they would in a 1.11 um finger (D1, S and D2 at 0.145, 0.555 and 0.965 um over the bottom of the diffusion), so the climb is 0.3 um for S and 0.7 um for X. The gate of M4 is contacted below the row, where the strap to D1 sits, and the poly is carried down over the 0.055 um between its end and the contact pad. The dummy at the right end of the row is a dogbone of the same size with its gate, source and drain on the bulk.
 
 Routing
 -------
@@ -77,7 +77,7 @@ Every labelled port of a part is taken straight up or down on Metal3 to a bus. X
 
 The first floorplan put every bus over the parts, 0.8 um apart, with the resistors lying down. Magic then found 15.8 fF of wiring at X and 13 fF at P, and Zin at X turned capacitive below 2 GHz at 10 uA (design review G10). With X, P and S under the parts and the resistors standing, the wiring of the attempt-2 sizing was 8.1 fF at X and 9.4 fF at P, of which about 2 fF at P is the cap's exit route over its own Metal5 plate.
 
-The attempt-3 sizing makes the cell 48.62 x 20.48 um (995.6 um2). It is 2.2 um wider than before, of which 1.5 um is in the pair, where M4 and its dummy now have 1 um gates, and 0.7 um in MP. Magic's extraction of the present layout (``build/signoff/bpf/netlists/ai.spice`` from ``signoff run signoff/bpf.toml --only drc,lvs,pex``) gives the wiring below, in fF:
+The sizing of the search (:doc:`gain_study`, section "Sizing search") makes the cell 48.23 x 19.09 um (920.4 um2), against 48.62 x 20.48 um before it. Magic's extraction of the present layout (``build/signoff/bpf/netlists/ai.spice`` from ``signoff run signoff/bpf.toml`` at the commit that adopts the sizing) gives the wiring below, in fF:
 
 .. list-table::
    :header-rows: 1
@@ -94,36 +94,36 @@ The attempt-3 sizing makes the cell 48.62 x 20.48 um (995.6 um2). It is 2.2 um w
      - floating
      - total
    * - X
-     - 3.40
+     - 3.35
      -
-     - 1.98
-     - 1.94
-     - 0.52
-     - 0.29
-     - 0.16
-     -
+     - 1.61
+     - 1.79
+     - 0.45
+     - 0.25
+     - 0.20
+     - 0.01
      - 0.04
-     - 8.32
+     - 7.70
    * - P
-     - 6.99
-     - 1.98
+     - 6.95
+     - 1.61
      -
      -
      -
      -
-     - 0.15
-     - 0.04
+     - 0.19
+     - 0.05
      - < 0.01
-     - 9.17
+     - 8.80
 
-The coupling of X to P fell from 2.4 to 2.0 fF, and that to S rose from 1.7 to 1.9 fF because MP's D and S tracks are longer. The floating net is a piece that Magic finds at the bottom head of RG.
+Before the search the same floorplan gave 8.32 fF at X (1.98 fF to P, 1.94 fF to S) and 9.17 fF at P, and that extraction is the one in ``specs/bpf_wiring.toml``, on which the search ran. The floating net is a piece that Magic finds at the bottom head of RG.
 
 Sign-off
 --------
 
 signoff runs the kit's DRC and LVS on ``ai``, and ``make check-layout`` finds its four transistor devices each in a closed guard ring with dummies at both row ends. The zin bench (``benches/zin.sp``) runs on the extracted netlist at the three corners. signoff keeps ``rfmode=1`` on the extracted M1, M3 and M4, so the figures use the same NQS model as the schematic.
 
-Zin at X on the extracted netlist of the attempt-3 layout, with each corner's calibrated V_D from ``specs/bpf_corners.toml`` (``namlay bench zin`` under ``signoff run signoff/bpf.toml``):
+Zin at X on the extracted netlist of the sized layout, with each corner's calibrated V_D from ``specs/bpf_corners.toml`` (``namlay bench zin`` under ``signoff run signoff/bpf.toml``):
 
 .. list-table::
    :header-rows: 1
@@ -134,22 +134,22 @@ Zin at X on the extracted netlist of the attempt-3 layout, with each corner's ca
      - L at 2.44 GHz (nH) at 25 uA
      - Q at 2.44 GHz at 25 uA
    * - tt
-     - 0.725
-     - 2.26, 3.44, 3.85
-     - 92
-     - 0.73
+     - 0.700
+     - 2.40, 3.74, 4.05
+     - 82
+     - 0.83
    * - ss_hot
-     - 0.800
-     - 2.04, 3.12, 3.43
-     - 118
-     - 0.69
+     - 0.7625
+     - 2.15, 3.37, 3.53
+     - 113
+     - 0.87
    * - ff_cold
-     - 0.6875
-     - 2.49, 3.78, 4.38
-     - 72
-     - 0.73
+     - 0.650
+     - 2.68, 4.15, 4.66
+     - 62
+     - 0.78
 
-With V_D in its window the tuning no longer reverses at 45 uA, so ai_inductive_high is met at every corner. At 10 uA the inductive range ends below 2.44 GHz at tt and ss_hot, as it did on the attempt-2 layout, and at ss_hot it does so on the schematic too (2.39 GHz), so ai_inductive_low stays on ``signoff/pending``.
+ai_inductive_mid and ai_inductive_high are met at every corner. At 10 uA the inductive range ends below 2.44 GHz at tt and ss_hot, while on the schematic it passes 2.44 GHz at every corner (2.74, 2.46 and 3.03 GHz), so ai_inductive_low stays on ``signoff/pending``.
 
 The analysis below was made on the attempt-2 layout (V_D at 0.60 V) and was not repeated on this one.
 

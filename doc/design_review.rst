@@ -106,27 +106,27 @@ Findings on the plan
    * - R18
      - The taps candidate drew 460 uA at ss_hot with MP in the default model, and MP's RF model and the wiring of the extracted ``ai`` (8.1 fF at X, 9.4 fF at P) push it past the 475 uA cap of the control-current range.
      - serious
-     - Every transistor at a signal node runs in the RF model, MP and MQ included (``namlay/size/filter.py``). The wiring stands in the schematic while it is sized, from ``specs/bpf_wiring.toml``. The sizing step targets 475 uA at ss_hot with the wiring in. Not met yet: with the loss knob, 423 uA at ss_hot without wiring, 562 uA with the whole ``ai`` wiring and 458 uA with a quarter of it, where NF reaches 15.2 dB (470, 646 and 513 uA on the paired control before the knob).
-     - The attempt-3 and loss-knob tables of :doc:`gain_study` (``namlay sim bpf`` and ``namlay sim knob`` with and without ``--wiring``), and the supply_current row on the schematic in signoff. Pending ``study:wiring:supply`` and ``bpf:spec:supply_current``.
+     - Every transistor at a signal node runs in the RF model, MP and MQ included (``namlay/size/filter.py``). The wiring stands in the schematic while it is sized, from ``specs/bpf_wiring.toml``. The sizing search (``namlay size ai``) holds 475 uA at ss_hot with the whole ``ai`` wiring in as a constraint, and the committed sizing (its trial 172) draws 474.0 uA there with the wiring and 343 uA on the schematic without it. Before the search, with the loss knob, it was 423 uA without wiring and 562 uA with it.
+     - The search's table (``doc/size/trials.csv``) and the sized tables of :doc:`gain_study`, and the supply_current row on the schematic in signoff. Pending ``study:wiring:supply`` and ``bpf:spec:supply_current``.
    * - R19
      - ff_cold had 0.7 dB of gain margin at a fixed V_D of 0.75 V, with M3 at 48 mV of headroom, and the headroom rule would move V_D where nothing was measured.
      - serious
-     - V_D is set per corner at the middle of its headroom window on a fixed 25 mV grid, never to buy gain (``namlay/bench/calibrate.py``), and the calibrated points of the three corners are committed in ``specs/bpf_corners.toml``. With the loss knob the gain at ff_cold is 12.1 dB there, 0.1 dB over the 12 dB asked, and 10.5 dB with the ``ai`` wiring, so the margin with wiring belongs to the sizing step. The knob's step reports a final gain more than 2 dB under its 14 dB target as a miss.
+     - V_D is set per corner at the middle of its headroom window on a fixed 25 mV grid, never to buy gain (``namlay/bench/calibrate.py``), and the calibrated points of the three corners are committed in ``specs/bpf_corners.toml``. The sizing search holds 12 dB at every corner as a constraint. The committed sizing gives 13.3 dB at ff_cold on the schematic, 1.3 dB over the 12 dB asked, and 8.9 dB with the ``ai`` wiring, so the margin is met on the schematic only (G20). The knob's step reports a final gain more than 2 dB under its 14 dB target as a miss.
      - ``tests/test_calibration.py`` (the window's middle, 49 and 51 mV on each device, each device bounding the window in both orders, an empty window, a missing or garbled reading), ``tests/test_benches.py`` (each corner's V_D inside its window with 50 mV on M1 and M3, and M1 at -67 mV on the old 0.60 V floor at ss_hot), the gain row on the schematic in signoff. Pending ``study:margin:gain``.
    * - R20
      - The cross drive of MQ couples the resonators as well as the 50 fF does, so an open capacitor could still pass the gain row.
      - serious
-     - cc_open was run on the schematic at the three corners with the calibration free: 6.5, 8.5 and 4.6 dB against 12.8, 14.9 and 10.3 dB healthy. The row fails by 3.5 dB at tt and 5.4 dB at ff_cold, which meets the 2 dB asked, but by only 1.5 dB at ss_hot. The drive is kept. With the loss knob at the top of its range (R24) the fault gives 7.6, 8.5 and 7.1 dB against 13.2, 14.1 and 12.1 dB healthy, so it fails the row by 2.4, 1.5 and 2.9 dB.
+     - cc_open was run on the schematic at the three corners with the calibration free: 6.5, 8.5 and 4.6 dB against 12.8, 14.9 and 10.3 dB healthy. The row fails by 3.5 dB at tt and 5.4 dB at ff_cold, which meets the 2 dB asked, but by only 1.5 dB at ss_hot. The drive is kept. With the loss knob at the top of its range (R24) the fault gave 7.6, 8.5 and 7.1 dB against 13.2, 14.1 and 12.1 dB healthy on the loss-knob sizing. On the sized filter it gives 8.7, 11.6 and 6.5 dB against 14.7, 14.3 and 13.3 dB, so it fails the row by 1.3 and 3.5 dB at tt and ff_cold and passes it at ss_hot (G23).
      - The ``cc_open`` fault of ``signoff/bpf.toml`` on the schematic (caught in the run of the commit that adds the knob), and the fault tables of :doc:`gain_study`.
    * - R21
      - With the P feed, a large M4 holds the inductor in a second DC state (P high, M4 on, M1 off), and the kick bench powered up in one order only.
      - serious
-     - M4 is 0.15/1.0 um (W/L of 0.15). The schematic is held with P at 1.1 V and X at 0.25 V and then released in a transient. Released so, the committed M4 ends at the operating point at all three corners, with the loss knob at its calibrated point and at its top. One twice as wide (0.3/1.0 um) did so too before the knob, and now latches at ff_cold (G19). 0.5/1.0 um stays latched at ff_cold, and 1.11/0.295 um (the M4 of attempt 2) stays latched at every corner. An .op started from a nodeset in the second state found the normal point for 1.11/0.295 um at every corner in a probe, so it cannot see this latch, and the test releases a hold instead. The m4_upsized patch (40/0.13 um) is latched at tt and ss_hot even at the plain .op. The startup bench runs with VD applied before and after the control currents.
-     - ``tests/test_dc_state.py`` (``namlay/bench/dcstate.py``): held in the second state and released, the filter must end within 5 mV of its operating point at each corner's calibrated point and at the top of the IB range. It also runs the latch bound above, an M4 of 2/0.295 um that a plain .op finds normal at ss_hot and the release shows latched, the m4_upsized copy, and the check's own limits on each side. The startup rows of both orders in signoff.
+     - M4 was 0.15/1.0 um (W/L of 0.15) until the sizing search, which holds M4's triode current at V_GS = VDD - 0.1 V and V_DS at the normal V_P under half the surplus current at its X node at every corner it runs, and chose 0.16/1.18 um (greatest ratio to that bound 0.385, at tt with the wiring). The schematic is held with P at 1.1 V and X at 0.25 V and then released in a transient. Released so, the committed M4 ends at the operating point at all three corners, with the loss knob at its calibrated point and at its top. One twice as wide (0.3/1.0 um) did so too before the knob, and now latches at ff_cold (G19). 0.5/1.0 um stays latched at ff_cold, and 1.11/0.295 um (the M4 of attempt 2) stays latched at every corner. An .op started from a nodeset in the second state found the normal point for 1.11/0.295 um at every corner in a probe, so it cannot see this latch, and the test releases a hold instead. The m4_upsized patch (40/0.13 um) is latched at tt and ss_hot even at the plain .op. The startup bench runs with VD applied before and after the control currents. On the sized filter the release stopped at ss_hot and ff_cold with a time step too small on P at the end of the release ramp, so it runs with Gear integration.
+     - ``tests/test_dc_state.py`` (``namlay/bench/dcstate.py``): held in the second state and released, the filter must end within 5 mV of its operating point at each corner's calibrated point and at the top of the IB range. It also runs the latch bound above, an M4 of 1.11/0.295 um that a plain .op finds normal at ss_hot and the release shows latched (2/0.295 um did so before the search, and a plain .op now finds it latched, a strict xfail), the m4_upsized copy, and the check's own limits on each side. The startup rows of both orders in signoff.
    * - R22
      - At 85 C ss needs V_D of at least 0.725 V for M1 while ff needs at most 0.65 V for M3, so no V_D that tracks temperature alone serves both.
      - minor
-     - None in the filter. VD stays a pin and the calibration sets it per corner. The windows of the three corners are in ``specs/bpf_corners.toml`` (0.675 to 0.775, 0.750 to 0.850 and 0.625 to 0.750 V). In ``ai`` alone at ff and 85 C no V_D keeps 50 mV on both M1 and M3 (best 28 to 34 mV at 10, 25 and 45 uA).
+     - None in the filter. VD stays a pin and the calibration sets it per corner. The windows of the three corners are in ``specs/bpf_corners.toml`` (0.675 to 0.725, 0.750 to 0.775 and 0.600 to 0.700 V on the sized filter). In ``ai`` alone at ff and 85 C no V_D keeps 50 mV on both M1 and M3 (best 18, 12 and -4 mV at 10, 25 and 45 uA), and the filter there has no window either (29 and 15 mV).
      - ``tests/test_ai.py`` (a V_D window at five corners, a strict xfail for ff and 85 C). Pending ``study:headroom:ff_hot``.
    * - R23
      - IB2 on the MQ feeds moves f0 by about 51 MHz per 10 %, and a trim that lowers IB1 takes MI's bias and the NF with it.
@@ -136,12 +136,12 @@ Findings on the plan
    * - R24
      - A trim on the X1 peak buys back an opened coupling capacitor through the cross drive.
      - serious
-     - cc_open is judged with the knob at the top of its range, where it must stay at most 8 dB. It gives 7.6, 8.5 and 7.1 dB at tt, ss_hot and ff_cold, so ss_hot misses by 0.5 dB. A top low enough for ss_hot (about 13.2 uA) leaves NF at ss_hot over its row and ff_cold under 12 dB, so no range meets both with this topology (G15).
+     - cc_open is judged with the knob at the top of its range, where it must stay at most 8 dB. It gave 7.6, 8.5 and 7.1 dB at tt, ss_hot and ff_cold on the loss-knob sizing, so ss_hot missed by 0.5 dB, and a lower top left NF at ss_hot over its row (G15). The sizing search refuses a finalist over 8 dB with the wiring in. The committed sizing gives 5.78, 7.71 and 3.84 dB with the wiring, and 8.7, 11.6 and 6.5 dB on the schematic, so the bound holds with the wiring and is missed at tt and ss_hot on the schematic (G23).
      - The cc_open fault in signoff, ``python tests/faults/circuit_faults.py check``. Pending ``study:knob:cc_open``.
    * - R25
      - MI copies MB at unequal length and a small area, so resonator 1 detunes against resonator 2 under mismatch.
      - serious
-     - Tried on the schematic and not adopted. Equal lengths cost 2 to 4.6 dB of gain and take NF over 15 dB at every corner, and a three-finger MI of MB's own unit takes ss_hot to 510 uA (table in :doc:`gain_study`), so MI and MB keep their sizes here and the matching goes to the sizing step. ``namlay sim mismatch`` prints the X1 and X2 resonance of each sample: with the wiring in, 10 samples at tt put X1 30 to 170 MHz below X2 (G18), against 60 MHz or less on the paired control.
+     - Tried on the schematic and not adopted. Equal lengths cost 2 to 4.6 dB of gain and take NF over 15 dB at every corner, and a three-finger MI of MB's own unit takes ss_hot to 510 uA (table in :doc:`gain_study`), so MI and MB keep their sizes here and the matching goes to the sizing step. ``namlay sim mismatch`` prints the X1 and X2 resonance of each sample: with the wiring in, 10 samples at tt put X1 30 to 170 MHz below X2 (G18), against 60 MHz or less on the paired control. The sizing search does not vary MI and MB. On the sized filter with the wiring, X1 lies 10 to 90 MHz below X2, and sample 2 (2.31 against 2.40 GHz) gives 9.54 dB, under the row. On the schematic the samples give 12.53 to 15.06 dB.
      - The gain_mismatch row on 10 samples of the schematic in signoff, and the sample tables of :doc:`gain_study`. Pending ``study:mismatch:mi_mb``.
    * - R26
      - The wiring budget had no floorplan behind it, and X to P coupling loads X about 1.6 times its value.
@@ -151,8 +151,8 @@ Findings on the plan
    * - R27
      - 12 dB at ss_hot costs about 499 uA under the sizing's own conditions, so the supply and gain rows may conflict inside that corner.
      - serious
-     - Not settled. The budget table of :doc:`gain_study` (section "Loss knob") quantifies each saving at ss_hot: the wiring costs 139 uA and 4.9 dB, a quarter of it 35 uA and 0.7 dB, halving MO saves 77 uA for 6.6 dB, and the references and MB could give about 14, 7 and 13.5 uA (worked by hand, not run). No saving that was run keeps the gain and NF rows with the wiring in.
-     - ``namlay sim bpf --corners ss_hot`` with the wiring scales and ``specs/probes/budget_mo_half.toml``. Pending ``study:budget:ss_hot``.
+     - Settled for the wiring of the extracted ``ai`` by the sizing search (G20): ss_hot sits on the frontier of supply, NF and gain (12.67 dB, 474.0 uA and 14.99 dB on the committed trial 172), and no trial of 200 held 12 dB at tt and ff_cold as well. Before it, the budget table of :doc:`gain_study` (section "Loss knob") quantified each saving at ss_hot: the wiring costs 139 uA and 4.9 dB, a quarter of it 35 uA and 0.7 dB, halving MO saves 77 uA for 6.6 dB, and the references and MB could give about 14, 7 and 13.5 uA (worked by hand, not run). No saving that was run keeps the gain and NF rows with the wiring in.
+     - The search's table, section "Sizing search" of :doc:`gain_study`, ``namlay sim bpf --corners ss_hot`` with the wiring scales and ``specs/probes/budget_mo_half.toml``. Pending ``study:budget:ss_hot``.
    * - G1
      - The sizing that meets the gain, f0, NF, supply and kick rows in the kit's default model gets its Q from the quasi-static transcapacitance of a long M3 (C_dg - C_gd of 26 fF). That M3 has an f_T of 1.08 GHz and works at 2.44 GHz. With the kit's RF model, which adds NQS channel charge, the gain falls to 4.1 dB at tt and the centre cannot reach the band at ss_hot.
      - serious
@@ -226,12 +226,12 @@ Findings on the plan
    * - G15
      - No range of the loss knob keeps cc_open at most 8 dB at its top (R24) and reaches the gain the NF row needs at ss_hot and 12 dB at ff_cold. With the array open the cross drive of the MQ feeds still couples the resonators, and the opened filter gives about the healthy gain less 5 to 6 dB at every corner and every IB2.
      - serious
-     - The top is 14 uA, where cc_open at ss_hot is 8.5 dB, as it was untrimmed on the paired control. Before the layout the negative conductance is to be made local to each P node, so that it no longer couples the resonators.
+     - The top is 14 uA, where cc_open at ss_hot was 8.5 dB, as it was untrimmed on the paired control. On the sized filter it is 11.6 dB there on the schematic (G23). Before the layout the negative conductance is to be made local to each P node, so that it no longer couples the resonators.
      - The loss-knob tables of :doc:`gain_study`. Pending ``study:knob:cc_open``.
    * - G16
      - The knob's target is set by the NF row at ss_hot, which needs about 14 dB of gain there, and with the wiring of the extracted ``ai`` the knob ends at its top short of it at every corner (11.5, 9.2 and 10.5 dB), so every calibration with that wiring reports a miss.
      - minor
-     - None in the calibration, which reports the miss rather than hiding it. The wiring is to be cut by the ``bpf`` floorplan (R26), and the sizing step works with the wiring in.
+     - None in the calibration, which reports the miss rather than hiding it. The wiring is to be cut by the ``bpf`` floorplan (R26). The sizing search ran with the wiring in, and the knob still ends at its top at every corner with it (11.1, 12.7 and 8.9 dB on the sized filter).
      - ``tests/test_calibration.py`` (a final gain under target less tolerance is a miss). Pending ``study:wiring:supply``.
    * - G17
      - With the knob free the m4_upsized patch no longer latches at tt and ss_hot. The centre ends at 2.414 GHz at tt (IB1 at its top, IB2 at 7 uA, no V_D window) and 2.470 GHz at ff_cold, both inside the band, and 2.016 GHz at ss_hot, so f0_band catches it at ss_hot only, and g_m4 / g_m3 reaches 1 at ff_cold (2.90) but not at tt (0.04).
@@ -241,13 +241,48 @@ Findings on the plan
    * - G18
      - With the split control IB1 feeds MP_1 and MP_2 at a fixed 5:3, so X1 and X2 cannot be placed apart. With the wiring in, X1 (which also carries MI's drain) resonates 30 to 170 MHz below X2 in each of 10 mismatch samples at tt, and the samples' gain is 10.1 to 11.8 dB against 11.0 to 13.7 dB on the paired control.
      - serious
-     - None yet. Without wiring the samples in signoff give 11.0 to 13.5 dB. The ratio of MP_2 to MP_1 is a size for the sizing step to search with the wiring in.
+     - The ratio of MP_2 to MP_1 is in the space of the sizing search, which chose 4:5. With the wiring X1 still lies 10 to 90 MHz below X2, and one sample of ten misses the row (R25).
      - ``namlay sim mismatch --wiring specs/bpf_wiring.toml``, the gain_mismatch row in signoff. Pending ``study:mismatch:mi_mb``.
    * - G19
      - With the knob at 14 uA at ff_cold (10.1 uA of IB2 there before the knob), an M4 of 0.3/1.0 um, twice the committed width, stays in the second DC state when released at ff_cold. The committed 0.15/1.0 um still releases at every corner.
      - minor
-     - None: the committed M4 is not changed. The width margin to the latch at ff_cold is under a factor of 2.
+     - None then. The sizing search holds M4's latch bound (R21) and chose 0.16/1.18 um, which ``tests/test_dc_state.py`` releases at every corner.
      - ``tests/test_dc_state.py`` (the 0.3/1.0 um case at ff_cold is a strict xfail). Pending ``study:dc_state:m4_margin``.
+   * - G20
+     - With the whole wiring of the extracted ``ai`` in, no trial of the 200 of ``namlay size ai`` holds every constraint. One (trial 172) holds every ss_hot constraint (12.67 dB, 474.0 uA, NF 14.99 dB), and it gives 11.05 dB at tt and 8.9 dB at ff_cold, with the loss knob at its top at every corner.
+     - serious
+     - None in this topology with that wiring. Trial 172 is committed as the best sizing, and it meets every row on the schematic (gain 13.3 dB at ff_cold). With the ``ai`` wiring the gain row is out of reach after attempt 3. The wiring is to be cut in the ``bpf`` floorplan (R26), and the search run again on the wiring of the extracted ``bpf``.
+     - ``doc/size/trials.csv`` and section "Sizing search" of :doc:`gain_study`. Pending ``bpf:spec:gain`` and ``study:wiring:supply``.
+   * - G21
+     - The model of the first sizing puts f0 29 % high (2.611 against 2.030 GHz at the start sizing) and the node Q at about a third of the .ac peak's (1.68 against 4.42). It leaves out the lag of RG, the NQS charge and the cross drive of MQ, and its square law puts the most node Q at 22.6 um of M1.
+     - minor
+     - The first sizing aims the model 1/0.777 higher, as the .ac of the start shows, and is clamped into the space. It is a start only, and the .ac check is printed beside it.
+     - ``tests/test_optimize.py`` (the model's omega0, node Q and width of most Q against hand values), the printed check of every run.
+   * - G22
+     - The same 200 trials on a wider space (``specs/probes/wur_2g45_wide.yaml``) found no sizing that holds at ss_hot, and the best that kept the supply and NF there gave 8.1 dB. The chosen trial sits near the edges of the narrower space (M3 at 0.56 of 0.6 um, the mirror unit at 1.53/0.255 of 1.5/0.25 um, MP_2 and MQ_1 at their 4 units).
+     - minor
+     - The spec keeps the narrower space. A second search, on the wiring of the extracted ``bpf``, should widen one edge at a time.
+     - Section "Sizing search" of :doc:`gain_study`.
+   * - G23
+     - On the sized schematic cc_open gives 11.6 dB at ss_hot, so the opened filter passes the gain row there, and 8.7 dB at tt, over the 8 dB of R24. With the wiring it stays under 8 dB (7.71 dB at ss_hot). The search judges R24 with the wiring in, as its trials run, so a finalist that holds R24 there can miss it on the schematic.
+     - serious
+     - None in the sizing. The fault is still caught at tt and ff_cold (8.7 and 6.5 dB). The negative conductance is to be made local to each P node (G15).
+     - The cc_open fault in signoff. Pending ``study:knob:cc_open``.
+   * - G24
+     - The cc_open patch holds the committed netlist's lines as context, so it does not apply to another sizing. The first run of the finalists refused two of three because the patch failed.
+     - minor
+     - The finalists open the array by removing its XCC line, and a test holds that equal to the patch on the committed cell.
+     - ``tests/test_optimize.py``.
+   * - G25
+     - On the sized filter ngspice finds no operating point for some steps of the calibration of the m4_upsized copy at tt (the op ends with a time step too small). The run of all the steps then stopped, the s21 bench exited with that error, and signoff could not count the fault as caught on f0_band, since one of its three runs gave no value.
+     - serious
+     - A run that stops without an operating point is run again a point at a time (``namlay/bench/ac.py``). A point that still has none is a failed reading, which the calibration does not use, and where the final point is one the s21 bench prints the floor of S21 and a centre at 0 Hz, so the rows fail on a number. At tt the copy now ends at 2.441 GHz with S21 at -52 dB, and the fault is caught at ss_hot (2.070 GHz) and ff_cold (no passband).
+     - ``tests/test_benches.py`` (a run that stops at one of three points, the failures that count as no operating point and those that do not, a final point without S21), the m4_upsized fault in signoff.
+   * - G26
+     - At ff_cold on the schematic the sized filter centres with IB1 at 10.5 uA, 2.5 uA above the bottom of its range, so a part that needs less current than that cannot be placed.
+     - minor
+     - None now. The range is the datasheet's and is not widened. The wiring of the laid-out filter raises the current that ff_cold needs (16.1 uA with the ``ai`` wiring).
+     - The calibrated points in ``specs/bpf_corners.toml``.
 
 Cases of the second review
 --------------------------

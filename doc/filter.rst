@@ -15,7 +15,7 @@ The filter is two active inductors joined by a 50 fF MIM array between series ta
    * - ``ccap50f``
      - the coupling capacitor
    * - ``xpair_ai``
-     - M1 and M4 of one inductor, each on its own diffusion, with M1's gate on the port G1 for the gate resistor. M4 is drawn at 0.15/1.0 um in the pair's narrow style
+     - M1 and M4 of one inductor, each on its own diffusion, with M1's gate on the port G1 for the gate resistor. M4 is drawn at 0.16/1.18 um in the pair's narrow style
    * - ``nmos_m3``
      - M3 of one inductor
    * - ``pmos_mp``
@@ -91,7 +91,7 @@ The figures come from ``namlay.sim.measure``, the code that the gain study uses.
 
 The zin bench has own rows: Zin at X must stay inductive up to 2.44 GHz at each of its three currents. Under signoff, ``namlay bench zin`` reads ``SIGNOFF_CORNER``, looks up that corner's V_D in ``specs/bpf_corners.toml`` (the file that ``namlay bench point`` writes) and runs ``benches/zin.sp`` in ``$SIGNOFF_DIR`` with signoff's header and netlist and ``.param vd_set`` at that value. A corner that the file does not hold, or a file that cannot be parsed, stops the bench with an error, so the rows fail rather than fall back to another V_D. Outside signoff, ``namlay bench zin --corner tt`` runs the same deck on the committed ``cells/ai.spice``.
 
-Note that V_D comes from the filter's calibration at that corner, where IB1 is 17 to 28 uA, so at 10 and 45 uA it is not the V_D that a calibration at those currents would choose. The mirror reference of the deck is generated from the sizing (``benches/zin_reference.spi``), so each current feeds X through the filter's 1:5 mirror. On the schematic, at the committed points (``namlay bench zin --corner NAME``):
+Note that V_D comes from the filter's calibration at that corner, where IB1 is 10.5 to 21 uA, so at 10 and 45 uA it is not the V_D that a calibration at those currents would choose. The mirror reference of the deck is generated from the sizing (``benches/zin_reference.spi``), so each current feeds X through the filter's 1:5 mirror. On the schematic, at the committed points (``namlay bench zin --corner NAME``):
 
 .. list-table::
    :header-rows: 1
@@ -103,29 +103,29 @@ Note that V_D comes from the filter's calibration at that corner, where IB1 is 1
      - at 45 uA (GHz)
      - q at 2.44 GHz (10, 25, 45 uA)
    * - tt
-     - 0.7125
-     - 2.65
-     - 3.83
-     - 4.13
-     - 0.22, 0.84, 0.72
+     - 0.700
+     - 2.74
+     - 4.10
+     - 4.37
+     - 0.38, 0.98, 0.69
    * - ss_hot
-     - 0.7875
-     - 2.40
-     - 3.50
+     - 0.7625
+     - 2.46
      - 3.70
-     - -0.05, 0.84, 0.65
+     - 3.83
+     - 0.04, 1.05, 0.61
    * - ff_cold
-     - 0.675
-     - 2.89
-     - 4.18
-     - 4.68
-     - 0.37, 0.82, 0.79
+     - 0.650
+     - 3.03
+     - 4.50
+     - 4.99
+     - 0.54, 0.90, 0.73
 
-At 10 uA and ss_hot Zin at X turns capacitive at 2.40 GHz, so ai_inductive_low is missed on the schematic there. Note that the cell alone has no feed into P, which in the filter adds 42 uA (tt, knob at 14 uA) to the current of M1_1.
+On the sized schematic (``namlay bench zin --corner`` at the commit that adopts the sizing search) Zin at X stays inductive past 2.44 GHz at 10 uA at every corner, with 20 MHz to spare at ss_hot. Note that the cell alone has no feed into P, which in the filter adds 52 uA (tt, knob at 13 uA) to the current of M1_1.
 
-signoff runs the bench on the extracted ``ai``, where at 10 uA the inductive range ends at 2.26, 2.04 and 2.49 GHz at tt, ss_hot and ff_cold, and at 25 and 45 uA it passes 3.1 GHz at every corner. :doc:`ai` gives the figures. The inductor's Q at 2.44 GHz is about 0.7 at 25 uA.
+signoff runs the bench on the extracted ``ai``, where at 10 uA the inductive range ends at 2.40, 2.15 and 2.68 GHz at tt, ss_hot and ff_cold, and at 25 and 45 uA it passes 3.3 GHz at every corner. :doc:`ai` gives the figures. The inductor's Q at 2.44 GHz is about 0.8 at 25 uA.
 
-The startup and kick benches are tied by an own row of ``signoff/bpf.toml``: the kick comes 240 ns after the control currents reach their value, so the filter must settle within 200 ns of them. A bias block can bring up VD and the control currents in either order, so the startup bench runs both. In ``startup`` VD is applied first, as in the kick bench. In ``startup_late_vd`` the currents come first and VD follows 50 ns later, by which time the mirrors have settled, and its own rows (startup_late_vd_settle, startup_late_vd_started) hold the same limits from the VD ramp. Until VD arrives, M3 is off and the mirrors pull X1 up to about 1.02 V, so the second order starts the inductors from the other side. On the schematic both orders end at the operating point (signoff run of the commit that adds the loss knob):
+The startup and kick benches are tied by an own row of ``signoff/bpf.toml``: the kick comes 240 ns after the control currents reach their value, so the filter must settle within 200 ns of them. A bias block can bring up VD and the control currents in either order, so the startup bench runs both. In ``startup`` VD is applied first, as in the kick bench. In ``startup_late_vd`` the currents come first and VD follows 50 ns later, by which time the mirrors have settled, and its own rows (startup_late_vd_settle, startup_late_vd_started) hold the same limits from the VD ramp. Until VD arrives, M3 is off and the mirrors pull X1 up to about 1.02 V, so the second order starts the inductors from the other side. On the schematic both orders end at the operating point (signoff run of the commit that adopts the sizing search):
 
 .. list-table::
    :header-rows: 1
@@ -135,16 +135,16 @@ The startup and kick benches are tied by an own row of ``signoff/bpf.toml``: the
      - settle_ns, VD last
      - started (both)
    * - tt
-     - 24.9
-     - 24.5
+     - 23.2
+     - 24.4
      - 1
    * - ss_hot
-     - 28.4
-     - 25.8
+     - 26.5
+     - 25.9
      - 1
    * - ff_cold
-     - 21.6
-     - 23.0
+     - 20.0
+     - 22.6
      - 1
 
 VD is ramped over 10 ns in ``startup_late_vd``. With a 1 ns ramp ngspice stops at tt with a time step too small on P1 at the end of the ramp, and with the step held to 50 ps it stops at 88 ns on S1 instead, so the slower ramp is used, as in the kick bench.
@@ -165,7 +165,7 @@ The headroom is read from the devices by their schematic names (``xdut.xm1_1`` a
 Calibrated points
 -----------------
 
-``namlay bench point`` calibrates the schematic at tt, ss_hot and ff_cold and writes ``specs/bpf_corners.toml`` (V_D, its window, IB1, IB2, the centre and the gain of each corner, from its run at the commit that adds the loss knob) and ``specs/bpf_point.spi`` (the tt point, which the mc and both startup decks read at every corner). A test calibrates again and compares both files. The zin bench takes its V_D from the corner's entry.
+``namlay bench point`` calibrates the schematic at tt, ss_hot and ff_cold and writes ``specs/bpf_corners.toml`` (V_D, its window, IB1, IB2, the centre and the gain of each corner, from its run at the commit that adopts the sizing search) and ``specs/bpf_point.spi`` (the tt point, which the mc and both startup decks read at every corner). A test calibrates again and compares both files. The zin bench takes its V_D from the corner's entry.
 
 .. list-table::
    :header-rows: 1
@@ -175,19 +175,19 @@ Calibrated points
      - window (V)
      - IB1, IB2 (uA)
    * - tt
-     - 0.7125
-     - 0.675 to 0.750
-     - 21.25, 14.0
+     - 0.700
+     - 0.675 to 0.725
+     - 14.625, 13.0
    * - ss_hot
-     - 0.7875
-     - 0.750 to 0.825
-     - 27.75, 14.0
+     - 0.7625
+     - 0.750 to 0.775
+     - 20.75, 10.0
    * - ff_cold
-     - 0.675
-     - 0.625 to 0.725
-     - 16.75, 14.0
+     - 0.650
+     - 0.600 to 0.700
+     - 10.5, 14.0
 
-The knob ends at its top at all three corners, with 13.24, 14.08 and 12.06 dB at 2.4381, 2.4384 and 2.4389 GHz.
+On the sized filter the knob stops at 13 and 10 uA at tt and ss_hot, where S21 reaches its 14 dB target, and ends at its top at ff_cold. The points give 14.74, 14.29 and 13.29 dB at 2.4376, 2.4390 and 2.4431 GHz.
 
 Circuit faults
 --------------
@@ -202,23 +202,23 @@ Circuit faults
      - at the calibrated point (tt, ss_hot, ff_cold)
      - row
    * - m4_upsized
-     - M4 from 0.15/1.0 to 40/0.13 um (8 fingers)
-     - centre 2.414 GHz at tt (IB1 at its top, IB2 at 7 uA, no V_D window), 2.016 GHz at ss_hot, 2.470 GHz at ff_cold (g_m4 / g_m3 2.90)
+     - M4 from 0.16/1.18 to 40/0.13 um (8 fingers)
+     - centre 2.441 GHz at tt with S21 at -52 dB (g_m4 / g_m3 3.63), 2.070 GHz at ss_hot, no passband at ff_cold (0.500 GHz, g_m4 / g_m3 37.2), no V_D window at any corner
      - f0_band
    * - cc_open
      - the coupling array between T1 and T2 removed
-     - gain 7.6, 8.5 and 7.1 dB with IB2 at 14 uA
+     - gain 8.7, 11.6 and 6.5 dB with IB2 at 14 uA
      - gain
    * - mirror_shrunk
-     - mirrors into X1 and X2 from 1:5 and 1:3 to 1:1
-     - 2.387, 2.230 and 2.396 GHz
+     - mirrors into X1 and X2 from 1:5 and 1:4 to 1:1
+     - 1.584, 1.486 and 1.569 GHz
      - f0_band
 
-With the loss knob the m4_upsized patch no longer latches the inductor at tt and ss_hot: at tt the calibration leaves it with IB1 at its top, IB2 at 7 uA and no V_D window, the centre at 2.414 GHz inside the band, and the fault is caught on f0_band at ss_hot only (design review G17). ``tests/test_circuit_faults.py`` checks that g_m4 / g_m3 reaches 1 at ff_cold and holds tt (0.04) as a strict xfail. ``tests/test_dc_state.py`` shows the same patch latching from the second state at ff_cold.
+On the sized filter some steps of the calibration find no operating point for the m4_upsized copy at tt. Such a step is run again on its own and, where it still has none, read as a failed point that the calibration does not use (design review G25), so the bench ends on a number. The fault is caught on f0_band at ss_hot and ff_cold. ``tests/test_circuit_faults.py`` checks that g_m4 / g_m3 reaches 1 at tt and ff_cold. cc_open misses the gain row at tt and ff_cold and passes it at ss_hot (11.6 dB, design review G23). ``tests/test_dc_state.py`` shows the same patch latching from the second state at ff_cold.
 
 Rules from the second review
 ----------------------------
 
 The centre frequency is the midpoint of the two -3 dB edges nearest the S21 maximum, and the gain is S21 at that centre. Where another S21 peak lies within 3 dB of the maximum, the passband is split, and gain_db is the lowest S21 between the two peaks (case C3). For example, with b = 0.77 mS and G = 0.16 mS each hump shows 15.9 dB while the true centre shows 7.9 dB, and the bench prints 7.9 dB.
 
-The kick bench starts from power-up rather than from .op, and measures from the operating point that the s21 bench found (case C2). A filter latched in another state then shows a ratio near 1. ``tests/test_benches.py`` builds such a latch with the filter's pins (``tests/cases/latch_bpf.spice``, a cross-coupled pair whose .op is the symmetric state while power-up tips it over) and gets a ratio of 1.0, against 0.0006 for the filter at its typical point.
+The kick bench starts from power-up rather than from .op, and measures from the operating point that the s21 bench found (case C2). A filter latched in another state then shows a ratio near 1. ``tests/test_benches.py`` builds such a latch with the filter's pins (``tests/cases/latch_bpf.spice``, a cross-coupled pair whose .op is the symmetric state while power-up tips it over) and gets a ratio of 1.0, against about 2e-5 for the filter at its typical point (the tt kick of the signoff run of the commit that adopts the sizing search).

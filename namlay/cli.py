@@ -238,6 +238,84 @@ def sim_mismatch(samples, corner, sizing, wiring_path, wiring_scale, workers):
 
 
 @main.group()
+def size():
+    """Sizing of the filter."""
+
+
+@size.command("ai")
+@click.option("--spec", "spec_path", default="specs/wur_2g45.yaml", show_default=True,
+              help="the table as the optimiser reads it")
+@click.option("--trials", default=200, show_default=True, type=int, help="trials of the search")
+@click.option("--seed", default=7, show_default=True, type=int, help="seed of the TPE sampler")
+@click.option("--workers", default=2, show_default=True, type=int,
+              help="trials run side by side, one run folder and one ngspice thread each; a seed repeats "
+                   "a run exactly with the same count")
+@click.option("--out", default="build/size", show_default=True, help="folder for the tables, plot and chosen sizing")
+@click.option("--corners", default=None, help="comma-separated corners in place of the spec's (crossings dropped)")
+@click.option("--no-first", is_flag=True, help="start without the model's first sizing")
+@click.option("--finalists", "finalist_count", default=None, type=int, help="finalists to judge (default: the spec's)")
+def size_ai(spec_path, trials, seed, workers, out, corners, no_first, finalist_count):
+    """Optuna on the attempt-3 filter with the wiring in, then the finalists' kick, mismatch and
+    cc_open runs."""
+    from namlay.size import optimize
+    spec = optimize.load_spec(spec_path)
+    if finalist_count is not None:
+        if finalist_count < 0:
+            raise NamlayError(f"--finalists must not be negative, got {finalist_count}")
+        spec = spec.but(finalists=finalist_count)
+    if corners:
+        from namlay.sim import ngspice
+        names = tuple(name.strip() for name in corners.split(",") if name.strip())
+        if not names:
+            raise NamlayError("--corners names no corner")
+        for name in names:
+            ngspice.corner(name)
+        spec = spec.but(corners=names, crossings=(),
+                        headroom_corners=tuple(name for name in spec.headroom_corners if name in names))
+    folder = Path(out)
+    click.echo(f"{trials} trials at {', '.join(spec.corners)} (crossings {', '.join(spec.crossings) or 'none'}), "
+               f"seed {seed}, {workers} workers, wiring {spec.wiring}", err=True)
+    trials_run = optimize.search(spec, trials, seed, workers, folder / "runs", first=not no_first)
+    table = optimize.write_table(spec, trials_run, folder / "trials.csv")
+    optimize.write_json(spec, trials_run, folder / "trials.json")
+    click.echo(f"wrote {table} and {folder / 'trials.json'}")
+    click.echo(optimize.corner_table(spec, optimize.ranked(trials_run)[:10]))
+    optimize.plot(spec, trials_run, folder / "trials.png")
+    click.echo(f"wrote {folder / 'trials.png'}")
+    if spec.finalists < 1:
+        return
+    found = optimize.finalists(spec, trials_run, workers, folder / "runs")
+    report = optimize.finalist_report(spec, found)
+    (folder / "finalists.txt").write_text(report + "\n")
+    click.echo(report)
+    chosen = optimize.choose(spec, found)
+    if chosen is None:
+        click.echo("every finalist is refused, so no sizing is chosen")
+        return
+    path = folder / "chosen.toml"
+    path.write_text(optimize.sizing_text(chosen.trial.sizing, f"trial {chosen.trial.number} of namlay size ai "
+                                         f"--spec {spec_path} --trials {trials} --seed {seed} --workers {workers}"))
+    click.echo(f"chosen: trial {chosen.trial.number}, wrote {path}")
+
+
+@size.command("table")
+@click.option("--spec", "spec_path", default="specs/wur_2g45.yaml", show_default=True, help="the spec of the run")
+@click.option("--trials", "trials_path", default="build/size/trials.json", show_default=True,
+              help="trials.json of a run of namlay size ai")
+@click.option("--out", default=None, help="folder for the table and plot (default: beside trials.json)")
+def size_table(spec_path, trials_path, out):
+    """Write the trial table, the per-corner table and the plot of a finished run again."""
+    from namlay.size import optimize
+    spec = optimize.load_spec(spec_path)
+    trials_run = optimize.load_trials(spec, trials_path)
+    folder = Path(out) if out else Path(trials_path).parent
+    click.echo(f"wrote {optimize.write_table(spec, trials_run, folder / 'trials.csv')}")
+    click.echo(optimize.corner_table(spec, optimize.ranked(trials_run)[:10]))
+    optimize.plot(spec, trials_run, folder / "trials.png")
+    click.echo(f"wrote {folder / 'trials.png'}")
+
+
+@main.group()
 def bench():
     """The filter's benches: calibration, then one kind of figure, printed as "name = number"."""
 

@@ -50,8 +50,9 @@ def test_log_slope_of_a_square_root_by_hand():
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "on the attempt-3 sizing, with V_D at V_T3 + V_T4, Zin at X of ai has no self-resonance between 0.1 and "
-    "20 GHz at one or more of the eight control currents, so no slope can be taken"))
+    "on the sizing of namlay size ai (trial 172), V_D at V_T3 + V_T4 is 0.468 V at tt, where Zin at X of ai "
+    "resonates at 2.09, 1.97 and 0.90 GHz at 8, 10.5 and 13.7 uA and is never inductive between 0.1 and 20 GHz "
+    "at the five currents above, so no slope can be taken"))
 def test_resonance_tracks_the_root_of_the_control_current_near_2_vt(tmp_path):
     result = ai.run_deck(tmp_path, ngspice.corner("tt"), slope_control(SLOPE_CURRENTS))
     omega = np.array([2 * math.pi * measure.self_resonance_hz(*ai.read_zin(tmp_path / f"slope_{index}.txt"))
@@ -95,8 +96,8 @@ WINDOW_CURRENTS = (10e-6, 25e-6, 45e-6)
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "at ff and 85 C no step of the V_D grid keeps 50 mV on both M1 and M3 of ai (best least margin 28 to "
-    "34 mV at 10, 25 and 45 uA); the other four corners have windows 75 to 250 mV wide"))
+    "at ff and 85 C no step of the V_D grid keeps 50 mV on both M1 and M3 of ai (best least margin 18, 12 and "
+    "-4 mV at 10, 25 and 45 uA); the other four corners have windows of one to ten grid steps"))
 def test_m1_and_m3_have_a_v_d_window_at_five_corners():
     """At each of the zin bench's three control currents some step of the calibration's V_D grid
     keeps 50 mV of V_DS - V_DSsat on both M1 and M3 of ai, at tt, ss_hot, ff_cold and the crossings

@@ -1,4 +1,5 @@
 import json
+import re
 
 import klayout.db as kdb
 import pytest
@@ -80,7 +81,8 @@ def test_sizing_without_gate_resistor_is_refused(tmp_path):
 
 
 def test_sizing_with_fingers_on_m1_is_refused(tmp_path):
-    text = bpf.SIZING.read_text().replace("[m1]\nw = 5.29\nl = 0.13", "[m1]\nw = 5.29\nl = 0.13\nng = 2")
+    text, count = re.subn(r"(\[m1\]\nw = [^\n]+\nl = [^\n]+)", r"\1\nng = 2", bpf.SIZING.read_text())
+    assert count == 1
     sizing = tmp_path / "sizing.toml"
     sizing.write_text(text)
     with pytest.raises(NamlayError, match="m1 with one finger"):

@@ -1,3 +1,4 @@
+import math
 import tomllib
 from pathlib import Path
 
@@ -5,6 +6,9 @@ import numpy as np
 import pytest
 
 from namlay.bench import bpf
+from namlay.bench import calibrate as calibration
+from namlay.bench.ac import NO_OPERATING_POINT, AcBench, NoOperatingPoint
+from namlay.bench.ac import Point as AcPoint
 from namlay.errors import NamlayError
 from namlay.sim import ngspice
 
@@ -279,3 +283,47 @@ def test_s21_bench_prints_its_figures(run_namlay):
     for name in ("f0_ghz", "gain_db", "bw_mhz", "idd_ua", "ripple_db", "vd_v", "ib1_ua", "x1_peak_db"):
         assert name in figures
     assert "round 3" in done.stderr
+
+
+# a point without an operating point
+
+class _StopsAtHighVd(AcBench):
+    """Runs no ngspice: a run that holds V_D = 0.9 V stops as ngspice does without an operating point."""
+
+    def run(self, label, netlist, control, read=None):
+        self.runs += 1
+        if "alter vvd dc=0.9\n" in control + "\n":
+            raise NoOperatingPoint(f"{self.name} {label} failed in /tmp/x: Error: Transient op failed, "
+                                   "timestep too small")
+        return [AcPoint(0.0, 0.0, {"idd": 1e-4}) for line in control.splitlines() if line == "op"]
+
+
+def test_a_run_without_an_operating_point_is_split_and_only_that_point_fails():
+    bench = _StopsAtHighVd("bpf", "", knobs=lambda vd, ib: [f"alter vvd dc={vd:g}"], first="", s21="",
+                           op={"idd": "-i(vdd)"})
+    found = bench.evaluate([(0.7, 1e-5), (0.9, 1e-5), (0.8, 1e-5)])
+    assert [bool(point.problem) for point in found] == [False, True, False]
+    assert found[1].problem.startswith("ngspice found no operating point (Error: Transient op failed")
+    assert (found[1].vd, found[1].ib) == (0.9, 1e-5) and math.isnan(found[1].op["idd"])
+    assert not found[1].first_stable and found[1].f0_hz is None
+    # one run of three points, then one run of each
+    assert bench.runs == 4
+
+
+def test_only_a_missing_operating_point_is_read_as_one():
+    for text in ("Error: Transient op failed, timestep too small", "gmin stepping failed", "singular matrix"):
+        assert NO_OPERATING_POINT.search(text)
+    for text in ("ngspice exited 1", "Timestep too small; time = 1e-8", "the deck wrote no ac_0.txt"):
+        assert not NO_OPERATING_POINT.search(text)
+
+
+def test_a_final_point_without_s21_prints_failing_numbers(capsys):
+    point = AcPoint(0.7, 2e-5, {"idd": math.nan}, problem="ngspice found no operating point (op failed)")
+    outcome = calibration.Outcome(0.7, 2e-5, point, problem="the final point failed")
+    figures = bpf.s21_figures(bpf.Calibrated(outcome, 1.4e-5))
+    assert figures["f0_ghz"] == 0.0 and figures["gain_db"] == pytest.approx(-240.0)
+    assert figures["band_measured"] == 0.0 and figures["calibration_met"] == 0.0
+    bpf.print_figures(figures)
+    printed = capsys.readouterr().out
+    assert "f0_ghz = 0\n" in printed and "gain_db = -240\n" in printed
+    assert "idd_ua" not in printed and "nan" not in printed

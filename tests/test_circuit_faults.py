@@ -32,14 +32,9 @@ def test_patched_copy_holds_the_fault(tmp_path):
     assert "XCC " in (ROOT / "cells" / "bpf.spice").read_text()
 
 
-@pytest.mark.parametrize("corner", [
-    pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason=(
-        "with the loss knob free the calibration stops IB2 at 7 uA on a negative conductance and ends "
-        "with IB1 at its top, where g_m4 / g_m3 is 0.04"))),
-    "ff_cold",
-])
+@pytest.mark.parametrize("corner", ["tt", "ff_cold"])
 def test_upsized_m4_reaches_g_m3_at_the_calibrated_point(tmp_path, corner):
-    # the wide M4 takes over from M3 at ff_cold, where g_m4 / g_m3 is about 2.9
+    # the wide M4 takes over from M3, where g_m4 / g_m3 is about 3.6 at tt and 37 at ff_cold
     copy = circuit_faults.patched_copy("m4_upsized", tmp_path)
     found = circuit_faults.calibrated(copy, corner)
     print(f"g_m4 / g_m3 {circuit_faults.gm_ratio(found.point.op):.2f}")

@@ -41,24 +41,32 @@ def test_release_from_the_second_state_ends_normal(found, corner, current):
     assert problem == ""
 
 
-# a latching M4 (2/0.295 um, which a plain .op still finds normal at ss_hot)
+# a latching M4 that a plain .op still finds normal at ss_hot: 2/0.295 um did so on the sizing of
+# the loss-knob study, and on the sized filter the .op already finds it latched, so that case is a
+# listed miss beside 1.11/0.295 um, which shows it now
 
-def test_a_latching_m4_stays_in_the_second_state(tmp_path):
+@pytest.mark.parametrize("width", [
+    pytest.param(2.0, marks=pytest.mark.xfail(strict=True, reason=(
+        "on the sized filter a plain .op already finds 2/0.295 um latched at ss_hot (X1 - P1 is -125 mV), "
+        "so the case no longer shows what the release adds"))),
+    1.11,
+])
+def test_a_latching_m4_stays_in_the_second_state(tmp_path, width):
     cell = tmp_path / "bpf.spice"
-    cell.write_text(sizing.cell_text(sizing.load().but(m4=sizing.Mos(2.0, 0.295))))
+    cell.write_text(sizing.cell_text(sizing.load().but(m4=sizing.Mos(width, 0.295))))
     normal, released, problem = at_point("ss_hot", cell=cell)
     print(problem)
     assert normal["x1"] - normal["p1"] > dcstate.NORMAL_M3_DROP_V
     assert problem.startswith("released from the second state")
 
 
-# where the latch starts: the committed M4 is 0.15/1.0 um
+# where the latch starts: the committed M4 is 0.16/1.18 um, and the cases keep the sizes of the
+# loss-knob study (0.15/1.0 um then)
 
 BOUND_CASES = [((0.3, 1.0), corner, False) for corner in CORNERS] + [((0.5, 1.0), "ff_cold", True)]
 BOUND_CASES += [((1.11, 0.295), corner, True) for corner in CORNERS]
 # a listed miss: with the loss knob at 14 uA at ff_cold (10.1 uA on the paired control before it),
-# twice the committed width of M4 latches there, so the margin to the latch at ff_cold is now under
-# a factor of 2 in width (design review G19)
+# 0.3/1.0 um latches there, under 2.2 times the W/L of the committed 0.16/1.18 um (design review G19)
 NARROW_MARGIN = {2: "0.3/1.0 um latches at ff_cold with the knob at 14 uA"}
 LATCHED = ("released from the second state", "the operating point is not normal")
 
@@ -82,7 +90,7 @@ def bound(tmp_path_factory):
                  marks=[pytest.mark.xfail(strict=True, reason=NARROW_MARGIN[index])] if index in NARROW_MARGIN else [])
     for index, ((w, l), c, _) in enumerate(BOUND_CASES)])
 def test_latch_bound_of_m4(bound, index):
-    """Twice the committed width of M4 at the same length should still release at every corner,
+    """0.3/1.0 um (twice the width of the loss-knob study's M4) should still release at every corner,
     0.5/1.0 um latches at ff_cold, and the 1.11/0.295 um of attempt 2 latches at every corner, either
     from the held state or already in the plain operating point."""
     _, _, latches = BOUND_CASES[index]

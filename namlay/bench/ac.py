@@ -1,6 +1,8 @@
 """Operating point and AC response of a testbench at a list of knob settings, in one ngspice run."""
 
+import math
 import os
+import re
 import shutil
 import tempfile
 from dataclasses import dataclass, field
@@ -12,6 +14,14 @@ from namlay.errors import NamlayError
 from namlay.sim import measure, ngspice
 
 SWEEP = (0.5e9, 4.5e9, 401)
+
+# how ngspice says that it found no operating point
+NO_OPERATING_POINT = re.compile(r"op failed|gmin stepping failed|source stepping failed|singular matrix|"
+                                r"iteration limit reached", re.I)
+
+
+class NoOperatingPoint(NamlayError):
+    """ngspice found no operating point in a run."""
 
 
 def signoff_environment(*extra):
@@ -121,7 +131,8 @@ class AcBench:
         try:
             result = ngspice.run(self.job(label, netlist, control), folder=folder)
             if result.failed:
-                raise NamlayError(f"{self.name} {label} failed in {folder}: {result.failed}{result._why()}")
+                kind = NoOperatingPoint if NO_OPERATING_POINT.search(result.failed) else NamlayError
+                raise kind(f"{self.name} {label} failed in {folder}: {result.failed}{result._why()}")
             return read(result, folder) if read else result
         finally:
             if not keep:
@@ -154,8 +165,19 @@ class AcBench:
             raise NamlayError(f"{self.name}: a point is (vd, ib) or (vd, ib, knob), got {points!r}")
         if not points:
             raise NamlayError(f"{self.name}: no points to evaluate")
-        return self.run(label, self.netlist, self._control(points),
-                        lambda result, folder: self._read(result, folder, points, label))
+        try:
+            return self.run(label, self.netlist, self._control(points),
+                            lambda result, folder: self._read(result, folder, points, label))
+        except NoOperatingPoint as error:
+            # A run stops at the first point without an operating point, and what it printed after
+            # that is not to be trusted, so each point is run again on its own. A point that still
+            # has none is a failed reading, which the calibration treats as unusable.
+            if len(points) > 1:
+                return [found for point in points for found in self.evaluate([point], label)]
+            vd, ib, *knob = points[0]
+            reason = str(error).splitlines()[0].split(": ", 1)[-1]
+            return [Point(vd, ib, {name: math.nan for name in self.op}, knob=knob[0] if knob else None,
+                          problem=f"ngspice found no operating point ({reason})")]
 
     def _read(self, result, folder, points, label):
         found = []

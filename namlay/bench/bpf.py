@@ -250,6 +250,9 @@ def s21_figures(calibrated):
             magnitude = 20 * np.log10(np.maximum(np.abs(point.s21), measure.FLOOR))
             peak = int(np.argmax(magnitude))
             figures.update(gain_db=float(magnitude[peak]), f0_ghz=float(point.freq[peak]) / 1e9)
+        else:
+            # no operating point, so no S21: the floor and a centre at 0 Hz fail the rows on a number
+            figures.update(gain_db=20 * math.log10(measure.FLOOR), f0_ghz=0.0)
         return figures
     figures["band_measured"] = 1.0
     figures["gain_db"] = band.gain_db
@@ -262,8 +265,11 @@ def s21_figures(calibrated):
 
 
 def print_figures(figures, stream=None):
+    """Each figure as a "name = number" line; one that is not a number is left out, so its row
+    fails as missing."""
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}", file=stream, flush=True)
+        if math.isfinite(value):
+            print(f"{name} = {value:.6g}", file=stream, flush=True)
 
 
 # the committed typical point, read by the mc and startup decks

@@ -185,7 +185,9 @@ class Calibration:
         window, walked, ended = [], [], ""
         for vd, reading in zip(steps, readings):
             if not reading.first_stable:
-                ended = f", the walk ended at {vd:.3f} V on a negative node conductance"
+                problem = getattr(reading, "problem", "")
+                ended = f", the walk ended at {vd:.3f} V " + (f"where {problem}" if problem
+                                                               else "on a negative node conductance")
                 break
             margins = self.margins(reading)
             walked.append((vd, margins))
@@ -265,10 +267,10 @@ class Calibration:
         for knob, reading in zip(steps, readings):
             # a negative conductance shows as a falling phase lag at the first resonator's peak or at S21's
             if not reading.first_stable or (reading.f0_hz is not None and not reading.stable):
+                what = getattr(reading, "problem", "") or "a negative conductance"
                 if chosen is None:
-                    return steps[0], f"shows a negative conductance at the bottom of its range ({knob * 1e6:.2f} uA)"
-                self.knob_note = (f"stopped at {chosen * 1e6:.2f} uA ({_db(gain)}), since the next step shows "
-                                  "a negative conductance")
+                    return steps[0], f"shows {what} at the bottom of its range ({knob * 1e6:.2f} uA)"
+                self.knob_note = f"stopped at {chosen * 1e6:.2f} uA ({_db(gain)}), since the next step shows {what}"
                 return chosen, ""
             chosen, gain = knob, self.gain_db(reading)
             if gain is not None and gain >= settings.gain_target_db:

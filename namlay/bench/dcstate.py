@@ -59,7 +59,9 @@ def released_point(corner, vd, ib1, text, state=SECOND_STATE, ib2=None):
     """The voltages at X and P while held (held_ names) and at the end of the transient."""
     bench = _bench(corner, held_cell(text, state))
     lines = ["op"] + [f'echo "held_{node} = $&v(xdut.{node})"' for node in STATE_NODES]
-    lines += [f"tran 0.1n {SETTLE_S:.6g}"]
+    # The trapezoidal rule stops on P at the end of the release at ss_hot and ff_cold (a time step
+    # too small), so the release runs with Gear integration, which settles to the same DC state.
+    lines += ["option method=gear", f"tran 0.1n {SETTLE_S:.6g}"]
     for node in STATE_NODES:
         lines += [f"let {node}_wave = v(xdut.{node})", f"let {node}_end = {node}_wave[length({node}_wave) - 1]",
                   f'echo "{node} = $&{node}_end"']

@@ -109,8 +109,8 @@ class Point:
                 and (not headroom or min(self.headroom) >= HEADROOM_V) and self.op["idd"] <= supply_cap)
 
 
-def filter_bench(sizing, corner, wiring=()):
-    return benches.FilterBench(corner=ngspice.corner(corner), sizing=sizing, cells=INCLUDES,
+def filter_bench(sizing, corner, wiring=(), folder=None):
+    return benches.FilterBench(corner=ngspice.corner(corner), sizing=sizing, cells=INCLUDES, folder=folder,
                                cells_text=bpf.netlist(sizing, wiring=wiring), op={**benches.OP, **device_op(sizing)})
 
 
@@ -342,9 +342,17 @@ def plot(results, path):
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("S21 (dB)")
     axis.set_ylim(-30, 30)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
+    save_figure(figure, [axis], path, 120)
+
+
+def save_figure(figure, axes, path, dpi):
+    """Grid and legend on each axis, then the PNG."""
+    import matplotlib.pyplot as plt
+
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=8)
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=120)
+    figure.savefig(path, dpi=dpi)
     plt.close(figure)

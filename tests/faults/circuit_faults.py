@@ -34,10 +34,9 @@ HEADERS = {
 Deliberate test bug for the filter schematic. Apply it to a scratch copy only.
 It widens M4 of both inductors from {m4_w} um to {fault_w} um (L {fault_l} um, {fault_ng} fingers).
 With the calibration free to run, loss knob included, no V_D keeps the headroom of M1 and M3 at
-tt and ss_hot and IB1 ends at the top of its range, and at ff_cold the centre ends 30 MHz off
-2.44 GHz with M3 out of saturation (g_m4 / g_m3 {gm_ratio} at tt, ss_hot, ff_cold). The centre
-ends at {margins} (tt, ss_hot, ff_cold, from
-'python tests/faults/circuit_faults.py check'), so spec:f0_band must fail, at ss_hot only.
+any corner, and some steps of the calibration at tt find no operating point. M4 takes over from
+M3 at tt and ff_cold (g_m4 / g_m3 {gm_ratio} at tt, ss_hot, ff_cold). {margins} (from
+'python tests/faults/circuit_faults.py check'), so spec:f0_band must fail, at ss_hot and ff_cold.
 """,
     "cc_open": """\
 Deliberate test bug for the filter schematic. Apply it to a scratch copy only.
@@ -50,8 +49,8 @@ the calibrated point is {margins} (tt, ss_hot, ff_cold, from
     "mirror_shrunk": """\
 Deliberate test bug for the filter schematic. Apply it to a scratch copy only.
 It shrinks the mirror outputs that feed X1 and X2 from 1:{ratio} and 1:{ratio_2} to 1:1, so the top of
-the control-current range ({ib_top} uA into IB1) gives X1 a fifth and X2 a third of the current that
-the healthy filter can reach.
+the control-current range ({ib_top} uA into IB1) gives X1 1/{ratio} and X2 1/{ratio_2} of the current
+that the healthy filter can reach.
 With the calibration free to run, {margins} (tt, ss_hot, ff_cold, from
 'python tests/faults/circuit_faults.py check'), against the band of 2.40 to 2.48 GHz.
 spec:f0_band must fail.
@@ -60,11 +59,11 @@ spec:f0_band must fail.
 
 # measured by check on the committed sizing; written into the headers
 MARGINS = {
-    "m4_upsized": "2.414, 2.016 and 2.470 GHz, against the band of 2.40 to 2.48 GHz",
-    "cc_open": "7.6, 8.5 and 7.1 dB, against 13.2, 14.1 and 12.1 dB\nhealthy",
-    "mirror_shrunk": "the centre ends at 2.387, 2.230 and 2.396 GHz with IB1 at the top of its\nrange at tt and ss_hot",
+    "m4_upsized": "The centre ends at 2.441 GHz at tt with S21\nat -52 dB, at 2.070 GHz at ss_hot, and at 0.500 GHz at ff_cold, where S21 has no passband and\nthe bench prints its largest value, against the band of 2.40 to 2.48 GHz",
+    "cc_open": "8.7, 11.6 and 6.5 dB, against 14.7, 14.3 and 13.3 dB\nhealthy",
+    "mirror_shrunk": "no step of IB1 brackets 2.44 GHz and the centre ends at 1.584, 1.486\nand 1.569 GHz",
 }
-GM_RATIO = "0.04, 0.00 and 2.90"
+GM_RATIO = "3.63, 0.03 and 37.2"
 
 
 def sizing_text(text, sizing):
@@ -167,7 +166,12 @@ def check(corners=("tt", "ss_hot", "ff_cold")):
             copy = patched_copy(name, folder)
             for corner in corners:
                 from namlay.bench import bpf as benches
-                found = calibrated(copy, corner)
+                from namlay.errors import NamlayError
+                try:
+                    found = calibrated(copy, corner)
+                except NamlayError as error:
+                    print(f"{name} {corner}: {str(error).splitlines()[0]}", flush=True)
+                    continue
                 figures = benches.s21_figures(found)
                 text = (f"{name} {corner}: V_D {found.outcome.vd:.4f} V, IB1 {found.outcome.ib * 1e6:.2f} uA, "
                         f"IB2 {found.ib2 * 1e6:.2f} uA, "

@@ -5,7 +5,7 @@ make all     # venv, every layout and netlist, then signoff run signoff/bpf.toml
 make test    # venv, then the pytest suite
 ```
 
-Both commands do their own set-up on a fresh machine: they make a venv in `.venv` and install namlay into it with its Python dependencies (click, klayout, numpy, sympy, matplotlib, pytest). The layouts land in `build/gds`.
+Both commands do their own set-up on a fresh machine: they make a venv in `.venv` and install namlay into it with its Python dependencies (click, klayout, numpy, sympy, matplotlib, optuna, PyYAML, pytest). The layouts land in `build/gds`.
 
 namlay designs a current-tuned 2.4 GHz band-pass front end for a wake-up receiver on IHP SG13G2, with no spiral inductors. The filter rebuilds the cross-coupled active inductor of "Wide tunable CMOS active inductor" (Reja, Filanovsky and Moez), section "Tunable active inductor", as two inductors joined by a 50 fF capacitor. The plan is in the architecture notes that the project was started from, and the findings against it are in [doc/design_review.rst](doc/design_review.rst).
 
@@ -61,7 +61,7 @@ prims.mos(w="1.03u", l="0.3u", fingers=4, dev="sg13_lv_pmos")
 
 The pair also takes `--w W1:W2` and `--l L1:L2`, and devices of unequal size must use the apart style, where each dummy takes the size of its neighbour. With `--open-gate` the gate of M1 is the port G1 instead of D2, with no Metal2 of its own. The three Metal2 tracks that run over a pair or mirror need a finger of at least 1.11 um, and the two of the mos row (D and S) need 0.70 um. Dummies have gate, source and drain on the bulk, and their Metal1 runs out to the cell edge as a tab, which the ring generator joins to the ring. The row and the ring are drawn with the kit's `nmos`, `pmos`, `ptap1` and `ntap1` PCells, and the routing is our own.
 
-In the apart style M2 can be narrower, down to the kit's 0.15 um, as M4 of the active inductor is:
+In the apart style M2 can be narrower, down to the kit's 0.15 um, as M4 of the active inductor needs:
 
 ```sh
 namlay prim pair --w 5.29:0.15 --l 0.13:1.0 --fingers 1 --style apart --open-gate -o build/xpair_narrow.gds
@@ -94,9 +94,9 @@ The dummy beside the gap would have its TopVia1 in the route's clearance, so it 
 | xpair31_l675 | NMOS pair of 3 and 1 fingers, 1.5/0.675 um, interdig, in a ptap ring |
 | nmirror14_l515 | NMOS mirror 1:4, 2.5/0.515 um, centroid, in a ptap ring |
 | pxpair11_l295 | PMOS pair of single fingers, 1.11/0.295 um, interdig, two dummies a side, in an ntap ring |
-| xpair_ai | M1 (5.29/0.13 um) and M4 (0.15/1.0 um, narrow) of the active inductor, apart, M1's gate on G1, in a ptap ring |
-| nmos_m3 | M3 of the active inductor, one finger of 8.61/0.365 um, in a ptap ring |
-| pmos_mp | MP of the active inductor, five fingers of 2.06/0.3 um, in an ntap ring |
+| xpair_ai | M1 (6.76/0.13 um) and M4 (0.16/1.18 um, narrow) of the active inductor, apart, M1's gate on G1, in a ptap ring |
+| nmos_m3 | M3 of the active inductor, one finger of 7.96/0.56 um, in a ptap ring |
+| pmos_mp | MP of the active inductor, five fingers of 1.53/0.255 um, in an ntap ring |
 
 signoff runs the kit's DRC without the antenna rules, and runs the density rules only on a cell marked as a finished tile (`density = true`), which none of these is. Neither set of rules has been run on these cells.
 
@@ -111,9 +111,9 @@ signoff runs the kit's DRC without the antenna rules, and runs the density rules
 | ring_deleted | the ring generator draws no tap segments | the layout check inside `make layout` (no closed ptap guard ring) |
 | cap_pitch | the space between MIM units falls from 1.64 um to 0.50 um | the kit's DRC on ccap50f (Mim.b) |
 | ring_metal_cut | the ring generator leaves out its own Metal1 over the right-hand tap segment | the layout check inside `make layout` (the Metal1 of the ring is not closed) |
-| m4_upsized | M4 of both inductors widened from 0.15/1.0 to 40/0.13 um | the s21 bench (f0_band): the centre leaves the band at ss_hot (2.016 GHz); at tt and ff_cold it stays in band |
-| cc_open | the coupling capacitor removed from the schematic | the s21 bench (gain), with the loss knob walking to the top of its range: 7.6, 8.5 and 7.1 dB |
-| mirror_shrunk | the mirrors into X1 and X2 shrunk from 1:5 and 1:3 to 1:1 | the s21 bench (f0_band): the centre ends under the band at every corner |
+| m4_upsized | M4 of both inductors widened from 0.16/1.18 to 40/0.13 um | the s21 bench (f0_band): the centre leaves the band at ss_hot (2.070 GHz) and ff_cold (no passband); at tt it stays in band (2.441 GHz) with S21 at -52 dB |
+| cc_open | the coupling capacitor removed from the schematic | the s21 bench (gain), with the loss knob walking to the top of its range: 8.7, 11.6 and 6.5 dB, so the row fails at tt and ff_cold |
+| mirror_shrunk | the mirrors into X1 and X2 shrunk from 1:5 and 1:4 to 1:1 | the s21 bench (f0_band): the centre ends under the band at every corner |
 
 The circuit-fault patches are written from the committed sizing by `python tests/faults/circuit_faults.py write`, and `check` calibrates each patched copy at the three corners, with the whole calibration free (the loss knob included), and prints the margins that the patch headers quote.
 
@@ -142,9 +142,22 @@ namlay sim mismatch --samples 10 --wiring specs/bpf_wiring.toml                 
 | `namlay.size.admittance` | the admittance at X and P of each candidate at 2.44 GHz and the current it needs, each entry checked with ngspice |
 | `namlay.size.study` | the study's calibration, noise and kick runs |
 
-The findings, the tables per corner and the record of the gain row are in [doc/gain_study.rst](doc/gain_study.rst). The committed topology is attempt 3 of 3. On the schematic without wiring it gives 12.8, 14.9 and 10.3 dB at tt, ss_hot and ff_cold with 385, 470 and 325 uA, and with the wiring of the extracted `ai` the supply reaches 646 uA at ss_hot, so the sizing step still has to buy back the wiring. Attempts 1 and 2 are recorded there too.
+The findings, the tables per corner and the record of the gain row are in [doc/gain_study.rst](doc/gain_study.rst). The committed topology is attempt 3 of 3, with the sizes that `namlay size ai` chose (section "Sizing" below). On the schematic without wiring it gives 14.7, 14.3 and 13.3 dB at tt, ss_hot and ff_cold with 296, 343 and 256 uA. With the wiring of the extracted `ai` it gives 11.1, 12.7 and 8.9 dB with 387, 474 and 322 uA, so the gain row is out of reach with that wiring, and the `bpf` floorplan has to cut it. Attempts 1 and 2 are recorded there too.
 
 `python -m namlay.size.search` is the random search of attempt 2 (seed 20261224, fixed trial counts).
+
+## Sizing
+
+```sh
+namlay size ai --spec specs/wur_2g45.yaml --trials 200 --seed 7 --workers 6
+namlay size ai --trials 2 --corners ss_hot --finalists 0 --out build/size_short   # a short look
+```
+
+`namlay size ai` is the sizing search of attempt 3 (`namlay/size/optimize.py`). `specs/wur_2g45.yaml` holds the table as the optimiser reads it: each binding row with its limit, which a test holds equal to the locked limits, and the design margin beside it (gain at least 12 dB, supply at most 475 uA), the headroom of 50 mV on M1, M3, MP, MQ, MI and MO at tt, ss_hot, ff_cold, ss at -40 C and ff at 85 C, the latch bound of M4, the finalists' checks and the space of widths, lengths, resistors, cmim sides and mirror units that Optuna's TPE sampler varies. The search starts from a first sizing of the sympy model (M1 at the width of the most node Q and the cmim at P that places the odd mode on 2.44 GHz), printed beside the .ac peak of V(X1), and from the sizing of the loss-knob study (`specs/bpf_sizing_knob.toml`).
+
+Each trial writes the filter with the wiring of `specs/bpf_wiring.toml` in and runs the benches' calibration at ss_hot, then at tt and ff_cold only if ss_hot holds, and at the two crossings only if all three hold. It minimises NF at the worst corner, subject to f0 in the band, the gain and supply with their margins, NF within its row, a positive group delay, the headroom and M4's triode current at V_GS = VDD - 0.1 V under half the surplus current at its X node. A corner that did not run counts as broken. Trials are asked six at a time and told in order, so a seed gives the same trials at any `--workers`, each worker with its own run folder and every ngspice run on one thread. A progress line is printed for each corner and trial.
+
+The best three trials (those that hold, by NF, then the rest by their summed violation) run the kick bench at the three corners, 10 mismatch samples at tt with the X1 and X2 resonance of each, and the coupling array opened at the three corners with the calibration and loss knob free. A finalist whose opened filter gives more than 8 dB at a corner, or that rings, is refused, and the first that is not is written to `chosen.toml`. The run writes `trials.csv` (every trial, its values, the figures of each corner it reached, the constraints it broke and the corners it did not reach), `trials.json`, `trials.png` (the summed constraint violation of each trial, and gain against supply at ss_hot) and `finalists.txt` in `--out` (default `build/size`). `namlay size table --trials build/size/trials.json` writes the tables and the plot of a finished run again. The run of record and the sizing it chose are in [doc/gain_study.rst](doc/gain_study.rst), section "Sizing search".
 
 ## Benches
 
