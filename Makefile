@@ -5,7 +5,7 @@ BIN := $(VENV)/bin
 NAMLAY := PYTHONPATH=$(CURDIR) $(BIN)/python -m namlay
 GDS := build/gds
 
-.PHONY: all venv layout check-layout test signoff lock clean
+.PHONY: all venv layout bpf check-layout extract test signoff lock clean
 
 all: layout signoff
 
@@ -42,12 +42,21 @@ layout: venv
 	$(call ringed,pmos_mp,ntap,mos --dev sg13_lv_pmos --w 1.53 --l 0.255 --fingers 5 --dummies 1)
 	$(NAMLAY) check layout $(foreach cell,$(RINGED),$(GDS)/$(cell).gds)
 	$(NAMLAY) cell ai -o $(GDS)/ai.gds
+	$(NAMLAY) cell bpf -o $(GDS)/bpf.gds
+
+# the filter alone, which the circuit faults draw again from their patched schematic
+bpf: venv
+	$(NAMLAY) cell bpf -o $(GDS)/bpf.gds
 
 RINGED := xpair pmirror14 xpair_l135 pmirror62_l545 pmirror44_w3965 xpair31_l675 nmirror14_l515 pxpair11_l295 \
           xpair_ai nmos_m3 pmos_mp
 
 check-layout:
-	$(NAMLAY) check layout $(foreach cell,$(RINGED),$(GDS)/$(cell).gds) $(GDS)/ai.gds
+	$(NAMLAY) check layout $(foreach cell,$(RINGED),$(GDS)/$(cell).gds) $(GDS)/ai.gds $(GDS)/bpf.gds
+
+# the extracted filter, on which the typical point of the mc and startup decks is calibrated
+extract:
+	signoff extract signoff/bpf.toml bpf
 
 test: venv
 	$(BIN)/pytest -q

@@ -284,6 +284,59 @@ Findings on the plan
      - None now. The range is the datasheet's and is not widened. The wiring of the laid-out filter raises the current that ff_cold needs (16.1 uA with the ``ai`` wiring).
      - The calibrated points in ``specs/bpf_corners.toml``.
 
+Findings on the filter layout
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - L1
+     - The sizing added the wiring of an extraction to schematic devices that still ran the kit's pre_layout=1 estimate, which adds the contact and overlap capacitance a layout holds. The extraction already holds it, and Magic's netlist runs its devices with pre_layout=0, so the wiring was counted twice. At one fixed tt point (V_D 0.75 V, IB1 23.25 uA, IB2 14 uA) V(X1) peaks at 2.14 GHz on the schematic with the lumped wiring of the bpf extraction, at 2.42 GHz on the extracted netlist, and at 2.50 GHz on the schematic with the lumped wiring and pre_layout=0. The search of the first sizing run judged the wiring of ``ai`` the same way, so its conclusion that the gain row is out of reach with that wiring (G20) was drawn on a model that was too heavy.
+     - serious
+     - Where the sizing netlist carries wiring capacitors, every MOS line gets pre_layout=0 (``namlay/size/filter.py``). With that the lumped model lands within 3 % of the extraction in the centre at the fixed point, and 1.6 to 1.9 dB under it in gain after calibration (8.0, 9.65 and 5.9 dB against 9.9, 11.3 and 7.5 dB at tt, ss_hot and ff_cold, on the first floorplan).
+     - ``tests/test_wiring.py`` (every MOS line under wiring, none without). The second sizing run, gain study section "Sizing on the extracted wiring".
+   * - L2
+     - The first floorplan of ``bpf`` extracts more wiring on the resonator nodes than the ``ai`` cell that the sizing assumed: 13.6 and 13.7 fF on X1 and X2 (8.3 fF in ``ai``) and 17.7 and 16.8 fF on P1 and P2 (9.2 fF), of which 3.2 and 3.3 fF is X to P in antiphase. The buses of X and P span the MP, RG, pair and M3 parts of one inductor (about 34 and 28 um), and each device row brings its own straps. On the extracted netlist the gain row is missed at tt and ff_cold (9.26 and 6.62 dB) and the supply row at ss_hot (510 uA).
+     - serious
+     - None yet. The three-row floorplan keeps every part of an inductor on one side of the signal channel, but the row primitives and the 1.5 um part pitch set a floor. A denser inductor (M3 and the pair in one diffusion, MP folded beside them) is the next step, and the sizing was run once more on this wiring (L1).
+     - The wiring report in :doc:`bpf`. Pending ``study:wiring:bpf``.
+   * - L3
+     - The long resistors stand in segments, and the Metal1 joins between segments carry 74 fF to VSS on nets the schematic does not name (about 2.6 fF a join). The wiring file can only hold capacitance between named nets, so the lumped model of the sizing leaves it out. On RT1 and RT2 the first join sits one segment (about 10 kOhm) from the tap, where 2.6 fF at 2.44 GHz adds roughly 14 uS of loss to T.
+     - minor
+     - None. The extracted netlist holds the joins, so every signoff bench sees them. ``namlay size wiring`` prints the sum it leaves out and writes it in the file's header.
+     - ``tests/test_wiring.py`` (the sum of unnamed pieces), the figures on the extracted netlist.
+   * - L4
+     - Each loss feed joins one inductor's P to the other inductor's MQ gate through CQ, so with the coupling array on the axis one net of each feed must cross the middle of the RF row. On QG the crossing (about 50 um of Metal2) gives QG1 and QG2 14.7 and 12.8 fF, against a CQ of about 15 fF, so it divides the drive into MQ's gate.
+     - minor
+     - The crossing is put on QG, and the P nodes stay on their own side, because wiring at P loads the resonator directly. The second sizing run reads the QG wiring from the extraction.
+     - The wiring file and the figures on the extracted netlist.
+   * - L5
+     - Every riser is 0.2 um wide, which is over the 0.195 um at which M3.e asks 0.24 um of space along more than 1 um. The router kept 0.21 um (M3.b), and the first ``bpf`` failed M3.e once where a trunk and a riser ran side by side.
+     - serious
+     - Risers and trunks keep 0.24 um from other Metal3, and 0.30 um beside the 0.8 um supply trunks. ``ai`` is drawn identically under the new rule.
+     - drc of ``bpf`` and ``ai`` in signoff.
+   * - L6
+     - In a channel between two rows a riser up from the lower row and a riser down from the upper row collide where their buses lie in the wrong order, and a capacitor pad or a resistor head leaves too little room to move along the pin.
+     - serious
+     - The levels of a channel are ordered by the rows that use them (near row, both, far row), a riser may stand up to 2 um aside on a jog, and the trunks between the channels are placed first in columns of the inductor row that no part takes. Where a pin still finds no slot, every riser is taken up again with that pin first, at most eight times (the floorplan with CP beside CC needed one such retry).
+     - ``make layout`` builds ``bpf`` and the three fault layouts. ``tests/test_bpf_layout.py`` (a net in two channels gets one trunk, resistor segments add up to the schematic's length in both parities).
+   * - L7
+     - The mirrors cannot stand as one centroid array if every output must sit beside its own inductor (R26).
+     - minor
+     - Each mirror is split into arrays on one filtered gate line: the reference with its degeneration and gate filter in the bias row, each output beside its inductor, each array with its dummies and ring. The layout check judges every array as a device row, so the primitive and the check are unchanged. The split costs the matching of a common centroid, and the degeneration resistors (RR, RP, RQ) carry the ratio instead.
+     - ``make check-layout`` on ``bpf``. The mismatch samples on the extracted netlist.
+   * - L8
+     - On the extracted filter the compression bench stopped on every other amplitude at its first time step (time step too small at the join between two segments of RQG_2, a node of 10 kOhm and 0.3 fF), so the bench exited and signoff had no p1db at tt.
+     - serious
+     - The compression deck sets rshunt to 1 TOhm on every node, after which all twelve amplitudes run.
+     - The compress bench at three corners in signoff (12.6 to 14.3 mV on the extracted ``bpf``), ``tests/test_benches.py`` on the schematic.
+
 Cases of the second review
 --------------------------
 

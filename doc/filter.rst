@@ -165,7 +165,7 @@ The headroom is read from the devices by their schematic names (``xdut.xm1_1`` a
 Calibrated points
 -----------------
 
-``namlay bench point`` calibrates the schematic at tt, ss_hot and ff_cold and writes ``specs/bpf_corners.toml`` (V_D, its window, IB1, IB2, the centre and the gain of each corner, from its run at the commit that adopts the sizing search) and ``specs/bpf_point.spi`` (the tt point, which the mc and both startup decks read at every corner). A test calibrates again and compares both files. The zin bench takes its V_D from the corner's entry.
+``namlay bench point`` calibrates the schematic at tt, ss_hot and ff_cold and writes ``specs/bpf_corners.toml`` (V_D, its window, IB1, IB2, the centre and the gain of each corner, from its run at the commit that adopts the sizing search). It calibrates the extracted filter (``build/extracted/bpf.spice``, which ``make extract`` writes) at tt and writes ``specs/bpf_point.spi``, the point that the mc and both startup decks read at every corner, because signoff runs those decks on the extracted netlist. With the wiring in, the typical point moves from IB1 14.6 uA and V_D 0.70 V to 24.5 uA and 0.75 V. Tests calibrate again and compare both files. The zin bench takes its V_D from the corner's entry.
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,7 @@
-"""Cells drawn from the primitives: the active inductor `ai`."""
+"""Cells drawn from the primitives: the active inductor `ai` and the filter `bpf`."""
 
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from namlay import prims
@@ -10,7 +12,7 @@ from namlay.size import filter as bpf
 from namlay.units import spice_um
 
 ROOT = Path(__file__).resolve().parents[1]
-AI_SCRIPT = ROOT / "layout" / "ai.py"
+ROUTER = ROOT / "layout" / "route.py"
 PICTURE_SCRIPT = ROOT / "layout" / "picture.py"
 
 # nets in the order their buses are packed, nearest the parts first; X and P take the channel
@@ -32,12 +34,13 @@ def ai_parts(sizing, folder):
     s = sizing
     if not s.r_gate or not s.c_p_side:
         raise NamlayError("the ai layout is drawn for a sizing with a gate resistor and a cmim at P")
-    for name, mos in (("m1", s.m1), ("m3", s.m3), ("m4", s.m4)):
+    for name, mos in (("m1", s.m1), ("m3", s.m3)):
         if mos.ng != 1:
             raise NamlayError(f"the ai layout draws {name} with one finger, and the sizing asks for {mos.ng}")
 
-    core = prims.cross_pair(w=f"{_um(s.m1.w)}:{_um(s.m4.w)}", l=f"{_um(s.m1.l)}:{_um(s.m4.l)}", fingers="1",
-                            style="apart", open_gate=True, dev="sg13_lv_nmos", dummies=1,
+    # M4 may take fingers (the m4_upsized fault asks for 8), each of its share of the width
+    core = prims.cross_pair(w=f"{_um(s.m1.w)}:{_um(s.m4.w / s.m4.ng)}", l=f"{_um(s.m1.l)}:{_um(s.m4.l)}",
+                            fingers=(1, s.m4.ng), style="apart", open_gate=True, dev="sg13_lv_nmos", dummies=1,
                             out=folder / "ai_core_pair.gds")
     pair = prims.ring(kind="ptap", around=core.gds, out=folder / "ai_pair.gds")
 
@@ -78,7 +81,7 @@ def build_ai(out="build/gds/ai.gds", sizing_path=bpf.SIZING, log=print):
     log(f"ai: building parts in {parts_folder}")
     parts = ai_parts(sizing, parts_folder)
     log("ai: placing and routing")
-    report = run_script(AI_SCRIPT, {"cell": out.stem, "parts": parts, "signals": SIGNALS, "supplies": SUPPLIES,
+    report = run_script(ROUTER, {"cell": out.stem, "parts": parts, "signals": SIGNALS, "supplies": SUPPLIES,
                                     "below": BELOW, "ports": AI_PORTS},
                         {"gds": out, "report": out.with_suffix(".report.json")})
     left, bottom, right, upper = report["bbox_um"]
@@ -92,3 +95,188 @@ def picture(gds, png, width=1600, height=700):
     if not gds.is_file():
         raise NamlayError(f"{gds} does not exist; build it first")
     run_script(PICTURE_SCRIPT, {"source": str(gds.resolve()), "width": width, "height": height}, {"png": png})
+
+
+# the filter, drawn from its schematic
+BPF_CELL = bpf.CELL
+
+# Rows from the bottom. The two inductors are mirror images about the coupling array, and
+# every part on the right half is drawn mirrored. Row 0 and row 1 face the channel between them,
+# which carries X, P and the taps; row 1 and row 2 face the bias channel above row 1.
+BPF_ROWS = [
+    ["MI", "RQ_1", "MQ_1", "CP_1", "CQ_2", "CT1", "CC", "CT2", "CQ_1", "CP_2", "MQ_2", "RQ_2", "MO"],
+    ["RP_1", "MP_1", "RG_1", "PAIR_1", "M3_1", "RT1", "RT2", "M3_2", "PAIR_2", "RG_2", "MP_2", "RP_2"],
+    ["RR_1", "MR_1", "RF_1", "CF_1", "RIN", "MB", "MPB", "RQG_1", "RQG_2", "RPB", "RO", "CF_2", "RF_2", "MR_2",
+     "RR_2"],
+]
+BPF_STACK = [{"row": 0, "align": "top"}, {"channel": "signal"}, {"row": 1}, {"channel": "bias"}, {"row": 2}]
+BPF_SIGNALS = ["X1", "X2", "P1", "P2", "XG1", "XG2", "T1", "T2", "QG1", "QG2", "SQ1", "SQ2", "IN", "OUT", "S1", "S2",
+               "G1", "G2", "SR1", "SR2", "BI", "SB"]
+BPF_UPPER = ["VSS", "VDD", "VD", "IB1", "IB2"]
+BPF_SUPPLIES = ["VSS", "VDD"]
+# nets that row 1 takes down into the signal channel; the rest of its nets go up into the bias channel
+BPF_BELOW = ["X1", "X2", "P1", "P2", "XG1", "XG2", "T1", "T2"]
+BPF_PORTS = ["IN", "OUT", "IB1", "IB2", "VD", "VDD", "VSS"]
+BPF_LABELS = ["X1", "X2", "P1", "P2"]
+BPF_PART_GAP = 1.5
+# the side of each row that faces its channel, where the capacitors bring their plates down
+BPF_EXITS = {0: "top", 1: "top", 2: "bottom"}
+# longest resistor segment in each row, about the height of its other parts
+SEGMENT_MAX = {0: 19.5, 1: 19.5, 2: 19.5}
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    nets: tuple
+    model: str
+    values: dict
+
+
+def _value_um(text, where):
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)u", text)
+    if not match:
+        raise NamlayError(f"{where}: '{text}' is not a length in um")
+    return float(match.group(1))
+
+
+def read_subckt(path, name="bpf"):
+    """The instances of one subcircuit of a SPICE file, by name without the leading X."""
+    path = Path(path)
+    if not path.is_file():
+        raise NamlayError(f"{path} does not exist")
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    found = {}
+    inside = False
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+            continue
+        if not inside:
+            continue
+        if head == ".ends":
+            return found
+        if not head.startswith("x"):
+            raise NamlayError(f"{path}: line '{line}' of {name} is not a subcircuit instance")
+        values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        terms = [word for word in words[1:] if "=" not in word]
+        if len(terms) < 2:
+            raise NamlayError(f"{path}: instance '{line}' has no nets")
+        found[words[0][1:].upper()] = Instance(words[0][1:].upper(), tuple(terms[:-1]), terms[-1], values)
+    raise NamlayError(f"{path} has no subcircuit {name}" if not inside else f"{path}: {name} has no .ends")
+
+
+def _mos(instance, folder, name):
+    d, g, s, b = instance.nets
+    fingers = int(instance.values.get("ng", "1"))
+    width = _value_um(instance.values["w"], instance.name) / fingers
+    length = _value_um(instance.values["l"], instance.name)
+    core = prims.mos(w=f"{width:.3f}", l=f"{length:.3f}", fingers=fingers, dev=instance.model, dummies=1,
+                     out=folder / f"{name}_core.gds")
+    kind = "ntap" if "pmos" in instance.model else "ptap"
+    part = prims.ring(kind=kind, around=core.gds, out=folder / f"{name}.gds")
+    return {"kind": "gds", "gds": str(part.gds), "nets": {"D": d, "G": g, "S": s, "B": b}}
+
+
+def _pair(m1, m4, folder, name):
+    """M1 with its open gate and M4 cross-coupled in one row, as in ai."""
+    p, xg, s, b = m1.nets
+    x, gate, s4, b4 = m4.nets
+    if gate != p or s4 != s or b4 != b:
+        raise NamlayError(f"{m1.name} and {m4.name} are not the cross-coupled pair of one inductor")
+    widths, lengths, counts = [], [], []
+    for mos in (m1, m4):
+        fingers = int(mos.values.get("ng", "1"))
+        counts.append(fingers)
+        widths.append(f"{_value_um(mos.values['w'], mos.name) / fingers:.3f}")
+        lengths.append(f"{_value_um(mos.values['l'], mos.name):.3f}")
+    core = prims.cross_pair(w=":".join(widths), l=":".join(lengths), fingers=tuple(counts), style="apart",
+                            open_gate=True, dev=m1.model, dummies=1, out=folder / f"{name}_core.gds")
+    part = prims.ring(kind="ptap", around=core.gds, out=folder / f"{name}.gds")
+    return {"kind": "gds", "gds": str(part.gds), "nets": {"D1": p, "D2": x, "G1": xg, "S": s, "B": b}}
+
+
+def _cap(instance, folder, name, exit_side):
+    plus, minus = instance.nets
+    side = _value_um(instance.values["w"], instance.name)
+    if abs(side - _value_um(instance.values["l"], instance.name)) > 1e-9:
+        raise NamlayError(f"{instance.name} is not square, and the single MIM part is")
+    part = prims.mim_single(f"{side:.3f}", exit_side=exit_side, out=folder / f"{name}.gds")
+    return {"kind": "gds", "gds": str(part.gds), "nets": {"PLUS": plus, "MINUS": minus}}
+
+
+def _array(instance, folder, name, exit_side):
+    plus, minus = instance.nets
+    part = prims.cap(kind="cap_cmim", value="50f", exit_side=exit_side, out=folder / f"{name}.gds")
+    return {"kind": "gds", "gds": str(part.gds), "nets": {"PLUS": plus, "MINUS": minus}}
+
+
+def bpf_parts(instances, folder, log=print):
+    """Each instance of the schematic as a part, in the rows of the floorplan."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    planned = {name for row in BPF_ROWS for name in row}
+    pairs = {f"PAIR_{k}": (f"M1_{k}", f"M4_{k}") for k in (1, 2)}
+    drawn = {name for name in planned if not name.startswith("PAIR_")} | {m for pair in pairs.values() for m in pair}
+    strays = sorted(set(instances) - drawn)
+    if strays:
+        raise NamlayError(f"the floorplan has no place for {', '.join(strays)}")
+
+    parts = []
+    for row, names in enumerate(BPF_ROWS):
+        middle = (len(names) - 1) / 2
+        for index, name in enumerate(names):
+            if name in pairs:
+                m1, m4 = (instances.get(member) for member in pairs[name])
+                if m1 is None or m4 is None:
+                    raise NamlayError(f"the schematic has no {' and '.join(pairs[name])} for {name}")
+                part = _pair(m1, m4, folder, name.lower())
+            elif name not in instances:
+                log(f"bpf: {name} is not in the schematic, so it is not drawn")
+                continue
+            else:
+                instance = instances[name]
+                if instance.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                    part = _mos(instance, folder, name.lower())
+                elif instance.model == "rppd":
+                    length = _value_um(instance.values["l"], name)
+                    part = {"kind": "rppd", "w": _value_um(instance.values["w"], name), "l": length,
+                            "segment_max": SEGMENT_MAX[row], "nets": list(instance.nets[:2])}
+                elif instance.model == "cap_cmim":
+                    part = _cap(instance, folder, name.lower(), BPF_EXITS[row])
+                elif instance.model == "ccap50f":
+                    part = _array(instance, folder, name.lower(), BPF_EXITS[row])
+                else:
+                    raise NamlayError(f"the bpf layout has no part for {name} ({instance.model})")
+            part.update(name=name.lower(), row=row, mirror=index > middle)
+            parts.append(part)
+    return parts
+
+
+def build_bpf(out="build/gds/bpf.gds", cell_path=BPF_CELL, log=print):
+    """Draw the bpf cell from the schematic's instances: its parts in OUT's folder, then the routed top cell."""
+    out = Path(out)
+    if out.suffix.lower() != ".gds":
+        raise NamlayError(f"output '{out}' must end in .gds")
+    instances = read_subckt(cell_path, "bpf")
+    folder = out.parent / "bpf_parts"
+    log(f"bpf: building {len(instances)} instances as parts in {folder}")
+    parts = bpf_parts(instances, folder, log)
+    log(f"bpf: placing {len(parts)} parts in {len(BPF_ROWS)} rows and routing")
+    report = run_script(ROUTER, {"cell": out.stem, "parts": parts, "signals": BPF_SIGNALS, "supplies": BPF_UPPER,
+                                 "wide": BPF_SUPPLIES, "below": BPF_BELOW, "ports": BPF_PORTS, "labels": BPF_LABELS,
+                                 "stack": BPF_STACK, "part_gap": BPF_PART_GAP, "align": "axis"},
+                        {"gds": out, "report": out.with_suffix(".report.json")})
+    left, bottom, right, upper = report["bbox_um"]
+    log(f"bpf: {out} is {right - left:.2f} x {upper - bottom:.2f} um ({(right - left) * (upper - bottom):.0f} um2)")
+    return report

@@ -5,6 +5,7 @@ import click
 
 from namlay.errors import NamlayError
 from namlay.prims import CAP_EXITS
+from namlay.prims.mim import SINGLE_EXITS
 
 
 def _report(result):
@@ -97,6 +98,18 @@ def prim_cap(kind, value, exit_side, out, name):
     _report(prims.cap(kind=kind, value=value, out=out, cell=name, exit_side=exit_side))
 
 
+@prim.command("mim")
+@click.option("--side", required=True, help="side of the square MIM in um, 1.145 to 20")
+@click.option("--exit", "exit_side", type=click.Choice(SINGLE_EXITS), default="bottom", show_default=True,
+              help="side from which a Metal3 route reaches both pads")
+@click.option("-o", "--out", default=None, help="output GDS (default: build/cmim_SIDE.gds)")
+@click.option("--name", default=None, help="cell name (default: the file's stem)")
+def prim_mim(side, exit_side, out, name):
+    """One cap_cmim without dummies, PLUS and MINUS on Metal3 pads."""
+    from namlay import prims
+    _report(prims.mim_single(side, exit_side=exit_side, out=out, cell=name))
+
+
 @main.group()
 def cell():
     """Cells drawn from the primitives."""
@@ -114,6 +127,20 @@ def cell_ai(out, sizing_path, png):
     click.echo(f"wrote {out}")
     if png:
         cells.picture(out, png)
+        click.echo(f"wrote {png}")
+
+
+@cell.command("bpf")
+@click.option("-o", "--out", default="build/gds/bpf.gds", show_default=True, help="output GDS; its parts go beside it")
+@click.option("--schematic", "cell_path", default=None, help="SPICE of the filter (default: cells/bpf.spice)")
+@click.option("--picture", "png", default=None, help="also write a PNG of the layout here")
+def cell_bpf(out, cell_path, png):
+    """The filter: every instance of its schematic as a primitive, in three rows around two channels."""
+    from namlay import cells
+    cells.build_bpf(out, cell_path or cells.BPF_CELL, log=lambda text: click.echo(text, err=True))
+    click.echo(f"wrote {out}")
+    if png:
+        cells.picture(out, png, 1400, 1400)
         click.echo(f"wrote {png}")
 
 
@@ -282,6 +309,7 @@ def size_ai(spec_path, trials, seed, workers, out, corners, no_first, finalist_c
     click.echo(optimize.corner_table(spec, optimize.ranked(trials_run)[:10]))
     optimize.plot(spec, trials_run, folder / "trials.png")
     click.echo(f"wrote {folder / 'trials.png'}")
+
     if spec.finalists < 1:
         return
     found = optimize.finalists(spec, trials_run, workers, folder / "runs")
@@ -313,6 +341,22 @@ def size_table(spec_path, trials_path, out):
     click.echo(optimize.corner_table(spec, optimize.ranked(trials_run)[:10]))
     optimize.plot(spec, trials_run, folder / "trials.png")
     click.echo(f"wrote {folder / 'trials.png'}")
+
+
+@size.command("wiring")
+@click.option("--from", "source", default="build/extracted/bpf.spice", show_default=True,
+              help="netlist of bpf as `signoff extract signoff/bpf.toml bpf` writes it")
+@click.option("-o", "--out", default="specs/bpf_wiring.toml", show_default=True, help="wiring file to write")
+def size_wiring(source, out):
+    """Rewrite the sizing's wiring file from the extracted filter, net pair by net pair."""
+    from namlay.prims.runner import write_text_atomic
+    from namlay.size import wiring
+    caps, unnamed = wiring.from_extraction(source)
+    write_text_atomic(out, wiring.text(caps, source, unnamed))
+    totals = wiring.totals(caps)
+    for net in ("X1", "X2", "P1", "P2", "T1", "T2", "IN", "OUT", "QG1", "QG2"):
+        click.echo(f"{net:4s} {totals.get(net, 0.0):6.2f} fF")
+    click.echo(f"wrote {out} ({len(caps)} pairs, {unnamed:.2f} fF on unnamed pieces left out)")
 
 
 @main.group()
@@ -404,9 +448,11 @@ def bench_zin(corner, folder):
 @bench.command("point")
 @click.option("--corners", default="tt,ss_hot,ff_cold", show_default=True,
               help="corners to calibrate; the first is the typical point of mc and startup")
-def bench_point(corners):
-    """Calibrate the committed schematic at each corner and write specs/bpf_point.spi and
-    specs/bpf_corners.toml."""
+@click.option("--typical-netlist", "typical", default="build/extracted/bpf.spice", show_default=True,
+              help="netlist of bpf on which the typical point is calibrated (make extract writes it)")
+def bench_point(corners, typical):
+    """Calibrate the committed schematic at each corner for specs/bpf_corners.toml, and the extracted
+    filter at the first corner for specs/bpf_point.spi."""
     from concurrent.futures import ThreadPoolExecutor
 
     from namlay.bench import bpf as benches
@@ -421,13 +467,27 @@ def bench_point(corners):
         bench = benches.FilterBench(corner=corner, log=lambda text: click.echo(f"  {corner.name}: {text}", err=True))
         return bench.calibrate()
 
-    with ThreadPoolExecutor(len(found_corners)) as pool:
+    typical_path = Path(typical)
+    if not typical_path.is_file():
+        raise NamlayError(f"{typical_path} does not exist; run make extract first")
+
+    def extracted():
+        corner = found_corners[0]
+        bench = benches.FilterBench(corner=corner, cells=(typical_path,),
+                                    log=lambda text: click.echo(f"  {corner.name} extracted: {text}", err=True))
+        return bench.calibrate()
+
+    with ThreadPoolExecutor(len(found_corners) + 1) as pool:
+        typical_job = pool.submit(extracted)
         calibrated = dict(zip(names, pool.map(one, found_corners)))
-    benches.POINT.write_text(benches.point_text(calibrated[names[0]], names[0]))
+        typical_point = typical_job.result()
+    benches.POINT.write_text(benches.point_text(typical_point, names[0], f"the extracted netlist ({typical})"))
     benches.CORNER_POINTS.write_text(benches.corners_text(calibrated))
     for name, found in calibrated.items():
         click.echo(f"{name}: V_D {found.outcome.vd:.4f} V, IB1 {found.outcome.ib * 1e6:.3f} uA"
                    + (f" ({found.outcome.problem})" if found.outcome.problem else ""))
+    click.echo(f"{names[0]} extracted: V_D {typical_point.outcome.vd:.4f} V, IB1 {typical_point.outcome.ib * 1e6:.3f} uA"
+               + (f" ({typical_point.outcome.problem})" if typical_point.outcome.problem else ""))
     click.echo(f"wrote {benches.POINT} and {benches.CORNER_POINTS}")
 
 
@@ -447,6 +507,46 @@ def bench_post(deck, folder):
              "startup_late_vd": lambda found: benches.post_startup(found, "startup_late_vd"), "zin": ai.post_zin}
     figures = posts[deck](folder)
     benches.print_figures(figures)
+
+
+@bench.command("wiring")
+@click.option("--netlist", default="build/extracted/bpf.spice", show_default=True,
+              help="netlist of bpf as `signoff extract signoff/bpf.toml bpf` writes it")
+@click.option("--corner", default="tt", show_default=True, help="corner of every run")
+@click.option("--out", default="build/wiring", show_default=True,
+              help="folder for the copies, one run folder a run, wiring.csv and wiring.txt")
+@click.option("--csv", "csv_path", default=None, help="also write the table to this CSV")
+@click.option("--nets", default=",".join(("X1", "X2", "P1", "P2", "T1", "T2", "IN", "OUT")), show_default=True,
+              help="comma-separated nets, each deleted on its own")
+@click.option("--workers", default=2, show_default=True, type=click.IntRange(1, 2), help="runs side by side")
+def bench_wiring(netlist, corner, out, csv_path, nets, workers):
+    """Wiring capacitance of each net of the extracted filter, and its cost in centre and gain with
+    the trim held and with the filter calibrated again."""
+    import time
+
+    from namlay.bench import wiring_report
+
+    start = time.monotonic()
+    report = wiring_report.WiringReport(netlist, corner, out, workers=workers,
+                                        log=lambda text: click.echo(f"  {time.monotonic() - start:6.0f} s  {text}",
+                                                                    err=True))
+    names = [name.strip() for name in nets.split(",") if name.strip()]
+    cases = report.cases(names)
+    click.echo(f"wiring of {', '.join(cases[:-1])} in {netlist} at {corner}: "
+               f"{2 * len(cases) + 2} runs, {workers} at a time", err=True)
+    found = report.run(names)
+    text = wiring_report.table(found)
+    folder = Path(out)
+    (folder / "wiring.txt").write_text(text + "\n")
+    written = [wiring_report.write_csv(found, folder / "wiring.csv")]
+    if csv_path:
+        written.append(wiring_report.write_csv(found, csv_path))
+    click.echo(text)
+    click.echo(f"wrote {', '.join(str(path) for path in written)} and {folder / 'wiring.txt'} "
+               f"in {time.monotonic() - start:.0f} s")
+    failed = [row["case"] for row in found if row["problem"]]
+    if failed:
+        raise NamlayError(f"the wiring report has problems in {', '.join(failed)}; see the table")
 
 
 def run():

@@ -109,7 +109,7 @@ def strip_part(path, width, port="A"):
 
 def route(tmp_path, parts, ports=("X",)):
     params = {"cell": "t", "parts": parts, "signals": ["X"], "supplies": ["VSS"], "below": [], "ports": list(ports)}
-    return run_script(cells.AI_SCRIPT, params, {"gds": tmp_path / "t.gds", "report": tmp_path / "t.report.json"})
+    return run_script(cells.ROUTER, params, {"gds": tmp_path / "t.gds", "report": tmp_path / "t.report.json"})
 
 
 @pytest.mark.parametrize("width, passed", [(0.29, True), (0.28, False)])

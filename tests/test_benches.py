@@ -29,9 +29,14 @@ def calibrated():
     return dict(zip(CORNERS, found))
 
 
-def test_committed_points_are_what_the_calibration_gives_now(calibrated):
-    assert bpf.POINT.read_text() == bpf.point_text(calibrated["tt"], "tt")
+def test_committed_corner_points_are_what_the_calibration_gives_now(calibrated):
     assert bpf.CORNER_POINTS.read_text() == bpf.corners_text(calibrated)
+
+
+def test_committed_typical_point_is_what_the_extracted_filter_gives_now():
+    assert bpf.EXTRACTED.is_file(), f"{bpf.EXTRACTED} is missing; run make extract"
+    found = bpf.FilterBench(corner=ngspice.corner("tt"), cells=(bpf.EXTRACTED,)).calibrate()
+    assert bpf.POINT.read_text() == bpf.point_text(found, "tt", "the extracted netlist (build/extracted/bpf.spice)")
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -327,3 +332,58 @@ def test_a_final_point_without_s21_prints_failing_numbers(capsys):
     printed = capsys.readouterr().out
     assert "f0_ghz = 0\n" in printed and "gain_db = -240\n" in printed
     assert "idd_ua" not in printed and "nan" not in printed
+
+
+# the calibration shared between the benches of one signoff run
+
+class _Outcome:
+    def __init__(self, ib):
+        self.ib, self.vd, self.knob = ib, 0.7, 13e-6
+
+
+def _counting(monkeypatch):
+    calls = []
+
+    def fake(evaluate, settings, ib_start, log, knob=None, tune_knob=False):
+        calls.append(ib_start)
+        return _Outcome(14e-6 + len(calls) * 1e-6)
+
+    monkeypatch.setattr(bpf.calibration, "calibrate", fake)
+    return calls
+
+
+def test_shared_calibration_runs_once_for_the_same_inputs(tmp_path, monkeypatch):
+    calls = _counting(monkeypatch)
+    first = bpf.FilterBench(corner=ngspice.corner("tt"), shared=tmp_path).calibrate()
+    again = bpf.FilterBench(corner=ngspice.corner("tt"), shared=tmp_path).calibrate()
+    assert len(calls) == 1
+    assert again.outcome.ib == first.outcome.ib
+
+
+def test_shared_calibration_runs_again_when_an_input_changes(tmp_path, monkeypatch):
+    calls = _counting(monkeypatch)
+    bpf.FilterBench(corner=ngspice.corner("tt"), shared=tmp_path).calibrate()
+    bpf.FilterBench(corner=ngspice.corner("ss_hot"), shared=tmp_path).calibrate()
+    bpf.FilterBench(corner=ngspice.corner("tt"), shared=tmp_path, cells_text="* other\n").calibrate()
+    bpf.FilterBench(corner=ngspice.corner("tt"), shared=tmp_path).calibrate(ib_start=20e-6)
+    assert len(calls) == 4
+
+
+def test_key_leaves_out_the_comments_of_the_cells_files_only(tmp_path):
+    cells = [tmp_path / name for name in ("a.spice", "b.spice")]
+    body = bpf.CELLS[1].read_text()
+    cells[0].write_text("* The cells of bench s21\n" + body)
+    cells[1].write_text("* The cells of bench kick\n" + body)
+    keys = [bpf.FilterBench(corner=ngspice.corner("tt"), cells=(bpf.CELLS[0], path)).calibration_key()
+            for path in cells]
+    assert keys[0] == keys[1]
+    cells[1].write_text(body.replace("XRO VDD OUT VSS", "XRO VDD OUT VDD"))
+    changed = bpf.FilterBench(corner=ngspice.corner("tt"), cells=(bpf.CELLS[0], cells[1])).calibration_key()
+    assert changed != keys[0]
+
+
+def test_garbled_shared_calibration_fails(tmp_path):
+    bench = bpf.FilterBench(corner=ngspice.corner("tt"), shared=tmp_path)
+    (tmp_path / f"{bench.calibration_key()}.pickle").write_bytes(b"not a pickle")
+    with pytest.raises(NamlayError, match="is garbled"):
+        bench.calibrate()

@@ -480,3 +480,188 @@ def test_cap_twin_matches_committed_schematic(arguments, cell, tmp_path, run_nam
     assert f".subckt {cell} PLUS MINUS" in committed and f".subckt {cell} PLUS MINUS" in twin
     assert sorted(UNIT.findall(twin)) == sorted(UNIT.findall(committed))
     assert len(UNIT.findall(committed)) >= 1
+
+
+# single unit without dummies
+
+SINGLE_SIDES = (1.4, 3.15, 4.05, 5.0)
+SINGLE_LINE = re.compile(r"^X\S* .*$", re.M)
+M3_SPACE = 0.21
+
+
+@pytest.fixture(scope="module")
+def singles(tmp_path_factory):
+    """Each (side, exit) is drawn once for the module."""
+    folder = tmp_path_factory.mktemp("singles")
+    built = {}
+
+    def build(side, exit_side):
+        if (side, exit_side) not in built:
+            out = folder / f"{mim.single_name(side)}_{exit_side}.gds"
+            built[side, exit_side] = prims.mim_single(side, exit_side=exit_side, out=out)
+        return built[side, exit_side]
+
+    return build
+
+
+def corridor(pad, outline, exit_side):
+    """The strip a pad-wide Metal3 wire takes from the pad to the cell's edge on the exit side."""
+    return {"bottom": kdb.Box(pad.left, outline.bottom, pad.right, pad.top),
+            "top": kdb.Box(pad.left, pad.bottom, pad.right, outline.top),
+            "left": kdb.Box(outline.left, pad.bottom, pad.right, pad.top),
+            "right": kdb.Box(pad.left, pad.bottom, outline.right, pad.top)}[exit_side]
+
+
+@pytest.mark.parametrize("exit_side", mim.SINGLE_EXITS)
+@pytest.mark.parametrize("side", SINGLE_SIDES)
+def test_single_pins_sit_inside_the_cell(side, exit_side, singles):
+    made = singles(side, exit_side)
+    report = made.report
+    assert report["side"] == side and report["exit"] == exit_side
+    left, bottom, right, top = report["bbox_um"]
+    assert right - left <= side + 2.5 + 1e-6 and top - bottom <= side + 2.5 + 1e-6
+
+    dbu, region, labels = drawn(made.gds)
+    layout = kdb.Layout()
+    layout.read(str(made.gds))
+    outline = layout.top_cell().dbbox()
+    assert [round(value, 3) for value in (outline.left, outline.bottom, outline.right, outline.top)] == report["bbox_um"]
+
+    metal3 = region(30)
+    found = labels(30)
+    assert set(found) == set(report["pins"]) == {"PLUS", "MINUS"}
+    assert metal3.count() == 2
+    for net, pin in report["pins"].items():
+        assert pin["layer"] == "Metal3"
+        pin_left, pin_bottom, pin_right, pin_top = pin["box_um"]
+        assert left <= pin_left < pin_right <= right and bottom <= pin_bottom < pin_top <= top, f"{net} pad leaves the cell"
+        pad = under(found[net], metal3).bbox().to_dtype(dbu)
+        assert [round(value, 3) for value in (pad.left, pad.bottom, pad.right, pad.top)] == pin["box_um"]
+
+
+@pytest.mark.parametrize("exit_side", mim.SINGLE_EXITS)
+@pytest.mark.parametrize("side", SINGLE_SIDES)
+def test_single_pads_reach_their_plates(side, exit_side, singles):
+    dbu, region, labels = drawn(singles(side, exit_side).gds)
+    metal3, mims = region(30), region(36)
+    assert mims.count() == 1
+
+    plate = down_to_metal5(under(labels(30)["MINUS"], metal3), region)
+    assert plate.count() == 1 and mims.inside(plate).count() == 1
+
+    island = down_to_metal5(under(labels(30)["PLUS"], metal3), region)
+    assert island.count() == 1 and not island.interacting(plate).count()
+    gap = kdb.Region(island.bbox().enlarged(round(0.24 / dbu) - 1)) & plate
+    assert gap.is_empty(), "the island is closer than 0.24 um to the bottom plate"
+
+    route = region(126).interacting(region(125).interacting(island))
+    assert route.count() == 1 and region(126).count() == 1
+    assert mims.inside(route).count() == 1
+    assert region(129).inside(route).count() == region(129).count() > 0
+
+
+@pytest.mark.parametrize("exit_side", mim.SINGLE_EXITS)
+@pytest.mark.parametrize("side", (SINGLE_SIDES[0], SINGLE_SIDES[-1]))
+def test_single_pads_face_the_exit(side, exit_side, singles):
+    made = singles(side, exit_side)
+    dbu, region, labels = drawn(made.gds)
+    metal3 = region(30)
+    plate = down_to_metal5(under(labels(30)["MINUS"], metal3), region)
+    outline = kdb.DBox(*made.report["bbox_um"]).to_itype(dbu)
+    space = round(M3_SPACE / dbu)
+    for net, point in labels(30).items():
+        pad = under(point, metal3)
+        strip = corridor(pad.bbox(), outline, exit_side)
+        assert ((kdb.Region(strip) - pad) & plate).is_empty(), f"{net} is not on the {exit_side} side of the plate"
+        wire = kdb.Region(strip.enlarged(space, space))
+        assert (wire & (metal3 - pad)).is_empty(), f"a Metal3 wire from the {exit_side} cannot reach {net}"
+
+
+@pytest.mark.parametrize("side", SINGLE_SIDES)
+def test_single_spice_line_matches_the_side(side, singles):
+    made = singles(side, "bottom")
+    text = made.spice.read_text()
+    assert f".subckt {made.cell} PLUS MINUS" in text and f".ends {made.cell}" in text
+    assert SINGLE_LINE.findall(text) == [f"XC1 PLUS MINUS cap_cmim w={side:g}u l={side:g}u"]
+    assert hand_ff(text) == pytest.approx(mim.unit_ff(side))
+
+
+def test_single_default_name(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    made = prims.mim_single("3.15u", exit_side="left")
+    assert made.cell == "cmim_3p15" and made.gds == Path("build") / "cmim_3p15.gds"
+    assert (tmp_path / made.gds).is_file() and (tmp_path / made.gds.with_suffix(".report.json")).is_file()
+
+
+@pytest.mark.parametrize("side", [mim.MIN_SIDE, 1.405, mim.MAX_SIDE], ids=["smallest", "odd-centre", "largest"])
+def test_single_side_limits_build(side, tmp_path):
+    made = prims.mim_single(side, out=tmp_path / "edge.gds")
+    left, bottom, right, top = made.report["bbox_um"]
+    assert right - left <= side + 2.5 + 1e-6 and top - bottom <= side + 2.5 + 1e-6
+    dbu, region, labels = drawn(made.gds)
+    assert region(126).width_check(round(mim.TM1_MIN_WIDTH / dbu)).is_empty()
+
+
+BAD_SIDES = [
+    ("1.14", "below the kit's 1.145 um MIM minimum"),
+    ("1.0u", "below the kit's 1.145 um MIM minimum"),
+    ("20.005", "above the 20 um"),
+    ("25", "above the 20 um"),
+    ("1.4003", "off the 5 nm grid"),
+    ("big", "is not a length"),
+    ("0", "must be positive"),
+    ("-3.15", "must be positive"),
+]
+
+
+@pytest.mark.parametrize("side, message", BAD_SIDES)
+def test_single_bad_side(side, message, tmp_path):
+    with pytest.raises(NamlayError, match=re.escape(message)):
+        prims.mim_single(side, out=tmp_path / "bad.gds")
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("side, message", BAD_SIDES)
+def test_single_bad_side_from_cli(side, message, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", ["namlay", "prim", "mim", "--side", side, "-o", str(tmp_path / "bad.gds")])
+    with pytest.raises(SystemExit) as stop:
+        run()
+    assert stop.value.code == 1
+    error = capsys.readouterr().err
+    assert error.startswith("namlay: error:") and message in error
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("exit_side", ["none", "middle", "", "TOP", None])
+def test_single_unknown_exit(exit_side, tmp_path):
+    with pytest.raises(NamlayError, match=f"unknown exit '{exit_side}'"):
+        prims.mim_single(3.15, exit_side=exit_side, out=tmp_path / "bad.gds")
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("exit_side", ["none", "middle", "TOP", "top,left"])
+def test_single_unknown_exit_from_cli(exit_side, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", ["namlay", "prim", "mim", "--side", "3.15", "--exit", exit_side,
+                                      "-o", str(tmp_path / "bad.gds")])
+    with pytest.raises(SystemExit) as stop:
+        run()
+    assert stop.value.code == 2
+    assert "Invalid value for '--exit'" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_single_unknown_exit_in_generator(tmp_path):
+    params = {"cell": "single", "side": 3.15, "tm1_min_width": mim.TM1_MIN_WIDTH, "exit": "none"}
+    outputs = {"gds": tmp_path / "single.gds", "report": tmp_path / "single.report.json"}
+    with pytest.raises(NamlayError, match="unknown exit 'none'"):
+        run_script("mim_single.py", params, outputs)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_single_from_cli(tmp_path, run_namlay):
+    out = tmp_path / "cf.gds"
+    done = run_namlay("prim", "mim", "--side", "5", "--exit", "right", "-o", str(out))
+    assert done.returncode == 0, done.stderr
+    assert f"wrote {out}" in done.stdout
+    assert "XC1 PLUS MINUS cap_cmim w=5u l=5u" in out.with_suffix(".spice").read_text()
+    assert out.with_suffix(".report.json").is_file()

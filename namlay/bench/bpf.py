@@ -1,8 +1,11 @@
 """The filter's testbench, its calibration and the figures measured at the calibrated point."""
 
+import fcntl
+import hashlib
 import json
 import math
 import os
+import pickle
 import re
 import tomllib
 from dataclasses import dataclass
@@ -22,6 +25,13 @@ MAX_SUPPLY_A = 10e-3
 
 TESTBENCH = ROOT / "benches" / "bpf_testbench.spi"
 
+# Under signoff the s21, noise, kick and compress benches each calibrate the same netlist at the same
+# corner and sample, so the first to finish leaves its outcome here for the others. The key holds
+# every input of the calibration and the code that runs it.
+CALIBRATIONS = ROOT / "build" / "calibration"
+CALIBRATION_CODE = tuple(ROOT / "namlay" / folder / name for folder, name in (
+    ("bench", "ac.py"), ("bench", "bpf.py"), ("bench", "calibrate.py"), ("sim", "measure.py"), ("sim", "ngspice.py")))
+
 # operating-point figures read through the pins and labelled nets only, so they hold on an
 # extracted netlist too
 OP = {
@@ -30,10 +40,163 @@ OP = {
     "vx1": "v(xdut.x1)", "vp1": "v(xdut.p1)", "vx2": "v(xdut.x2)", "vp2": "v(xdut.p2)",
 }
 
-# V_DSsat of M1 and M3 in both inductors, from the devices of the schematic
-HEADROOM_OP = {
-    f"vdsat{device}_{k}": f"@n.xdut.xm{device}_{k}.nsg13_lv_nmos[vdss]" for device in (1, 3) for k in (1, 2)
-}
+
+# M1 and M3 of both inductors, found by model and nets
+
+HEADROOM_MODEL = "sg13_lv_nmos"
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+          "a": 1e-18}
+
+
+@dataclass(frozen=True)
+class Mosfet:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: float
+    length: float
+
+    def size(self):
+        return f"{self.name} (w={self.width * 1e6:.4g}u l={self.length * 1e6:.4g}u)"
+
+
+def _spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    return float(match.group(1)) * _SCALE.get(match.group(2) or "", 1.0)
+
+
+def _logical_lines(text, where):
+    """(where, line) for each line of a SPICE text, with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.sub(r";.*|(?<=\s)\$(?=\s|$).*", "", raw).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NamlayError(f"{where} begins with a continuation line: {raw!r}")
+            lines[-1] = (where, f"{lines[-1][1]} {line[1:].strip()}")
+        else:
+            lines.append((where, line))
+    return lines
+
+
+def _netlist_lines(text, where, folder, seen=()):
+    """The lines in the order ngspice reads them, with each .include read in its place."""
+    found = []
+    for place, line in _logical_lines(text, where):
+        include = re.fullmatch(r"\.inc(?:lude)?\s+(?:\"([^\"]+)\"|'([^']+)'|(\S+))", line, re.I)
+        if not include:
+            found.append((place, line))
+            continue
+        path = Path(next(part for part in include.groups() if part))
+        path = path if path.is_absolute() else folder / path
+        found += _file_lines(path, seen)
+    return found
+
+
+def _file_lines(path, seen=()):
+    path = Path(path).resolve()
+    if path in seen:
+        raise NamlayError(f"{path} includes itself")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NamlayError(f"cannot read the netlist {path}: {error}") from None
+    return _netlist_lines(text, str(path), path.parent, (*seen, path))
+
+
+def filter_subcircuit(cells, text="", name="bpf"):
+    """Where the subcircuit is defined and its body lines. ngspice keeps the first definition, and
+    reads the cells files before the text, so the search goes in that order."""
+    lines = [entry for path in cells for entry in _file_lines(path)]
+    if text:
+        lines += _netlist_lines(text, "the cell text", Path.cwd())
+    body, where, depth = None, None, 0
+    for place, line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if body is None:
+            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+                body, where = [], place
+            continue
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            if depth == 0:
+                return where, body
+            depth -= 1
+        body.append(line)
+    sources = ", ".join([str(path) for path in cells] + (["the cell text"] if text else [])) or "no netlist"
+    if body is None:
+        raise NamlayError(f"no subcircuit {name} in {sources}")
+    raise NamlayError(f"the subcircuit {name} in {where} has no .ends")
+
+
+def _mosfets(where, lines, model=HEADROOM_MODEL):
+    found = []
+    for line in lines:
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        if not words[0].lower().startswith("x"):
+            continue
+        # the nets, then the subcircuit's name, come before the first parameter
+        nets = [word for word in words[1:] if word.lower() != "params:"]
+        nets = nets[:next((index for index, word in enumerate(nets) if "=" in word), len(nets))]
+        if not nets or nets.pop().lower() != model:
+            continue
+        if len(nets) != 4:
+            raise NamlayError(f"{where}: the {model} line {line!r} has {len(nets)} terminals, not 4")
+        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        try:
+            width, length = _spice_number(values["w"]), _spice_number(values["l"])
+        except (KeyError, ValueError):
+            raise NamlayError(f"{where}: the {model} line {line!r} has no readable w and l") from None
+        found.append(Mosfet(words[0].lower(), *(net.lower() for net in nets), width, length))
+    return found
+
+
+def _roles(k):
+    """Description and test of M1 and M3 of inductor k."""
+    p, x = f"p{k}", f"x{k}"
+    return {
+        f"m1_{k}": (f"{HEADROOM_MODEL} between P{k} and VSS with its gate not on VSS",
+                    lambda device: {device.drain, device.source} == {p, "vss"} and device.gate != "vss"),
+        f"m3_{k}": (f"{HEADROOM_MODEL} between X{k} and P{k} with its gate on VD",
+                    lambda device: {device.drain, device.source} == {x, p} and device.gate == "vd"),
+    }
+
+
+def headroom_devices(cells, text=""):
+    """Instance name of M1 and M3 of each inductor in the filter's subcircuit, lowercased as ngspice
+    has it. An extracted netlist renumbers the devices and may swap drain and source, so they are
+    found by their nets."""
+    where, lines = filter_subcircuit(cells, text)
+    mosfets = _mosfets(where, lines)
+    found = {}
+    for k in (1, 2):
+        for role, (description, plays) in _roles(k).items():
+            matches = [device for device in mosfets if plays(device)]
+            if not matches:
+                raise NamlayError(f"no {role.upper()} in subcircuit bpf of {where} (no {description})")
+            first = matches[0]
+            odd = [device for device in matches
+                   if (device.gate, device.bulk, device.width, device.length)
+                   != (first.gate, first.bulk, first.width, first.length)]
+            if odd:
+                raise NamlayError(f"{role.upper()} in subcircuit bpf of {where} is not one device split in fingers: "
+                                  f"{first.size()} beside {', '.join(device.size() for device in odd)}")
+            # fingers of one device share their bias, so the first one stands for all
+            found[role] = first.name
+    return found
+
+
+def headroom_op(devices):
+    """V_DSsat of each device that headroom() reads, vdsat1_1 for M1_1."""
+    return {f"vdsat{role[1:]}": f"@n.xdut.{name}.n{HEADROOM_MODEL}[vdss]" for role, name in devices.items()}
 
 
 def headroom(op):
@@ -77,7 +240,8 @@ class FilterBench:
     and netlist. devices=False leaves out the headroom figures, which read the filter's own devices."""
 
     def __init__(self, corner=None, header=None, cells=None, cells_text="", folder=None, sizing=None,
-                 settings=None, vdd=1.2, log=None, op=None, devices=True):
+                 settings=None, vdd=1.2, log=None, op=None, devices=True, shared=None):
+        self.shared = Path(shared) if shared else None
         self.sizing = sizing or sizing_file.load()
         self.settings = settings or calibration.load()
         self.vdd = vdd
@@ -88,12 +252,14 @@ class FilterBench:
         low_vd, low_ib = self.settings.vd_range[0], self.settings.ib_range[0]
         # the deck's own IB2 before the alter lines set it: the bottom of the knob's range, or of IB1's
         low_knob = (self.settings.knob_range or self.settings.ib_range)[0] if self.sizing.split else None
+        includes = tuple(cells if cells is not None else CELLS)
+        devices_op = headroom_op(headroom_devices(includes, cells_text)) if devices else {}
         self.ac = AcBench(
             "bpf", self.netlist(low_vd, low_ib, low_knob),
             knobs=lambda vd, ib, knob=None: [f"alter vvd dc={vd:.7g}", f"alter iib1 dc={ib:.7g}",
                                              f"alter iib2 dc={self.ib2(ib, knob):.7g}"],
-            first="v(xdut.x1)/v(in)", s21="2*v(ol)", second="v(xdut.x2)/v(in)", op={**(op or OP), **(HEADROOM_OP if devices else {})},
-            corner=corner, header=header, includes=tuple(cells if cells is not None else CELLS),
+            first="v(xdut.x1)/v(in)", s21="2*v(ol)", second="v(xdut.x2)/v(in)", op={**(op or OP), **devices_op},
+            corner=corner, header=header, includes=includes,
             folder=folder, check_op=_supply_problem, headroom=headroom if devices else None)
 
     @classmethod
@@ -107,7 +273,7 @@ class FilterBench:
         except ValueError:
             raise NamlayError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
         return cls(header=Path(env["SIGNOFF_HEADER"]), cells=(Path(env["SIGNOFF_NETLIST"]),),
-                   folder=folder, vdd=vdd, log=log)
+                   folder=folder, vdd=vdd, log=log, shared=CALIBRATIONS)
 
     @property
     def runs(self):
@@ -129,10 +295,51 @@ class FilterBench:
         tune = self.sizing.split and knob is None
         if self.sizing.split and tune and not self.settings.knob_range:
             raise NamlayError("IB2 is the loss knob of this filter, but the calibration settings give no knob range")
+        if self.shared is None:
+            return self._calibrate(ib_start, knob, tune)
+        self.shared.mkdir(parents=True, exist_ok=True)
+        key = self.calibration_key(ib_start, knob)
+        path = self.shared / f"{key}.pickle"
+        with open(self.shared / f"{key}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if path.is_file():
+                try:
+                    found = pickle.loads(path.read_bytes())
+                except (pickle.UnpicklingError, EOFError, AttributeError, ValueError) as error:
+                    raise NamlayError(f"the shared calibration {path} is garbled ({error}); delete it") from None
+                if not isinstance(found, Calibrated):
+                    raise NamlayError(f"the shared calibration {path} holds no calibrated point; delete it")
+                if self.log:
+                    self.log(f"calibration: taken from {path}, run by an earlier bench on the same inputs")
+                return found
+            found = self._calibrate(ib_start, knob, tune)
+            partial = path.with_name(path.name + ".partial")
+            partial.write_bytes(pickle.dumps(found))
+            partial.replace(path)
+            return found
+
+    def _calibrate(self, ib_start, knob, tune):
         outcome = calibration.calibrate(lambda points: self.evaluate(points, "calibration"), self.settings,
                                         ib_start, self.log, knob=knob if self.sizing.split else None,
                                         tune_knob=tune)
         return Calibrated(outcome, self.ib2(outcome.ib, outcome.knob))
+
+    def calibration_key(self, ib_start=None, knob=None):
+        """A digest of every input of the calibration: the deck's parts, the settings, the sizing
+        and the code that runs it. Comment lines of the cells files are left out, since signoff
+        names the bench in them."""
+        digest = hashlib.sha256()
+        for part in (repr(self.settings), repr(self.sizing), repr(self.vdd), repr(ib_start), repr(knob),
+                     self.cells_text, self.ac.netlist, repr(self.ac.corner), repr(sorted(self.ac.op.items())),
+                     repr(self.ac.sweep), self.ac.first, self.ac.s21, self.ac.second):
+            digest.update(part.encode() + b"\0")
+        files = ([self.ac.header] if self.ac.header else []) + [TESTBENCH, *CALIBRATION_CODE]
+        for path in files:
+            digest.update(Path(path).read_bytes() + b"\0")
+        for path in self.ac.includes:
+            lines = Path(path).read_text().splitlines()
+            digest.update("\n".join(line for line in lines if not line.startswith("*")).encode() + b"\0")
+        return digest.hexdigest()[:32]
 
     def netlist(self, vd, ib, knob=None):
         lines = [f".param vd_set={vd:.7g} ib1_set={ib:.7g} ib2_set={self.ib2(ib, knob):.7g}"]
@@ -195,7 +402,10 @@ RL OL 0 1k
         stop = start + COMPRESS_CYCLES * period
         step = period / COMPRESS_SAMPLES_PER_CYCLE
         netlist = self.netlist(point.vd, point.ib, point.knob)
-        lines = []
+        # The joins between the segments of the long resistors are high-impedance nodes with a few
+        # tenths of a fF, and on the extracted filter every other transient stopped at its first
+        # step (time step too small there). 1 TOhm from every node to ground lets it start.
+        lines = ["option rshunt=1e12"]
         for index, amplitude in enumerate(amplitudes):
             lines += [f"alter @vs[sin] = [ 0 {amplitude:.6g} {f0:.7g} ]",
                       f"tran {step:.4g} {stop + 0.2e-9:.7g} {start - 1e-9:.7g} {step:.4g}",
@@ -272,17 +482,18 @@ def print_figures(figures, stream=None):
             print(f"{name} = {value:.6g}", file=stream, flush=True)
 
 
-# the committed typical point, read by the mc and startup decks
+# the committed typical point, read by the mc and startup decks, which signoff runs on the extracted filter
 
 POINT = ROOT / "specs" / "bpf_point.spi"
+EXTRACTED = ROOT / "build" / "extracted" / "bpf.spice"
 _POINT_LINE = re.compile(r"^\.param\s+vd_typ=(\S+)\s+ib1_typ=(\S+)\s+ib2_typ=(\S+)\s*$", re.M)
 
 
-def point_text(calibrated, corner):
+def point_text(calibrated, corner, source="the schematic"):
     outcome, band = calibrated.outcome, calibrated.point.passband
     figures = (f"centre {band.f0_hz / 1e9:.4f} GHz, gain {band.gain_db:.2f} dB"
                if band is not None and not band.dead else "no centre")
-    return (f"* typical calibrated point of the filter, {corner} on the schematic ({figures})\n"
+    return (f"* typical calibrated point of the filter, {corner} on {source} ({figures})\n"
             "* written by namlay bench point; do not edit by hand\n"
             f".param vd_typ={outcome.vd:.7g} ib1_typ={outcome.ib:.7g} ib2_typ={calibrated.ib2:.7g}\n")
 

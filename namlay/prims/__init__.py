@@ -147,3 +147,26 @@ def cap(kind="cap_cmim", value="50f", out=None, cell=None, exit_side="none"):
     report.update(sizing)
     write_text_atomic(spice_path, spice.cap(name, kind, sizing["side"], units))
     return Primitive(name, gds, spice_path, report)
+
+
+def mim_single(side, exit_side="bottom", out=None, cell=None):
+    """One square cap_cmim without dummies, both plates brought down to Metal3 pads.
+
+    The TopMetal1 plate leaves through a neck to a Metal5 island just beyond
+    the bottom plate on exit_side (bottom, top, left or right), which holds
+    the PLUS pad. The MINUS pad sits in the corner of the bottom plate on the
+    same side (the left corner for bottom and top, the lower one for left and
+    right), so a Metal3 route from exit_side reaches both. The cell is
+    side + 1.2 um across and side + 2.38 um along the exit.
+    """
+    from namlay.prims import mim
+    from namlay.units import spice_um
+
+    side = round(length_um(side, "side"), 3)
+    mim.check_single(side, exit_side)
+    name, gds, spice_path = _outputs(out, mim.single_name(side), cell)
+    params = {"cell": name, "side": side, "tm1_min_width": mim.TM1_MIN_WIDTH, "exit": exit_side}
+    report = run_script("mim_single.py", params, {"gds": gds, "report": gds.with_suffix(".report.json")})
+    line = f"XC1 PLUS MINUS cap_cmim w={spice_um(side)} l={spice_um(side)}"
+    write_text_atomic(spice_path, spice.subckt(name, ["PLUS", "MINUS"], [line], "single cap_cmim, written by namlay prim mim"))
+    return Primitive(name, gds, spice_path, report)

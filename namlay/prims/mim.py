@@ -107,3 +107,21 @@ def plan(kind, value_ff):
         return {"kind": kind, "core": core, "side": side, "unit_ff": unit_ff(side),
                 "total_ff": core * core * unit_ff(side), "outline_um": round(outline(core, side), 3)}
     raise NamlayError(f"no core of 2 x 2 or more holds {value_ff:g} fF within {OUTLINE_MAX:g} x {OUTLINE_MAX:g} um")
+
+
+# single unit with its own pads
+SINGLE_EXITS = ("bottom", "top", "left", "right")
+
+
+def check_single(side, exit_side):
+    """Refuse a single unit the kit cannot draw or an exit the generator does not know."""
+    if exit_side not in SINGLE_EXITS:
+        raise NamlayError(f"unknown exit '{exit_side}' for the single MIM (one of {', '.join(SINGLE_EXITS)})")
+    if side < MIN_SIDE - 1e-9:
+        raise NamlayError(f"side {side:g} um is below the kit's {MIN_SIDE} um MIM minimum")
+    if side > MAX_SIDE + 1e-9:
+        raise NamlayError(f"side {side:g} um is above the {MAX_SIDE:g} um that a single MIM may have here")
+
+
+def single_name(side):
+    return "cmim_" + f"{side:g}".replace(".", "p")

@@ -1,6 +1,7 @@
 """Sizing of the filter and the netlist it gives (cells/bpf.spice, cells/ai.spice and benches/zin_reference.spi
 are written from specs/bpf_sizing.toml by `python -m namlay.size.filter`)."""
 
+import re
 import tomllib
 from dataclasses import dataclass, fields, replace
 from pathlib import Path
@@ -250,6 +251,11 @@ def netlist(sizing, name="bpf", wiring=()):
         *wiring,
         f".ends {name}",
     ]
+    if wiring:
+        # The wiring comes from an extraction, which already holds the contacts and overlaps that the
+        # kit estimates under pre_layout=1, so the devices drop that estimate as the extracted ones do.
+        lines = [line + " pre_layout=0" if re.match(r"X\S+( \S+){4} sg13_lv_[np]mos ", line) else line
+                 for line in lines]
     return "\n".join(lines) + "\n"
 
 

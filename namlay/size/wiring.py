@@ -13,7 +13,9 @@ from namlay.errors import NamlayError
 
 ROOT = Path(__file__).resolve().parents[2]
 WIRING = ROOT / "specs" / "bpf_wiring.toml"
-NETS = {"X1", "X2", "P1", "P2", "T1", "T2", "S1", "S2", "QG1", "QG2", "VSS"}
+# every net of cells/bpf.spice
+NETS = {"IN", "OUT", "IB1", "IB2", "VD", "VDD", "VSS", "X1", "X2", "P1", "P2", "T1", "T2", "S1", "S2", "QG1", "QG2",
+        "XG1", "XG2", "SQ1", "SQ2", "G1", "G2", "SR1", "SR2", "SB", "BI"}
 
 
 @dataclass(frozen=True)
@@ -66,3 +68,53 @@ def totals(caps):
             if net != "VSS":
                 found[net] = found.get(net, 0.0) + cap.ff
     return found
+
+
+def from_extraction(path, least_ff=0.01):
+    """The capacitors between named nets of a netlist that signoff extracted, summed net pair by
+    net pair, and the sum of those that touch a net the schematic does not name."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NamlayError(f"cannot read the extracted netlist {path}: {error}") from None
+    names = {net.lower(): net for net in NETS}
+    pairs = {}
+    unnamed = 0.0
+    seen = 0
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or not words[0][0] in "Cc":
+            continue
+        if len(words) != 4:
+            raise NamlayError(f"{path}:{number}: capacitor line '{line}' is not 'Cname a b value'")
+        try:
+            farad = float(words[3])
+        except ValueError:
+            raise NamlayError(f"{path}:{number}: capacitor value '{words[3]}' is not a number") from None
+        seen += 1
+        a, b = (names.get(word.lower()) for word in words[1:3])
+        if a is None or b is None:
+            unnamed += farad * 1e15
+            continue
+        if a != b:
+            key = tuple(sorted((a, b), key=lambda net: (net == "VSS", net)))
+            pairs[key] = pairs.get(key, 0.0) + farad * 1e15
+    if not seen:
+        raise NamlayError(f"{path} holds no capacitors, so it is no extraction with wiring")
+    caps = [Cap(a, b, round(ff, 3)) for (a, b), ff in sorted(pairs.items()) if ff >= least_ff]
+    return caps, unnamed
+
+
+def text(caps, source, unnamed_ff=0.0):
+    header = [
+        "# Wiring capacitance of the filter's nets in fF, added to the schematic by",
+        "# `namlay sim bpf --wiring specs/bpf_wiring.toml` while the filter is sized. cells/bpf.spice",
+        "# carries none of it. Written by `namlay size wiring` from the extraction of the bpf layout",
+        f"# ({source}); do not edit by hand. Pairs under 0.01 fF are left out, and {unnamed_ff:.2f} fF",
+        "# on pieces of net that the schematic does not name.",
+    ]
+    body = []
+    for cap in caps:
+        body += ["", "[[cap]]", f'a = "{cap.a}"', f'b = "{cap.b}"', f"ff = {cap.ff:g}"]
+    return "\n".join(header + body) + "\n"

@@ -31,6 +31,7 @@ namlay prim mirror --dev sg13_lv_pmos --ratio 1:2 --style centroid
 namlay prim ring --kind ptap --around build/xpair.gds
 namlay prim cap --kind cap_cmim --value 50f
 namlay prim cap --kind cap_cmim --value 5.72f --exit top
+namlay prim mim --side 4.05 --exit top     # one cmim without dummies, both plates on Metal3 pads
 ```
 
 and from Python:
@@ -115,7 +116,7 @@ signoff runs the kit's DRC without the antenna rules, and runs the density rules
 | cc_open | the coupling capacitor removed from the schematic | the s21 bench (gain), with the loss knob walking to the top of its range: 8.7, 11.6 and 6.5 dB, so the row fails at tt and ff_cold |
 | mirror_shrunk | the mirrors into X1 and X2 shrunk from 1:5 and 1:4 to 1:1 | the s21 bench (f0_band): the centre ends under the band at every corner |
 
-The circuit-fault patches are written from the committed sizing by `python tests/faults/circuit_faults.py write`, and `check` calibrates each patched copy at the three corners, with the whole calibration free (the loss knob included), and prints the margins that the patch headers quote.
+The three circuit faults patch the sizing and the schematic, and signoff draws the filter again from the patched schematic (`make bpf`), so its extraction and benches see the fault. m4_upsized and mirror_shrunk are caught on the extracted layout. cc_open cannot be judged there, because the gain row already fails on the healthy extracted filter, and it stays in `signoff/pending`. The margins below are those of the schematic. The circuit-fault patches are written from the committed sizing by `python tests/faults/circuit_faults.py write`, and `check` calibrates each patched copy at the three corners, with the whole calibration free (the loss knob included), and prints the margins that the patch headers quote.
 
 ## The filter schematic and the gain study
 
@@ -161,6 +162,14 @@ The best three trials (those that hold, by NF, then the rest by their summed vio
 
 ## Benches
 
+`namlay cell bpf` draws the whole filter from `cells/bpf.spice`: every instance becomes a primitive, the parts stand in three rows around two routing channels, and the two inductors are mirror images about the coupling array (`make layout` runs it into `build/gds/bpf.gds`). [doc/bpf.rst](doc/bpf.rst) describes the floorplan, the ports, the routing, the wiring report and the figures on the extracted netlist. `make extract` writes the extracted netlist (`signoff extract`) to `build/extracted/bpf.spice`, and then
+
+```sh
+namlay size wiring                  # rewrite specs/bpf_wiring.toml from the extraction, net pair by net pair
+namlay bench wiring --csv doc/bpf_wiring.csv   # each net's wiring and its cost in centre and gain at tt
+namlay bench point                  # the typical point on the extraction, the corner points on the schematic
+```
+
 `cells/ai.spice` is one active inductor with the mirror output that feeds X (ports X P VD G VDD VSS), generated from the same sizing as the filter. `namlay cell ai` draws its layout from the primitives (`make layout` runs it), and [doc/ai.rst](doc/ai.rst) describes the floorplan, the routing and the figures on the extracted netlist. `tests/test_ai.py` holds the tuning-law test (slope of f0 against the control current) and a test that M1 and M3 of `ai` have a V_D window at five corners; both fail on the committed sizing and are strict xfails (see `signoff/pending`). `tests/test_dc_state.py` holds the filter in the second DC state of the inductors (P at 1.1 V, X at 0.25 V) at each corner, releases it in a transient and checks that it ends at its operating point.
 
 `signoff/bpf.toml` runs seven benches on the filter at tt, ss_hot and ff_cold, and s21 and kick on 10 mismatch samples. [doc/filter.rst](doc/filter.rst) describes each bench, the calibration and the typical point.
@@ -168,7 +177,7 @@ The best three trials (those that hold, by NF, then the rest by their summed vio
 ```sh
 namlay bench s21 --corner tt        # calibrate the committed schematic, then print the s21 figures
 namlay bench noise --corner ss_hot  # likewise kick and compress
-namlay bench point                  # recalibrate at the three corners, rewrite specs/bpf_point.spi and specs/bpf_corners.toml
+namlay bench point                  # recalibrate: specs/bpf_point.spi from the extracted tt, specs/bpf_corners.toml from the schematic
 ```
 
 Without `--corner`, a bench runs as a signoff command, from signoff's header and netlist. It prints each figure as `name = number` on stdout and the progress of the calibration on stderr.
@@ -184,10 +193,10 @@ Without `--corner`, a bench runs as a signoff command, from signoff's header and
 | mc | deck `benches/mc.sp`, post `namlay bench post mc` | f0_ghz at the committed typical point |
 | zin | command on the cell `ai`, `namlay bench zin` (deck `benches/zin.sp`) | vd_v, the corner's V_D from `specs/bpf_corners.toml`, then f0, q, l_nh and f_ind_max of Zin at X at 10, 25 and 45 uA (suffixes _low, _mid, _high) |
 
-The calibration (`namlay/bench/calibrate.py`, settings in `specs/bpf_calibration.toml`) sets V_D at the middle of its headroom window: it walks up a grid of 23 steps from 0.55 to 1.10 V, stops at the first step whose first resonator shows a negative node conductance, and takes the first run of steps in which M1 and M3 of both inductors keep 50 mV of V_DS - V_DSsat. With V_D held it steps the loss knob IB2 up from 6 to 14 uA until S21 at the centre reaches 14 dB, stopping before a step that shows a negative conductance, and then sweeps IB1 and halves the step that brackets 2.44 GHz. Three rounds run with fixed counts, each ending on the centre placement, and the final point is checked for the headroom, for a centre within 10 MHz of 2.44 GHz and for a gain no more than 2 dB under the knob's target; a miss is printed as `calibration_met = 0` with its reason on stderr. The headroom is read from the devices of the schematic (PSP's vdss), so the calibration needs the schematic's device names. `tests/test_calibration.py` runs it on made-up readings, on a resonator whose conductance crosses zero (as V_D or as the knob rises), on a knob that moves f0 and on a passive network with two humps.
+The calibration (`namlay/bench/calibrate.py`, settings in `specs/bpf_calibration.toml`) sets V_D at the middle of its headroom window: it walks up a grid of 23 steps from 0.55 to 1.10 V, stops at the first step whose first resonator shows a negative node conductance, and takes the first run of steps in which M1 and M3 of both inductors keep 50 mV of V_DS - V_DSsat. With V_D held it steps the loss knob IB2 up from 6 to 14 uA until S21 at the centre reaches 14 dB, stopping before a step that shows a negative conductance, and then sweeps IB1 and halves the step that brackets 2.44 GHz. Three rounds run with fixed counts, each ending on the centre placement, and the final point is checked for the headroom, for a centre within 10 MHz of 2.44 GHz and for a gain no more than 2 dB under the knob's target; a miss is printed as `calibration_met = 0` with its reason on stderr. The headroom is read from PSP's vdss of M1 and M3, which the bench finds in whatever netlist it includes by their model and nets (M1 between P and VSS, M3 between X and P with its gate on VD), so the calibration runs on the schematic and on the extracted netlist alike. `tests/test_calibration.py` runs it on made-up readings, on a resonator whose conductance crosses zero (as V_D or as the knob rises), on a knob that moves f0 and on a passive network with two humps.
 
 ## Tests and CI
 
-`make test` runs pytest. `.ci/run` installs what it needs, builds every layout, runs the tests, runs `signoff run signoff/bpf.toml` and prints `signoff/pending`.
+`make test` runs pytest. `.ci/run` installs what it needs, builds every layout, extracts `bpf` (`make extract`), runs the tests, runs `signoff run signoff/bpf.toml` and prints `signoff/pending`.
 
 The P8 race of the kit's PCell loader (see the design review) has a patch of its own, `tests/faults/tmpdir_shared.patch`, which removes the private temp folder of each generator run. `tests/test_tmpdir.py` applies it to a copy of the tree and expects its own test to fail there. It is not a signoff fault, because what it breaks is seen only by that test.
