@@ -141,39 +141,25 @@ def _value_um(text, where):
 
 
 def read_subckt(path, name="bpf"):
-    """The instances of one subcircuit of a SPICE file, by name without the leading X."""
+    """The instances of one subcircuit of a SPICE file, by name without the leading X. The lines
+    are read as the benches read them (continuations joined, comments and includes followed)."""
+    from namlay.bench.bpf import filter_subcircuit
+
     path = Path(path)
     if not path.is_file():
         raise NamlayError(f"{path} does not exist")
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line.strip())
+    where, lines = filter_subcircuit([path], name=name)
     found = {}
-    inside = False
     for line in lines:
         words = line.split()
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            inside = True
-            continue
-        if not inside:
-            continue
-        if head == ".ends":
-            return found
-        if not head.startswith("x"):
-            raise NamlayError(f"{path}: line '{line}' of {name} is not a subcircuit instance")
+        if not words[0].lower().startswith("x"):
+            raise NamlayError(f"{where}: line '{line}' of {name} is not a subcircuit instance")
         values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
         terms = [word for word in words[1:] if "=" not in word]
         if len(terms) < 2:
-            raise NamlayError(f"{path}: instance '{line}' has no nets")
+            raise NamlayError(f"{where}: instance '{line}' has no nets")
         found[words[0][1:].upper()] = Instance(words[0][1:].upper(), tuple(terms[:-1]), terms[-1], values)
-    raise NamlayError(f"{path} has no subcircuit {name}" if not inside else f"{path}: {name} has no .ends")
+    return found
 
 
 def _mos(instance, folder, name):

@@ -140,7 +140,7 @@ def cell_bpf(out, cell_path, png):
     cells.build_bpf(out, cell_path or cells.BPF_CELL, log=lambda text: click.echo(text, err=True))
     click.echo(f"wrote {out}")
     if png:
-        cells.picture(out, png, 1400, 1400)
+        cells.picture(out, png, 1200, 1200)
         click.echo(f"wrote {png}")
 
 

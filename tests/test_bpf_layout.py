@@ -91,8 +91,8 @@ def test_missing_schematic_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    (".subckt other A B\nX1 A B rppd w=0.5u l=1u\n.ends other\n", "has no subcircuit bpf"),
-    (".subckt bpf A B\nX1 A B rppd w=0.5u l=1u\n", "bpf has no .ends"),
+    (".subckt other A B\nX1 A B rppd w=0.5u l=1u\n.ends other\n", "no subcircuit bpf in"),
+    (".subckt bpf A B\nX1 A B rppd w=0.5u l=1u\n", "subcircuit bpf in .* has no .ends"),
     (".subckt bpf A B\nR1 A B 1k\n.ends bpf\n", "is not a subcircuit instance"),
     (".subckt bpf A B\nX1 rppd\n.ends bpf\n", "has no nets"),
 ])

@@ -84,7 +84,8 @@ def test_written_file_loads_back(tmp_path):
 @pytest.mark.parametrize("text, message", [
     (".subckt bpf A B\nX0 A B rppd w=0.5u l=1u\n.ends bpf\n", "holds no capacitors"),
     (".subckt bpf A B\nCw0 x1 VSS\n.ends bpf\n", "is not 'Cname a b value'"),
-    (".subckt bpf A B\nCw0 x1 VSS 2f\n.ends bpf\n", "is not a number"),
+    (".subckt bpf A B\nCw0 x1 VSS x2\n.ends bpf\n", "is not a number"),
+    ("Cw0 x1 VSS 2f\n.subckt bpf A B\nCw1 x1 VSS 2f\n.ends bpf\n", "is outside the subcircuit bpf"),
 ])
 def test_garbled_extraction_fails(tmp_path, text, message):
     path = tmp_path / "bpf.spice"

@@ -72,36 +72,21 @@ def totals(caps):
 
 def from_extraction(path, least_ff=0.01):
     """The capacitors between named nets of a netlist that signoff extracted, summed net pair by
-    net pair, and the sum of those that touch a net the schematic does not name."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise NamlayError(f"cannot read the extracted netlist {path}: {error}") from None
+    net pair, and the sum of those that touch a net the schematic does not name. The netlist is
+    read by the wiring report's reader, so both see the same capacitors."""
+    from namlay.bench import wiring_report
+
     names = {net.lower(): net for net in NETS}
     pairs = {}
     unnamed = 0.0
-    seen = 0
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or not words[0][0] in "Cc":
-            continue
-        if len(words) != 4:
-            raise NamlayError(f"{path}:{number}: capacitor line '{line}' is not 'Cname a b value'")
-        try:
-            farad = float(words[3])
-        except ValueError:
-            raise NamlayError(f"{path}:{number}: capacitor value '{words[3]}' is not a number") from None
-        seen += 1
-        a, b = (names.get(word.lower()) for word in words[1:3])
+    for capacitor in wiring_report.read(path).capacitors:
+        a, b = names.get(capacitor.a), names.get(capacitor.b)
         if a is None or b is None:
-            unnamed += farad * 1e15
+            unnamed += capacitor.farad * 1e15
             continue
         if a != b:
             key = tuple(sorted((a, b), key=lambda net: (net == "VSS", net)))
-            pairs[key] = pairs.get(key, 0.0) + farad * 1e15
-    if not seen:
-        raise NamlayError(f"{path} holds no capacitors, so it is no extraction with wiring")
+            pairs[key] = pairs.get(key, 0.0) + capacitor.farad * 1e15
     caps = [Cap(a, b, round(ff, 3)) for (a, b), ff in sorted(pairs.items()) if ff >= least_ff]
     return caps, unnamed
 
