@@ -283,6 +283,11 @@ Findings on the plan
      - minor
      - None now. The range is the datasheet's and is not widened. The wiring of the laid-out filter raises the current that ff_cold needs (16.1 uA with the ``ai`` wiring).
      - The calibrated points in ``specs/bpf_corners.toml``.
+   * - G27
+     - After calibration, a small change of temperature at fixed IB1 and V_D moves the centre out of the band.
+     - minor
+     - None in the circuit, since tuning reaches the band. :doc:`filter`, section "Calibration", says IB1 must be placed again in use.
+     - None, a document change.
 
 Findings on the filter layout
 -----------------------------

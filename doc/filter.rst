@@ -1,13 +1,13 @@
 The filter and its benches
 ==========================
 
-The filter is two active inductors joined by a 50 fF MIM array between series taps from their P nodes, with a cross-driven PMOS feed into each P node whose current is the loss knob. The source drives an input transconductor whose drain is X1, and X2 drives an output stage, so neither termination nor the capacitor loads an X node. :doc:`gain_study` gives the schematic (``cells/bpf.spice``), the searches that sized it and their figures. It is not laid out yet. One inductor with the mirror output that feeds it is the cell ``ai`` (``cells/ai.spice``, generated from the same sizing), which is laid out from the primitives and signed off on its own (:doc:`ai`). What is built of the layout are the cells the filter will be drawn from:
+The filter is two active inductors joined by a 50 fF MIM array between series taps from their P nodes, with a cross-driven PMOS feed into each P node whose current is the loss knob. The source drives an input transconductor whose drain is X1, and X2 drives an output stage, so neither termination nor the capacitor loads an X node. :doc:`gain_study` gives the schematic (``cells/bpf.spice``), the searches that sized it and their figures, and :doc:`bpf` gives its layout. One inductor with the mirror output that feeds it is the cell ``ai`` (``cells/ai.spice``, generated from the same sizing), which is laid out from the primitives and signed off on its own (:doc:`ai`). The filter layout builds its parts afresh at the sizes of the schematic. The cells below were drawn for parts of the filter before it was laid out whole, and each is still signed off on its own:
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - role in the filter
+     - drawn for
    * - ``xpair``
      - M1 and M4 of one inductor, the cross-coupled pair from X to P, sources and bulk on VSS
    * - ``pmirror14``
@@ -37,13 +37,13 @@ Pins
      - gate of MI, biased inside the block through 20 kOhm of rppd, AC coupled in the testbench
    * - OUT
      - output
-     - drain of MO, 10.1 kOhm rppd load to VDD, AC coupled in the testbench
+     - drain of MO, 8.8 kOhm rppd load to VDD, AC coupled in the testbench
    * - IB1
      - input
-     - centre frequency: control current drawn out of the pin by an external sink, 8 to 52 uA, fed 1:5 into X1, 1:3 into X2 and 1:1 into MI's bias diode
+     - centre frequency: control current drawn out of the pin by an external sink, 8 to 52 uA, fed 1:5 into X1, 1:4 into X2 and 1:1 into MI's bias diode
    * - IB2
      - input
-     - loss knob: control current drawn out of the pin by an external sink, 6 to 14 uA, fed 1:3 into P1 and 1:2 into P2
+     - loss knob: control current drawn out of the pin by an external sink, 6 to 14 uA, fed 1:4 into P1 and 1:2 into P2
    * - VD
      - input
      - gates of both M3, 0.55 to 1.10 V, set per corner by the calibration
@@ -159,6 +159,8 @@ The calibration lives in ``namlay/bench/calibrate.py`` and its settings in ``spe
 3. With V_D and IB2 held, IB1 is swept from 8 to 52 uA in 12 steps, and the lowest-current pair of neighbouring stable steps whose centres lie on either side of 2.44 GHz is halved five times (0.125 uA). The centre is the one of the s21 bench, the midpoint of the -3 dB edges around every peak within 3 dB of the maximum, so a passband whose taller hump changes sides does not throw the search across the band (R11). Where no pair brackets 2.44 GHz, the step whose centre lies nearest is kept.
 
 Every round ends on the centre placement, since IB2 moves f0 by about 51 MHz per 10 % (design review R23), and every figure is then measured at the final point, in one more run. That point is checked for 50 mV on M1 and M3, for a centre within 10 MHz of 2.44 GHz, and for a gain no more than 2 dB under the target (the 12 dB that design review R19 asks of the sizing). A miss, a search that ends at a bound, or a window that is empty leaves the figures as measured there, and the bench prints calibration_met = 0, so a row fails instead of being rescued. Where S21 has no pair of -3 dB edges in the sweep, the bench prints the largest value of S21 as gain_db and its frequency as f0_ghz with band_measured = 0, so the rows fail on a number. A dead output is floored at -240 dB. The s21 bench also prints the window (vd_low_v, vd_high_v) and the two margins at the final point.
+
+The calibration holds at the temperature at which it was made. At fixed IB1 and V_D the centre leaves the band after a small change of temperature, so in use IB1 must be placed again, or made to follow temperature.
 
 The headroom is read from the devices by their schematic names (``xdut.xm1_1`` and so on), so the calibration runs on the schematic. An extracted netlist renumbers its devices, and the calibration then fails with the missing figure named, rather than running without the headroom.
 
