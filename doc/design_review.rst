@@ -286,7 +286,7 @@ Findings on the plan
    * - G27
      - After calibration, a small change of temperature at fixed IB1 and V_D moves the centre out of the band.
      - minor
-     - None in the circuit, since tuning reaches the band. :doc:`filter`, section "Calibration", says IB1 must be placed again in use.
+     - None in the circuit, since tuning reaches the band. Stated in :doc:`filter`, section "Calibration".
      - None, a document change.
 
 Findings on the filter layout

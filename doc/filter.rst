@@ -1,7 +1,7 @@
 The filter and its benches
 ==========================
 
-The filter is two active inductors joined by a 50 fF MIM array between series taps from their P nodes, with a cross-driven PMOS feed into each P node whose current is the loss knob. The source drives an input transconductor whose drain is X1, and X2 drives an output stage, so neither termination nor the capacitor loads an X node. :doc:`gain_study` gives the schematic (``cells/bpf.spice``), the searches that sized it and their figures, and :doc:`bpf` gives its layout. One inductor with the mirror output that feeds it is the cell ``ai`` (``cells/ai.spice``, generated from the same sizing), which is laid out from the primitives and signed off on its own (:doc:`ai`). The filter layout builds its parts afresh at the sizes of the schematic. The cells below were drawn for parts of the filter before it was laid out whole, and each is still signed off on its own:
+The filter is two active inductors joined by a 50 fF MIM array between series taps from their P nodes, with a cross-driven PMOS feed into each P node whose current is the loss knob. The source drives an input transconductor whose drain is X1, and X2 drives an output stage, so neither termination nor the capacitor loads an X node. :doc:`gain_study` gives the schematic (``cells/bpf.spice``), the searches that sized it and their figures, and :doc:`bpf` gives its layout. One inductor with the mirror output that feeds it is the cell ``ai`` (``cells/ai.spice``, generated from the same sizing), which is laid out from the primitives and signed off on its own (:doc:`ai`). The cells below were drawn for parts of the filter before it was laid out, and each is signed off on its own:
 
 .. list-table::
    :header-rows: 1
